@@ -1,0 +1,46 @@
+// ============================================================================
+// lib.rs: blocks built from the primitives
+// ============================================================================
+
+use std::fmt;
+
+use refcells_cell::Cell;
+
+pub mod sizes;
+pub mod vref;
+
+pub use sizes::Sizes;
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Error(pub String);
+
+impl fmt::Display for Error {
+    fn fmt(&self, f: &mut fmt::Formatter) -> fmt::Result {
+        f.write_str(&self.0)
+    }
+}
+
+impl std::error::Error for Error {}
+
+impl From<refcells_sg13g2::Error> for Error {
+    fn from(error: refcells_sg13g2::Error) -> Error {
+        Error(error.0)
+    }
+}
+
+pub type Result<T> = std::result::Result<T, Error>;
+
+pub(crate) fn fail<T>(message: impl Into<String>) -> Result<T> {
+    Err(Error(message.into()))
+}
+
+type Builder = fn(&Sizes) -> Result<Cell>;
+
+/// Every cell that `refcells build` knows.
+pub const CELLS: [(&str, Builder); 3] = [
+    ("vref_pmirror", vref::pmirror),
+    ("vref_nmirror", vref::nmirror),
+    ("vref_hvunit", vref::hvunit),
+];
+
+pub const VREF_SIZES: &str = "design/vref/sizes.toml";

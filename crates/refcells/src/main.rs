@@ -1,0 +1,95 @@
+// ============================================================================
+// main.rs: refcells command-line tool
+// ============================================================================
+
+use std::path::{Path, PathBuf};
+use std::process::ExitCode;
+
+use refcells_blocks::{Sizes, CELLS, VREF_SIZES};
+use refcells_cell::{gds, lef, spice, Library};
+use refcells_sg13g2::layers::ROUTING;
+
+const USAGE: &str = "usage: refcells build [--sizes FILE] [--out DIR] [CELL ...]";
+
+struct BuildOptions {
+    sizes: PathBuf,
+    out: PathBuf,
+    cells: Vec<String>,
+}
+
+fn parse(args: &[String]) -> Result<BuildOptions, String> {
+    let mut options = BuildOptions { sizes: VREF_SIZES.into(), out: "build".into(), cells: Vec::new() };
+    let mut rest = args.iter();
+    while let Some(arg) = rest.next() {
+        match arg.as_str() {
+            "--sizes" => options.sizes = rest.next().ok_or("--sizes needs a file")?.into(),
+            "--out" => options.out = rest.next().ok_or("--out needs a folder")?.into(),
+            flag if flag.starts_with('-') => return Err(format!("unknown option {flag}\n{USAGE}")),
+            cell => options.cells.push(cell.to_string()),
+        }
+    }
+    let known: Vec<&str> = CELLS.iter().map(|(name, _)| *name).collect();
+    for cell in &options.cells {
+        if !known.contains(&cell.as_str()) {
+            return Err(format!("unknown cell '{cell}'; cells are {}", known.join(", ")));
+        }
+    }
+    if options.cells.is_empty() {
+        options.cells = known.iter().map(|name| name.to_string()).collect();
+    }
+    Ok(options)
+}
+
+/// Every view of every cell, in memory, so that a failure writes nothing.
+fn views(options: &BuildOptions) -> Result<Vec<(PathBuf, Vec<u8>)>, String> {
+    let sizes = Sizes::read(&options.sizes).map_err(|error| error.to_string())?;
+    let mut files = Vec::new();
+    for name in &options.cells {
+        let (_, builder) = CELLS.iter().find(|(known, _)| known == name).expect("checked");
+        let cell = builder(&sizes).map_err(|error| format!("{name}: {error}"))?;
+        let mut library = Library::new();
+        library.add(cell).map_err(|error| error.to_string())?;
+
+        let text = spice::write(&library, name).map_err(|error| error.to_string())?;
+        files.push((options.out.join("spice").join(format!("{name}.spice")), text.into_bytes()));
+        let bytes = gds::write(&library, name).map_err(|error| error.to_string())?;
+        files.push((options.out.join("gds").join(format!("{name}.gds")), bytes));
+        let text = lef::write(&library, name, &ROUTING).map_err(|error| error.to_string())?;
+        files.push((options.out.join("lef").join(format!("{name}.lef")), text.into_bytes()));
+    }
+    Ok(files)
+}
+
+fn write(files: &[(PathBuf, Vec<u8>)]) -> Result<(), String> {
+    for (path, bytes) in files {
+        let folder = path.parent().unwrap_or(Path::new("."));
+        std::fs::create_dir_all(folder).map_err(|error| format!("{}: {error}", folder.display()))?;
+        std::fs::write(path, bytes).map_err(|error| format!("{}: {error}", path.display()))?;
+    }
+    Ok(())
+}
+
+fn build(args: &[String]) -> Result<(), String> {
+    let options = parse(args)?;
+    let files = views(&options)?;
+    write(&files)?;
+    for (path, _) in &files {
+        println!("wrote {}", path.display());
+    }
+    Ok(())
+}
+
+fn main() -> ExitCode {
+    let args: Vec<String> = std::env::args().skip(1).collect();
+    let result = match args.first().map(String::as_str) {
+        Some("build") => build(&args[1..]),
+        _ => Err(USAGE.to_string()),
+    };
+    match result {
+        Ok(()) => ExitCode::SUCCESS,
+        Err(message) => {
+            eprintln!("refcells: {message}");
+            ExitCode::FAILURE
+        }
+    }
+}

@@ -1,0 +1,53 @@
+// ============================================================================
+// rules.rs: SG13G2 layout rule values used in drawing
+// ============================================================================
+
+//! Values in nanometres from the kit's layout rules, named by rule. Where a
+//! drawn value is wider than the rule, the margin is chosen here, once.
+
+use refcells_units::Nm;
+
+// Activ
+pub const ACTIV_SPACE:         Nm = Nm(210);   // Act.b
+
+// GatPoly
+pub const GATE_ENDCAP:         Nm = Nm(180);   // Gat.c
+pub const GATE_TO_ACTIV:       Nm = Nm(70);    // Gat.d
+
+// Cont
+pub const CONT_SIZE:           Nm = Nm(160);   // Cnt.a
+pub const CONT_PITCH:          Nm = Nm(360);   // Cnt.b1 space of 0.20 in every array
+pub const CONT_IN_ACTIV:       Nm = Nm(70);    // Cnt.c
+pub const CONT_IN_POLY:        Nm = Nm(70);    // Cnt.d
+pub const POLY_CONT_TO_ACTIV:  Nm = Nm(140);   // Cnt.e
+pub const ACTIV_CONT_TO_GATE:  Nm = Nm(110);   // Cnt.f
+
+// Metal1 and Via1
+pub const M1_SPACE:            Nm = Nm(220);   // M1.b is 0.18; 0.22 clears M1.e too
+pub const M1_ENDCAP:           Nm = Nm(50);    // M1.c1
+pub const VIA1_SIZE:           Nm = Nm(190);   // V1.a
+pub const M2_ENDCAP:           Nm = Nm(50);    // M2.c1
+pub const M2_WIDTH:            Nm = Nm(300);   // M2.a is 0.20
+
+// Implants and wells
+pub const PSD_AROUND_PACTIV:   Nm = Nm(180);   // pSD.c
+pub const PSD_AROUND_PGATE:    Nm = Nm(300);   // pSD.i
+pub const PSD_AROUND_TIE:      Nm = Nm(50);    // pSD.c1 is 0.03; Cnt.g2 needs 0.09 over Cont
+pub const PSD_TO_NGATE_THICK:  Nm = Nm(400);   // pSD.j1, also over pSD.j
+pub const NWELL_AROUND_PACTIV: Nm = Nm(310);   // NW.c
+pub const NWELL_AROUND_NTIE:   Nm = Nm(240);   // NW.e
+pub const TGO_AROUND_ACTIV:    Nm = Nm(270);   // TGO.a
+pub const TGO_AROUND_GATE:     Nm = Nm(340);   // TGO.c
+pub const TGO_TO_ACTIV:        Nm = Nm(270);   // TGO.b
+
+// Drawn dimensions of the primitives
+pub const SD_STRAP_WIDTH:      Nm = Nm(260);
+pub const STRAP_INSET:         Nm = Nm(20);
+pub const GATE_BAR_GAP:        Nm = Nm(200);
+pub const GATE_BAR_HEIGHT:     Nm = Nm(300);
+pub const TIE_WIDTH:           Nm = Nm(300);
+pub const RAIL_WIDTH:          Nm = Nm(300);
+pub const DEVICE_GAP:          Nm = Nm(600);
+
+/// The narrowest finger that takes a contacted strap of Metal1 area M1.d.
+pub const MIN_CONTACTED_FINGER: Nm = Nm(400);

@@ -1,0 +1,240 @@
+.. ============================================================================
+.. design_review.rst: review findings, fixes and their planned tests
+.. ============================================================================
+
+=============
+Design review
+=============
+
+1 Findings and their state
+==========================
+
+Rows R1 to R12 are the findings of the design review of the architecture (Section 2,
+Findings), held before design work began. Each of them changed the architecture, and the row
+gives the section that carries the fix. Rows C1 and C2 come from a second reading of the
+architecture, with nothing simulated. Their rules stand in the design descriptions of the two
+blocks, because the architecture does not carry them yet.
+
+No test or run named in this table exists yet. The typed values, the writers, the MOS and
+guard-ring primitives and three first cells of the reference are built: the PMOS mirror bank
+(``vref_pmirror``), the M7-M8 pair (``vref_nmirror``) and a single thick-oxide NMOS
+(``vref_hvunit``). The reference's netlist, the characterisation benches, the sizing
+module, the specification benches, the faults, the crossings run and the whole level shifter
+come later, so every row is open.
+
+2 Documents cited
+=================
+
+The table cites the documents below by the short name in the first column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Short name
+     - Title
+   * - Architecture
+     - vanilla-refcells architecture (cited by section number and title)
+   * - Reference description
+     - vref: nanowatt MOS-only voltage reference
+   * - Level shifter description
+     - enshift: enable level shifter, 0.6 V to 1.2 V
+   * - Pal and Nagaria
+     - A Low-Power Low-Supply MOS-Only Subthreshold Voltage Reference for Wide Temperature
+       Range
+   * - Srivastava et al.
+     - Analysis of Leakage Power Suppression Technique for CMOS VCO in 45nm Technology
+
+3 Review table
+==============
+
+The table below gives each finding with its failing case, severity, the fix taken with the
+section that holds it, the test or run that must cover it, and its status.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 11 27 22 8
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix taken
+     - Test or run
+     - Status
+   * - R1
+     - ``startup`` at ss, -40 C, 0.9 V with the start-up of the paper. MS3 kicks the gate of
+       M3 and M8 turns on, but the gate of M9 (shared with M2) stays at 0 V. I8 is then the
+       7 pA leakage of M9, and the loop takes about 15 ms to grow out of it.
+     - Blocks sign-off
+     - MS3 pulls the gate of M6 low, which kicks M5, M10, M11, M15 and the gate of M2 together.
+       MS4 and MS5 copy I1, so MS3 is released only after the loop has closed. Architecture,
+       Section 6.1 (Circuit). The paper's start-up is in Pal and Nagaria, Section 3.3.
+     - Not run yet. ``startup`` at every corner with and without the ``startup_opened``
+       fault, and one crossings run with a 100 us ramp. The ``startup`` bench comes with the
+       reference's netlist, the fault and the crossings run after its layout.
+     - open, not built yet
+   * - R2
+     - ``startup`` at -40 C, 0.9 V with the start-up branch cut. VREF sits about 30 mV from
+       its working value and drifts less than 0.5 mV in 400 us. A band around the end-of-run
+       value reads ``settle_us`` near 1 us, so the dead reference passes and
+       ``startup_opened`` is not caught.
+     - Blocks sign-off
+     - Settling is measured against the operating point of the working state, and 400 is
+       printed when VREF ends outside the band. Architecture, Section 8 (Benches and figures).
+     - Not run yet. The ``startup_opened`` fault must print 400 at -40 C, 0.9 V. It is
+       planted once the reference's layout exists.
+     - open, not built yet
+   * - R3
+     - ``dc``, ``line``, ``tc`` and ``psrr`` from a plain operating point. MS2 is a
+       capacitor, so the zero-current state is also a DC solution. A rough port read 9.7 nA
+       at fs where the transient settles at 652 nA, and ``triode_w_doubled`` could pass on
+       leakage.
+     - Blocks sign-off
+     - Every DC, AC and noise deck carries a ``.nodeset`` on the loop's gate nets from the
+       sizing. Own binding rows ``bias_alive``, ``bias_alive_line`` and ``bias_alive_tc``
+       require 20 nA or more, with Monte Carlo copies. Architecture, Section 8 (Benches and
+       figures).
+     - Not run yet. A copy with the gate of M9 tied to VSS must fail ``bias_alive``, and the
+       crossings run must find ``dc`` within 1 % of the end of ``startup`` at every corner.
+       Both need the reference's netlist and benches.
+     - open, not built yet
+   * - R4
+     - ``line`` at tt and fs, 27 C and 125 C. The drains of M1 and M8 follow VDD, and the
+       thin NMOS moves its V_GS by 15.6 mV/V even at L = 10 um (tt, 27 C, 10 nA). I8 rises
+       30 to 60 % from 0.9 V to 1.2 V, and VREF moves about 4 mV/V at 27 C and 8 mV/V at
+       125 C.
+     - Fails ``line_regulation``
+     - Cascodes MC1 and MC8, with their gate bias VC from the weak diode MB fed by M15. I8
+       may change by at most 8 % over the sweep at 125 C. Architecture, Sections 6.1
+       (Circuit) and 6.2 (Budgets).
+     - Not run yet. ``signoff sim ... line --schematic`` at the five corners and at -40, 27
+       and 125 C, before layout. It needs the reference's netlist and the ``line`` bench.
+     - open, not built yet
+   * - R5
+     - ``line`` and ``tc`` at ff, 125 C. MS3 is nominally off but leaks 17 nA (tt) to about
+       50 nA (ff) at W/L = 0.15/0.13. The leakage adds to I1, follows VDD through DIBL and
+       costs 2 to 5 mV/V and about 120 ppm/C.
+     - Fails ``line_regulation`` at 125 C
+     - A device held off carries at most 1 % of the current of its node at ff, 125 C, 1.2 V.
+       MS3 becomes a series stack of W/L about 1/150 or a thick-oxide device. Architecture,
+       Section 6.2 (Budgets).
+     - Not run yet. The crossings run at ff, 125 C with the line sweep prints the drain
+       current of MS3. It comes after the reference's layout.
+     - open, not built yet
+   * - R6
+     - ``tc`` at tt with sizes from Eq. (17) as published. The body coefficient of the thick
+       NMOS is 0.34 to 0.43, not eta - 1 = 0.63, and eta is 1.31 for M12 but 1.63 for M13.
+       Solving dVREF/dT = 0 on the published form gives 1000 to 1300 ppm/C.
+     - Fails ``tc_box``
+     - The thick NMOS is characterised against its isolated-well body, the body coefficient
+       and eta are fitted for each device, and dVREF/dT = 0 is solved on the corrected
+       Eq. (17). Architecture, Section 6.3 (Sizing module). Eq. (17) is in Pal and Nagaria,
+       Section 3.2.
+     - Not run yet. The VREF of the sizing at -40 C and 125 C must lie within 2 mV of
+       ngspice at tt. The characterisation benches and the sizing module are not written.
+     - open, not built yet
+   * - R7
+     - Sizing at tt, 27 C to a VREF target of 0.25 to 0.45 V. The zero-TC VREF is about
+       0.17 to 0.29 V, and forcing 0.25 V or more costs 575 to 990 ppm/C in the worst
+       pairings.
+     - Fails ``tc_box``
+     - VREF is the value that dVREF/dT = 0 gives, with a floor of 0.15 V at ff, 125 C to keep
+       M13 saturated. Architecture, Section 6.2 (Budgets).
+     - Not run yet. The sizing prints the zero-TC VREF, and the crossings run prints
+       ``dc.vref_mv`` at ff, 125 C.
+     - open, not built yet
+   * - R8
+     - Sizing check at tt. M1 and M2 share gate, source and body, so they sit in one region
+       and I7/I8 = (K1 K4 K5)/(K2 K3 K6). Eq. (11) holds only for K1 K4 = K2 K3, and
+       Eq. (14), the strong-inversion limit, overstates I8 by 2 to 4 times at a = 0.5 to 0.6.
+       Near that bias a 3 sigma M7-M8 offset at -40 C leaves no operating point.
+     - Breaks the flow, fails ``vref_spread`` and ``startup_mc``
+     - The sizing uses the full loop ratio and an EKV loop solution, keeps
+       a = (K6 K2)/(K5 K9) at 0.3 or less with an existence margin for a 3 sigma offset, and
+       prints Eq. (14) beside the loop with its error. Architecture, Sections 6.1 (Circuit),
+       6.2 (Budgets) and 6.3 (Sizing module). Eqs. (10), (11) and (14) are in Pal and
+       Nagaria, Section 3.1.
+     - Not run yet. Sizing unit tests at a = 0.3 (accepted, within 30 % of ngspice) and
+       a = 0.6 (refused), and a -40 C ``dc`` Monte Carlo in the crossings run that prints
+       the smallest I8.
+     - open, not built yet
+   * - R9
+     - ``supply_current`` at ff. The ff/tt current ratio of the paper is 2.07, so a design
+       drawing 250 nA at tt fails at ff.
+     - Fails ``supply_current``
+     - 130 to 200 nA at tt, at most 420 nA at ff, and 520 nA or more at tt with W9 doubled.
+       Architecture, Section 6.2 (Budgets).
+     - Not run yet. ``signoff sim ... dc --corner ff --schematic``, and the
+       ``triode_w_doubled`` fault must fail ``spec:supply_current``.
+     - open, not built yet
+   * - R10
+     - ``enshift`` in standby with the output stage of the core on the virtual rails and the
+       keeper on the real rails. The conducting output device ties VDDV to VDDH (OUT high) or
+       VSSV to VSS (OUT low), so one SVL is bypassed in each state and leakage falls only
+       about 1.5 times.
+     - Defeats standby, misses the stretch row ``leakage_reduction``
+     - The output stage is a clocked inverter that STBY turns off, and the keeper alone holds
+       OUT. Both virtual rails sit at least 0.15 V from their real rails in standby.
+       Architecture, Section 7 (The enable level shifter). The SVL circuits are in
+       Srivastava et al., Section II.
+     - Not run yet. ``leak`` prints v(VDDV) and v(VSSV) in standby for both states of IN at
+       27 C and 125 C. The ``leak`` bench comes with the level shifter.
+     - open, not built yet
+   * - R11
+     - A change to the characterisation decks, the fits or the kit leaves the committed
+       ``design/vref/sizes.toml`` stale while every check passes. A flow that sized again in
+       CI would overwrite the patched W9 of ``triode_w_doubled``.
+     - Breaks the flow
+     - ``refcells size`` writes ``build/sizing/vref.sizes.toml`` in every CI run,
+       ``[[rebuilt]]`` holds the committed copy equal to it, and the build of a fault runs
+       ``refcells build`` only. Architecture, Sections 2 (Data flow), 6.3 (Sizing module)
+       and 9 (Sign-off configuration).
+     - Not run yet. A copy with one characterisation table changed must fail ``rebuilt``,
+       and ``triode_w_doubled`` must still fail ``spec:supply_current``.
+     - open, not built yet
+   * - R12
+     - Diode-connected thin NMOS at 125 C. At W/L = 0.5 and 10 nA, V_GS = V_DS = 13 mV,
+       where the saturation factor is 0.32. V_GS7 becomes 34 mV instead of 13 mV, and I8
+       about 2.2 times the value of a model fitted at fixed V_DS.
+     - Fails ``tc_box`` and ``line_regulation`` at 125 C
+     - Diode-connected devices are characterised at V_DS = V_GS, and every diode keeps its
+       V_GS at 3 V_T or more at ff, 125 C. Architecture, Sections 6.2 (Budgets) and 6.3
+       (Sizing module).
+     - Not run yet. An operating point at ff, 125 C that prints the V_GS of each diode.
+     - open, not built yet
+   * - C1
+     - Start-up on a slow supply. VDD rises from 0 V to 1.2 V in 100 ms at 27 C. MS2 passes
+       only 1 pF x 12 V/s = 12 pA into the gate of MS3, less than MS1 leaks at V_GS = 0
+       (about 75 pA, a hundredth of the 7.5 nA budget figure for a thin NMOS of W/L = 0.5 at
+       125 C). The gate of M6 is never pulled down and the reference can settle in its
+       zero-current state. The specification's start-up rows ramp in 1 us and all pass.
+     - Blocks sign-off (a dead reference on a slow supply passes every specification row)
+     - The reference must start however slowly VDD rises. A weak static pull-up from VDD to
+       the gate of MS3 is added, which MS1 overrides once I1 flows. The exact circuit is
+       chosen with the netlist. Own binding row ``startup_slow_ramp``. Reference
+       description, Section 5 (Start-up on a slow supply). It changes Architecture,
+       Sections 6.1 (Circuit) and 8 (Benches and figures). The start-up circuit of the
+       paper is in Pal and Nagaria, Section 3.3.
+     - Not run yet. ``startup_slow_ramp`` (in the sign-off configuration, failing with no
+       bench) ramps VDD from 0 V to 0.9 V and 1.2 V in 100 ms at every corner and
+       -40, 27 and 125 C, and allows 100 us from the end of the ramp until VREF stays within
+       1 % of its working-state value. Its ``startup_slow`` bench comes with the reference's
+       netlist.
+     - open, not built yet (pending as ``vref:spec:startup_slow_ramp``)
+   * - C2
+     - Power-up in standby. IN comes from the always-on 0.6 V domain and is valid before
+       VDDH rises. With IN low and VDDH ramped from 0 V with STBY high, the clocked output
+       inverter is off and the bistable keeper alone sits on OUT. Mismatch and coupling
+       choose its state, and OUT can settle high for the whole standby. No specification
+       row ramps VDDH.
+     - Blocks sign-off (wrong control level to the 1.2 V logic during standby)
+     - OUT has a defined level after power-up in standby, either the level of IN or a
+       stated fixed level, chosen once the circuit is drawn. A power-up reset device that
+       forces the keeper there is part of the design. Own binding row that ramps VDDH with
+       STBY high for both states of IN, with Monte Carlo. Level shifter description,
+       Section 4 (Power-up in standby). It changes Architecture, Sections 7 (The enable
+       level shifter) and 8 (Benches and figures). The SVL circuits are in Srivastava et
+       al., Section II.
+     - Not run yet. The power-up row ``powerup_standby`` comes with the level shifter's
+       benches.
+     - open, not built yet (pending as ``enshift:spec:powerup_standby``)

@@ -1,0 +1,92 @@
+# vanilla-refcells
+
+Typed layout primitives for IHP SG13G2, written in Rust. A cell is described once, with its
+ports, nets, devices, shapes and labels, and the same description writes its SPICE
+subcircuit, its GDS (through gds21) and its LEF abstract (through lef21). Finger width,
+channel length, fingers, multiplier and mirror ratio are distinct types that do not convert
+into one another, and a width or length below the device kind's minimum or off the 5 nm grid
+is refused rather than rounded.
+
+The primitives are drawn by the project's own code from the kit's layout rules. No kit PCell
+or macro is copied. The product is proved on two blocks, `vref`, a nanowatt MOS-only
+looped-current-mirror voltage reference after Pal and Nagaria ("A Low-Power Low-Supply MOS-Only
+Subthreshold Voltage Reference for Wide Temperature Range"), and `enshift`, a 0.6 V to 1.2 V
+enable level shifter with SVL standby after Srivastava et al. ("Analysis of Leakage Power
+Suppression Technique for CMOS VCO in 45nm Technology", Section II). Their design
+descriptions are `doc/vref.md` and `doc/enshift.md`.
+
+## 1 State
+
+The typed values, the one description and its three writers, the MOS device for
+sg13_lv_nmos, sg13_lv_pmos and sg13_hv_nmos, and the guard ring are built. Three cells of
+`vref` use them, in plain rows for now.
+
+| Cell | Contents |
+|---|---|
+| `vref_pmirror` | PMOS mirror bank: M3, M4 and MS4 on gate net G3, M6 (diode), M5 (two units), M10, M11 and M15 on G6, every source on VDD, one NWell in a well-tie ring |
+| `vref_nmirror` | M7 (diode) and the four units of M8, whose sources are on VO, in a substrate-tie ring |
+| `vref_hvunit` | One sg13_hv_nmos in a substrate-tie ring, the device kind of M13 |
+
+Their sizes are read from `design/vref/sizes.toml`. Everything that is not built or not met
+yet is listed in `signoff/pending`, which `make test` prints.
+
+## 2 Commands
+
+The two commands are given below. Both run from the project's root.
+
+| Command | What it does |
+|---|---|
+| `make` | Builds every view: `build/spice`, `build/gds` and `build/lef` for every cell, from `refcells build` |
+| `make test` | Runs the unit tests, the KLayout read-back of the GDS and LEF views, and `signoff run signoff/vref.toml` whole, then prints `signoff/pending` |
+
+`refcells build [--sizes FILE] [--out DIR] [CELL ...]` builds the named cells, or all of
+them. An unknown cell or sizes that cannot be read stop it with a message before any file is
+written.
+
+## 3 Tools
+
+The project needs the tools below on the machine.
+
+| Tool | Used for |
+|---|---|
+| Rust (cargo) | The workspace and `refcells` |
+| `signoff` | Sign-off of the cells: the kit's DRC, LVS by Magic and netgen, RC extraction, LEF, the specification rows and the lock |
+| Python with KLayout's `klayout.db` | The read-back tests of the GDS and LEF views |
+| IHP SG13G2 under `$PDK_ROOT` | The kit that `signoff` checks against |
+
+The last line that `signoff run` prints is the verdict. Only SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that everything that failed stands in `signoff/pending` with its reason,
+and is not a sign-off.
+
+`.ci/run` runs CI on a clean checkout. It installs the system packages and the Python module
+that are missing, keeps the Rust crates inside the checkout, works with an empty HOME, and
+calls `make test`, so it fails when `signoff run` fails.
+
+## 4 Crates
+
+The crates of the workspace are listed below.
+
+| Crate | Contents |
+|---|---|
+| `crates/units` | `Nm`, `Width`, `Length`, `Fingers`, `Multiplier`, `Ratio` |
+| `crates/cell` | The cell description and its SPICE, GDS and LEF writers |
+| `crates/sg13g2` | Layer map, rule values, `Mos`, `GuardRing` and the row placer |
+| `crates/blocks` | The cells of the blocks and the sizes they read |
+| `crates/refcells` | The `refcells` command |
+
+gds21 0.2.0 and lef21 0.2.0 are used, the newest releases that the registry serves apart from
+pre-releases. lef21 0.2.0 ends each MACRO line with a semicolon, which LEF readers refuse, so
+the LEF writer writes that line again without it.
+
+The SPICE writer gives a kit device `w` as the finger width times the fingers, with `l` and
+`ng`. A multiplier, on a kit device or on one of the project's own subcircuits, is written as
+repeated instances (`XM8_1` to `XM8_4`) and never as `m=`.
+
+## 5 Limits of the primitives
+
+`Mos` draws fingers of 0.40 um and wider, because a narrower finger needs contacts on a
+widened diffusion, which is not drawn yet. The row placer takes devices of one kind and one
+finger width and refuses nets that would need crossing wires.
+
+The locked limits files `signoff/vref.limits.toml` and `signoff/enshift.limits.toml` are
+unchanged copies, made with `rsync -rl --exclude pending ../shared/lock/ .`.
