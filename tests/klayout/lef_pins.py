@@ -9,10 +9,10 @@ from decimal import Decimal, InvalidOperation
 
 import klayout.db as db
 
+from gdsfile import DBU_UM, InputError, read_layout
+
 TOOL         = "lef_pins"
-DBU_UM       = 0.001
 REPORT_LIMIT = 20
-GDS_HEADER   = b"\x00\x06\x00\x02"
 
 # LEF layer      GDS layer  drawing  pin  text
 LAYER_MAP = {
@@ -26,10 +26,6 @@ LAYER_MAP = {
 BLOCK_WORDS = {"END", "MACRO", "PIN", "PORT", "OBS"}
 
 TOKEN = re.compile(r'"[^"]*"|"|;|#.*|[^\s;"]+')
-
-
-class InputError(Exception):
-    pass
 
 
 # ----------------------------------------------------------------------------
@@ -259,32 +255,6 @@ def read_geometry(tokens, owner, start_line):
 # ----------------------------------------------------------------------------
 # GDS layers
 # ----------------------------------------------------------------------------
-
-def read_layout(path, cell_name):
-    try:
-        with open(path, "rb") as handle:
-            header = handle.read(4)
-    except OSError as error:
-        raise InputError(f"{path}: cannot read GDS: {error}")
-    if header != GDS_HEADER:
-        raise InputError(f"{path}: cannot read GDS: no GDS header record")
-
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except Exception as error:
-        raise InputError(f"{path}: cannot read GDS: {error}")
-
-    if abs(layout.dbu - DBU_UM) > 1e-12:
-        raise InputError(f"{path}: database unit is {layout.dbu} um, "
-                         f"not {DBU_UM} um")
-
-    tops = [cell.name for cell in layout.top_cells()]
-    if cell_name not in tops:
-        raise InputError(f"{path}: no top cell {cell_name} "
-                         f"(top cells: {', '.join(tops) or 'none'})")
-    return layout, layout.cell(cell_name)
-
 
 def flat_shapes(layout, cell, layer, datatype):
     index = layout.find_layer(layer, datatype)
