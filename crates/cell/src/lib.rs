@@ -98,10 +98,6 @@ impl Rect {
     pub fn is_empty(&self) -> bool {
         self.x0 == self.x1 || self.y0 == self.y1
     }
-
-    pub fn area_nm2(&self) -> i64 {
-        self.width().0 * self.height().0
-    }
 }
 
 /// The bounding box of a set of rectangles.
@@ -262,22 +258,6 @@ impl Cell {
         self.instances.push(instance);
     }
 
-    /// Every net named by a port, device terminal or instance connection.
-    pub fn nets(&self) -> Vec<String> {
-        let mut nets: Vec<String> = self.ports.iter().map(|port| port.name.clone()).collect();
-        let inner = self
-            .devices
-            .iter()
-            .flat_map(|device| device.terminals.iter())
-            .chain(self.instances.iter().flat_map(|instance| instance.connections.iter()));
-        for net in inner {
-            if !nets.contains(net) {
-                nets.push(net.clone());
-            }
-        }
-        nets
-    }
-
     pub fn translate(&mut self, by: Point) {
         for shape in &mut self.shapes {
             shape.rect = shape.rect.translated(by);
@@ -349,10 +329,6 @@ impl Library {
 
     pub fn get(&self, name: &str) -> Result<&Cell> {
         self.cells.get(name).ok_or_else(|| CellError(format!("no cell named {name}")))
-    }
-
-    pub fn names(&self) -> impl Iterator<Item = &String> {
-        self.cells.keys()
     }
 
     /// The cell and every cell below it, leaves first.

@@ -40,10 +40,6 @@ impl DeviceKind {
             _ => Oxide::Thin,
         }
     }
-
-    pub fn is_pmos(self) -> bool {
-        self == DeviceKind::LvPmos
-    }
 }
 
 impl fmt::Display for DeviceKind {
@@ -95,8 +91,6 @@ pub struct PlacedUnit {
     pub gate_strip: Rect,
     pub source_straps: Vec<Rect>,
     pub drain_straps: Vec<Rect>,
-    /// Every drawn shape, implants and wells included.
-    pub extent: Rect,
 }
 
 impl Mos {
@@ -187,28 +181,27 @@ impl Mos {
         let width = self.width.nm();
         let length = self.length.nm();
         let fingers = self.fingers.get() as i64;
-        let mut shapes: Vec<(refcells_cell::Layer, Rect)> = Vec::new();
 
         // diffusion
         let activ = at(Nm::ZERO, Nm::ZERO, self.activ_length(), width);
-        shapes.push((ACTIV, activ));
+        cell.rect(ACTIV, activ);
 
         // gate fingers and the contacted bar above the diffusion
         let bar_y0 = width + GATE_BAR_GAP;
         let bar_y1 = bar_y0 + GATE_BAR_HEIGHT;
         for finger in 0..fingers {
             let x = self.gate_x(finger);
-            shapes.push((GATPOLY, at(x, -GATE_ENDCAP, x + length, bar_y0)));
+            cell.rect(GATPOLY, at(x, -GATE_ENDCAP, x + length, bar_y0));
         }
         let bar = at(self.gate_x(0), bar_y0, self.gate_x(fingers - 1) + length, bar_y1);
-        shapes.push((GATPOLY, bar));
+        cell.rect(GATPOLY, bar);
         debug_assert!(GATE_BAR_GAP + CONT_IN_POLY >= POLY_CONT_TO_ACTIV);
         for x in Mos::contact_starts(bar.x0 + CONT_IN_POLY, bar.width() - CONT_IN_POLY * 2) {
             let y = bar.y0 + CONT_IN_POLY;
-            shapes.push((CONT, Rect::new(x, y, x + CONT_SIZE, y + CONT_SIZE)));
+            cell.rect(CONT, Rect::new(x, y, x + CONT_SIZE, y + CONT_SIZE));
         }
         let gate_strip = bar;
-        shapes.push((METAL1.drawing, gate_strip));
+        cell.rect(METAL1.drawing, gate_strip);
 
         // source and drain columns, each under its own strap
         let mut source_straps = Vec::new();
@@ -217,11 +210,11 @@ impl Mos {
             let centre = self.contact_x(region);
             for y in Mos::contact_starts(CONT_IN_ACTIV, width - CONT_IN_ACTIV * 2) {
                 let x = centre - CONT_SIZE.half();
-                shapes.push((CONT, at(x, y, x + CONT_SIZE, y + CONT_SIZE)));
+                cell.rect(CONT, at(x, y, x + CONT_SIZE, y + CONT_SIZE));
             }
             let half = SD_STRAP_WIDTH.half();
             let strap = at(centre - half, STRAP_INSET, centre + half, width - STRAP_INSET);
-            shapes.push((METAL1.drawing, strap));
+            cell.rect(METAL1.drawing, strap);
             if region % 2 == 0 {
                 source_straps.push(strap);
             } else {
@@ -234,21 +227,17 @@ impl Mos {
         match self.kind {
             DeviceKind::LvPmos => {
                 let psd = activ.grown(PSD_AROUND_PACTIV).union(&gates.grown(PSD_AROUND_PGATE));
-                shapes.push((PSD, psd.union(&bar.grown(M1_ENDCAP))));
-                shapes.push((NWELL, activ.grown(NWELL_AROUND_PACTIV).union(&psd)));
+                cell.rect(PSD, psd.union(&bar.grown(M1_ENDCAP)));
+                cell.rect(NWELL, activ.grown(NWELL_AROUND_PACTIV).union(&psd));
             }
             DeviceKind::HvNmos => {
                 let oxide = activ.grown(TGO_AROUND_ACTIV).union(&gates.grown(TGO_AROUND_GATE));
-                shapes.push((THICKGATEOX, oxide.union(&bar)));
+                cell.rect(THICKGATEOX, oxide.union(&bar));
             }
             DeviceKind::LvNmos => {}
         }
 
-        let extent = refcells_cell::bounding_box(shapes.iter().map(|(_, rect)| rect)).expect("shapes");
-        for (layer, rect) in shapes {
-            cell.rect(layer, rect);
-        }
-        PlacedUnit { activ, gate_strip, source_straps, drain_straps, extent }
+        PlacedUnit { activ, gate_strip, source_straps, drain_straps }
     }
 }
 

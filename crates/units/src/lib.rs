@@ -106,10 +106,6 @@ impl Nm {
         self.0 % GRID.0 == 0
     }
 
-    pub fn abs(self) -> Nm {
-        Nm(self.0.abs())
-    }
-
     pub fn min(self, other: Nm) -> Nm {
         Nm(self.0.min(other.0))
     }
