@@ -1,5 +1,5 @@
 # ============================================================================
-# gdsfile.py: GDS layout opened for the read-back checks
+# gdsfile.py: GDS layout opened for the read-back check
 # ============================================================================
 
 import klayout.db as db

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ============================================================================
-# test_readback.py: unit tests of the GDS and LEF read-back scripts
+# test_readback.py: unit tests of the GDS read-back script
 # ============================================================================
 
 import subprocess
@@ -12,10 +12,8 @@ from pathlib import Path
 
 import klayout.db as db
 
-HERE      = Path(__file__).resolve().parent
-LEF_CASES = HERE.parent / "cases" / "lef"
-READBACK  = HERE / "gds_readback.py"
-LEF_PINS  = HERE / "lef_pins.py"
+HERE     = Path(__file__).resolve().parent
+READBACK = HERE / "gds_readback.py"
 
 CELL = "probe_cell"
 
@@ -40,7 +38,7 @@ LABELS = [
     ("B",   10, 25, 2750, 1150),
 ]
 
-# The via pad and the A label sit in subcells, so both scripts must flatten.
+# The via pad and the A label sit in subcells, so the script must flatten.
 # The pad is placed with R90, so its flat position is written out here
 # rather than computed.
 VIA_PAD        = (8, 0, (0, 0, 260, 260))
@@ -53,8 +51,8 @@ BENT_POLYGON = [(3000, 600), (3200, 600), (3200, 900), (3100, 900),
                 (3100, 700), (3000, 700)]
 
 
-def probe_shapes(boundary=BOUNDARY, a_strap=A_STRAP):
-    return [boundary, VSS_RAIL, a_strap, B_STRAP, TOP_RAIL] + PIN_SHAPES
+def probe_shapes(a_strap=A_STRAP):
+    return [BOUNDARY, VSS_RAIL, a_strap, B_STRAP, TOP_RAIL] + PIN_SHAPES
 
 
 # ----------------------------------------------------------------------------
@@ -119,8 +117,6 @@ def build_inputs(folder):
                            labels=LABELS + [("C", 8, 25, 3000, 1800)]),
         "bent":       dict(shapes=probe_shapes(),
                            polygons=[(8, 0, BENT_POLYGON)]),
-        "grown":      dict(shapes=probe_shapes(
-                               boundary=(189, 4, (0, 0, 4005, 2000)))),
         "fine_dbu":   dict(shapes=probe_shapes(), dbu=0.0005),
         "renamed":    dict(shapes=probe_shapes(), top="probe_other"),
     }
@@ -150,120 +146,55 @@ def build_inputs(folder):
 
 READBACK_PASS = (f"gds_readback: {CELL}: 9 shapes on 5 layers, 3 labels "
                  f"and the bounding box match")
-LEF_PASS      = f"lef_pins: {CELL}: size 4 x 2 um and 3 pins match the GDS"
 
-# Each case names a script, its inputs and the exit status it must give,
+# Each case names the script's inputs and the exit status it must give,
 # then text that must appear (stdout for status 0 and 1, stderr for 2).
 # Inputs are written kind:name. Kinds txt and gds are built in the temporary
-# folder, kind lef is a committed case and kind absent is a file never made.
+# folder, and kind absent is a file never made.
 CASES = {
-    # gds_readback
-    "readback_match":          (READBACK, ["txt:good", "gds:good"], 0,
+    "readback_match":          (["txt:good", "gds:good"], 0,
                                 [READBACK_PASS]),
-    "readback_shifted_shape":  (READBACK, ["txt:good", "gds:shifted"], 1,
+    "readback_shifted_shape":  (["txt:good", "gds:shifted"], 1,
                                 ["missing shape 8/0 (500,1000;1500,1300)",
                                  "extra shape 8/0 (505,1000;1505,1300)"]),
-    "readback_extra_shape":    (READBACK, ["txt:good", "gds:extra"], 1,
+    "readback_extra_shape":    (["txt:good", "gds:extra"], 1,
                                 ["extra shape 8/0 (3000,700;3200,900)"]),
-    "readback_extra_limited":  (READBACK, ["txt:good", "gds:crowded"], 1,
+    "readback_extra_limited":  (["txt:good", "gds:crowded"], 1,
                                 ["extra shape 8/0 (0,1400;50,1450)",
                                  "extra: 5 more (25 in all)"]),
-    "readback_missing_label":  (READBACK, ["txt:good", "gds:unlabelled"], 1,
+    "readback_missing_label":  (["txt:good", "gds:unlabelled"], 1,
                                 ["missing label 'B' 10/25 at (2750,1150)"]),
-    "readback_extra_label":    (READBACK, ["txt:good", "gds:stray"], 1,
+    "readback_extra_label":    (["txt:good", "gds:stray"], 1,
                                 ["extra label 'C' 8/25 at (3000,1800)"]),
-    "readback_bent_polygon":   (READBACK, ["txt:good", "gds:bent"], 1,
+    "readback_bent_polygon":   (["txt:good", "gds:bent"], 1,
                                 ["polygon on 8/0 is not a rectangle"]),
-    "readback_duplicate":      (READBACK, ["txt:doubled", "gds:good"], 1,
+    "readback_duplicate":      (["txt:doubled", "gds:good"], 1,
                                 ["missing shape 8/0 (500,1000;1500,1300)"]),
-    "readback_bbox":           (READBACK, ["txt:bbox_off", "gds:good"], 1,
+    "readback_bbox":           (["txt:bbox_off", "gds:good"], 1,
                                 ["bounding box is (0,0;4000,2000), "
                                  "expected (0,0;4000,2005)"]),
-    "readback_bad_keyword":    (READBACK, ["txt:bad_keyword", "gds:good"], 2,
+    "readback_bad_keyword":    (["txt:bad_keyword", "gds:good"], 2,
                                 ["bad_keyword.txt:16: cannot read"]),
-    "readback_bad_count":      (READBACK, ["txt:bad_count", "gds:good"], 2,
+    "readback_bad_count":      (["txt:bad_count", "gds:good"], 2,
                                 ["bad_count.txt:16: cannot read"]),
-    "readback_bad_number":     (READBACK, ["txt:bad_number", "gds:good"], 2,
+    "readback_bad_number":     (["txt:bad_number", "gds:good"], 2,
                                 ["bad_number.txt:16: cannot read"]),
-    "readback_bad_label":      (READBACK, ["txt:bad_label", "gds:good"], 2,
+    "readback_bad_label":      (["txt:bad_label", "gds:good"], 2,
                                 ["bad_label.txt:16: cannot read"]),
-    "readback_two_bbox":       (READBACK, ["txt:two_bbox", "gds:good"], 2,
+    "readback_two_bbox":       (["txt:two_bbox", "gds:good"], 2,
                                 ["two_bbox.txt:16: cannot read"]),
-    "readback_no_bbox":        (READBACK, ["txt:no_bbox", "gds:good"], 2,
+    "readback_no_bbox":        (["txt:no_bbox", "gds:good"], 2,
                                 ["cannot read bbox"]),
-    "readback_missing_txt":    (READBACK, ["absent:expected.txt",
-                                           "gds:good"], 2,
+    "readback_missing_txt":    (["absent:expected.txt", "gds:good"], 2,
                                 ["cannot read expected shapes"]),
-    "readback_missing_gds":    (READBACK, ["txt:good", "absent:cell.gds"], 2,
+    "readback_missing_gds":    (["txt:good", "absent:cell.gds"], 2,
                                 ["cannot read GDS"]),
-    "readback_not_gds":        (READBACK, ["txt:good", "gds:not_gds"], 2,
+    "readback_not_gds":        (["txt:good", "gds:not_gds"], 2,
                                 ["cannot read GDS"]),
-    "readback_wrong_top":      (READBACK, ["txt:good", "gds:renamed"], 2,
+    "readback_wrong_top":      (["txt:good", "gds:renamed"], 2,
                                 [f"no top cell {CELL}"]),
-    "readback_fine_dbu":       (READBACK, ["txt:good", "gds:fine_dbu"], 2,
+    "readback_fine_dbu":       (["txt:good", "gds:fine_dbu"], 2,
                                 ["database unit"]),
-
-    # lef_pins
-    "lef_match":               (LEF_PINS, ["lef:probe_cell", "gds:good"], 0,
-                                [LEF_PASS]),
-    "lef_size_wide":           (LEF_PINS, ["lef:size_wide", "gds:good"], 1,
-                                ["SIZE 4.005 BY 2 differs"]),
-    "lef_size_narrow":         (LEF_PINS, ["lef:size_narrow", "gds:good"], 1,
-                                ["SIZE 3.995 BY 2 differs"]),
-    "lef_size_tall":           (LEF_PINS, ["lef:size_tall", "gds:good"], 1,
-                                ["SIZE 4 BY 2.005 differs"]),
-    "lef_size_short":          (LEF_PINS, ["lef:size_short", "gds:good"], 1,
-                                ["SIZE 4 BY 1.995 differs"]),
-    "lef_size_swapped":        (LEF_PINS, ["lef:size_swapped", "gds:good"], 1,
-                                ["SIZE 2 BY 4 differs"]),
-    "lef_gds_grown":           (LEF_PINS, ["lef:probe_cell", "gds:grown"], 1,
-                                ["bounding box 4.005 BY 2"]),
-    "lef_origin":              (LEF_PINS, ["lef:origin_offset", "gds:good"], 1,
-                                ["ORIGIN is 0.1 0"]),
-    "lef_pin_off_metal":       (LEF_PINS, ["lef:pin_off_metal", "gds:good"], 1,
-                                ["PIN A RECT (0.5 1 1.505 1.3)",
-                                 "is not covered by Metal1"]),
-    "lef_pin_other_net":       (LEF_PINS, ["lef:pin_swapped_nets",
-                                           "gds:good"], 1,
-                                ["holds the label VSS of another net",
-                                 "holds the label A of another net"]),
-    "lef_pin_wrong_layer":     (LEF_PINS, ["lef:pin_wrong_layer",
-                                           "gds:good"], 1,
-                                ["is not covered by Metal2",
-                                 "no label A on 10/25",
-                                 "lies under no Metal1 PIN or OBS RECT"]),
-    "lef_pin_metal3":          (LEF_PINS, ["lef:pin_metal3", "gds:good"], 1,
-                                ["layer Metal3 is not in the layer map"]),
-    "lef_metal_uncovered":     (LEF_PINS, ["lef:obs_missing_via",
-                                           "gds:good"], 1,
-                                ["metal 8/0 (2.5 0.5 2.76 0.76) lies under "
-                                 "no Metal1 PIN or OBS RECT"]),
-    "lef_stray_label":         (LEF_PINS, ["lef:probe_cell", "gds:stray"], 1,
-                                ["label C on 8/25 at (3 1.8) names no PIN"]),
-    "lef_missing_label":       (LEF_PINS, ["lef:probe_cell",
-                                           "gds:unlabelled"], 1,
-                                ["no label B on 10/25"]),
-    "lef_rect_three_numbers":  (LEF_PINS, ["lef:rect_three_numbers",
-                                           "gds:good"], 2,
-                                ["RECT has 3 values"]),
-    "lef_macro_no_end":        (LEF_PINS, ["lef:macro_no_end", "gds:good"], 2,
-                                ["END probe_cell missing"]),
-    "lef_pin_no_end":          (LEF_PINS, ["lef:pin_no_end", "gds:good"], 2,
-                                ["PIN B, END B missing"]),
-    "lef_port_polygon":        (LEF_PINS, ["lef:port_polygon", "gds:good"], 2,
-                                ["POLYGON"]),
-    "lef_size_half_nm":        (LEF_PINS, ["lef:size_half_nm", "gds:good"], 2,
-                                ["not a whole number of nanometres"]),
-    "lef_size_missing":        (LEF_PINS, ["lef:size_missing", "gds:good"], 2,
-                                ["has no SIZE"]),
-    "lef_macro_missing":       (LEF_PINS, ["lef:macro_other", "gds:good"], 2,
-                                [f"no MACRO {CELL}"]),
-    "lef_missing_lef":         (LEF_PINS, ["absent:cell.lef", "gds:good"], 2,
-                                ["cannot read LEF"]),
-    "lef_missing_gds":         (LEF_PINS, ["lef:probe_cell", "absent:cell.gds"], 2,
-                                ["cannot read GDS"]),
-    "lef_wrong_top":           (LEF_PINS, ["lef:probe_cell", "gds:renamed"], 2,
-                                [f"no top cell {CELL}"]),
 }
 
 
@@ -271,7 +202,7 @@ CASES = {
 # Runner
 # ----------------------------------------------------------------------------
 
-class ReadbackScripts(unittest.TestCase):
+class ReadbackScript(unittest.TestCase):
     @classmethod
     def setUpClass(cls):
         cls.folder = tempfile.TemporaryDirectory()
@@ -280,15 +211,13 @@ class ReadbackScripts(unittest.TestCase):
 
         def resolve(argument):
             kind, name = argument.split(":")
-            if kind == "lef":
-                return str(LEF_CASES / f"{name}.lef")
             if kind == "absent":
                 return str(folder / "absent" / name)
             return str(folder / f"{name}.{kind}")
 
         def run(case):
-            script, inputs, _, _ = case
-            command = [sys.executable, str(script)]
+            inputs, _, _ = case
+            command = [sys.executable, str(READBACK)]
             command += [resolve(argument) for argument in inputs] + [CELL]
             return subprocess.run(command, capture_output=True, text=True,
                                   timeout=60)
@@ -302,22 +231,8 @@ class ReadbackScripts(unittest.TestCase):
     def tearDownClass(cls):
         cls.folder.cleanup()
 
-    def test_every_lef_case_is_run(self):
-        used = set()
-        for _, inputs, _, _ in CASES.values():
-            used |= {argument[len("lef:"):] for argument in inputs
-                     if argument.startswith("lef:")}
-        committed = {path.stem for path in LEF_CASES.glob("*.lef")}
-        self.assertEqual(committed, used)
-
-    def test_lef_cases_open_with_a_comment(self):
-        for path in sorted(LEF_CASES.glob("*.lef")):
-            with self.subTest(case=path.name):
-                first = path.read_text().splitlines()[0]
-                self.assertTrue(first.startswith("# "), first)
-
     def check_case(self, name):
-        _, _, status, fragments = CASES[name]
+        _, status, fragments = CASES[name]
         result = self.results[name]
         shown = f"\nstdout:\n{result.stdout}\nstderr:\n{result.stderr}"
 
@@ -330,14 +245,13 @@ class ReadbackScripts(unittest.TestCase):
             self.assertEqual(result.stdout.strip(), fragments[0], shown)
         else:
             self.assertNotIn(READBACK_PASS, result.stdout, shown)
-            self.assertNotIn(LEF_PASS, result.stdout, shown)
 
 
 def add_case(name):
     def test(self):
         self.check_case(name)
     test.__name__ = f"test_{name}"
-    setattr(ReadbackScripts, test.__name__, test)
+    setattr(ReadbackScript, test.__name__, test)
 
 
 for case_name in CASES:

@@ -191,6 +191,16 @@ mod tests {
         assert!(write(&library, "bare", &[METAL1]).unwrap_err().0.contains("port B"));
     }
 
+    #[test]
+    fn empty_description_fails() {
+        let mut library = Library::new();
+        let mut cell = crate::Cell::new("empty");
+        cell.port("A", PortUse::Signal);
+        library.add(cell).unwrap();
+        let error = write(&library, "empty", &[METAL1]).unwrap_err();
+        assert_eq!(error.0, "cell empty has no shapes");
+    }
+
     trait FromText {
         fn from_str_for_tests(text: &str) -> LefLibrary;
     }

@@ -1,5 +1,5 @@
 // ============================================================================
-// build.rs: refcells build on good and bad inputs, views read back
+// build.rs: refcells build on good and bad inputs, GDS read back
 // ============================================================================
 
 use std::fmt::Write;
@@ -93,7 +93,7 @@ fn unknown_option_fails() {
 }
 
 // ----------------------------------------------------------------------------
-// Views read back by KLayout
+// GDS read back by KLayout
 // ----------------------------------------------------------------------------
 
 /// What the GDS must hold, from the description alone: every drawn shape,
@@ -127,7 +127,7 @@ fn python(script: &str, args: &[&Path], name: &str) -> Output {
 }
 
 #[test]
-fn gds_and_lef_read_back() {
+fn gds_reads_back() {
     let folder = scratch("readback");
     let output = refcells(&["build", "--sizes", &sizes_path(), "--out", "views"], &folder);
     assert!(output.status.success(), "{}", stderr(&output));
@@ -139,15 +139,10 @@ fn gds_and_lef_read_back() {
         let table = folder.join(format!("{name}.expected"));
         std::fs::write(&table, expected(&library, name)).unwrap();
         let gds = folder.join("views/gds").join(format!("{name}.gds"));
-        let lef = folder.join("views/lef").join(format!("{name}.lef"));
 
-        let gds_check = python("gds_readback.py", &[&table, &gds], name);
-        let report = String::from_utf8_lossy(&gds_check.stdout);
-        assert!(gds_check.status.success(), "{name}: {report}{}", stderr(&gds_check));
+        let check = python("gds_readback.py", &[&table, &gds], name);
+        let report = String::from_utf8_lossy(&check.stdout);
+        assert!(check.status.success(), "{name}: {report}{}", stderr(&check));
         assert!(report.contains("match"), "{report}");
-
-        let lef_check = python("lef_pins.py", &[&lef, &gds], name);
-        let report = String::from_utf8_lossy(&lef_check.stdout);
-        assert!(lef_check.status.success(), "{name}: {report}{}", stderr(&lef_check));
     }
 }

@@ -7,7 +7,7 @@
 //! Every quantity is its own type and none converts into another, so a
 //! mirror ratio cannot be passed where a finger width is expected:
 //!
-//! ```compile_fail
+//! ```compile_fail,E0308
 //! use refcells_units::{Ratio, Width};
 //! fn finger(_: Width) {}
 //! finger(Ratio::new(1, 4).unwrap());
@@ -15,7 +15,7 @@
 //!
 //! and a channel length cannot stand for a width:
 //!
-//! ```compile_fail
+//! ```compile_fail,E0308
 //! use refcells_units::{Length, Oxide, Width};
 //! fn finger(_: Width) {}
 //! finger(Length::from_um(10.0, Oxide::Thin).unwrap());

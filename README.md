@@ -37,7 +37,7 @@ The two commands are given below. Both run from the project's root.
 | Command | What it does |
 |---|---|
 | `make` | Builds every view: `build/spice`, `build/gds` and `build/lef` for every cell, from `refcells build` |
-| `make test` | Runs the unit tests, the KLayout read-back of the GDS and LEF views, and `signoff run signoff/vref.toml` whole, then prints `signoff/pending` |
+| `make test` | Runs the unit tests, the doctests of `refcells-units` with their error codes checked, the KLayout read-back of the GDS views, and `signoff run signoff/vref.toml` whole, then prints `signoff/pending` |
 
 `refcells build [--sizes FILE] [--out DIR] [CELL ...]` builds the named cells, or all of
 them. An unknown cell or sizes that cannot be read stop it with a message before any file is
@@ -50,8 +50,9 @@ The project needs the tools below on the machine.
 | Tool | Used for |
 |---|---|
 | Rust (cargo) | The workspace and `refcells` |
-| `signoff` | Sign-off of the cells: the kit's DRC, LVS by Magic and netgen, RC extraction, LEF, the specification rows and the lock |
-| Python with KLayout's `klayout.db` | The read-back tests of the GDS and LEF views |
+| `signoff` | Sign-off of the cells: the kit's DRC, LVS by Magic and netgen, RC extraction, the LEF abstracts against their layouts, the specification rows and the lock |
+| Python with KLayout's `klayout.db` | The read-back test of the GDS views |
+| `patch` | Applies the deliberate test bugs of `tests/faults/` to a copy |
 | IHP SG13G2 under `$PDK_ROOT` | The kit that `signoff` checks against |
 
 The last line that `signoff run` prints is the verdict. Only SIGNOFF PASS is signed off.
@@ -77,6 +78,15 @@ The crates of the workspace are listed below.
 gds21 0.2.0 and lef21 0.2.0 are used, the newest releases that the registry serves apart from
 pre-releases. lef21 0.2.0 ends each MACRO line with a semicolon, which LEF readers refuse, so
 the LEF writer writes that line again without it.
+
+The LEF abstracts are judged against their layouts by `signoff run` alone (its `lef` check),
+and the project has no LEF test of its own. The written GDS is read back with KLayout and
+compared with the cell description, which signoff does not do.
+
+The `compile_fail` doctests of `crates/units` name the error that they must give (E0308, a
+mismatched type). Stable rustdoc checks that code only when it takes itself for a nightly
+build, so `make test` runs those doctests again with `RUSTC_BOOTSTRAP=1`. It also applies
+`tests/faults/ratio_misspelt.patch` to a copy, whose misspelt example must fail there.
 
 The SPICE writer gives a kit device `w` as the finger width times the fingers, with `l` and
 `ng`. A multiplier, on a kit device or on one of the project's own subcircuits, is written as
