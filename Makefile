@@ -2,11 +2,13 @@
 # Makefile: views, tests and sign-off of the cells
 # ============================================================================
 
+.DELETE_ON_ERROR:
+
 CARGO    ?= cargo
 PYTHON   ?= $(or $(PYTHON_EXE),python3)
 REFCELLS := target/debug/refcells
 
-.PHONY: all views test unit doctest doctest-fault signoff clean
+.PHONY: all views test unit doctest doctest-fault signoff review clean
 
 all: views
 
@@ -55,6 +57,21 @@ signoff: views
 	exit $$status
 
 test: unit signoff
+
+# ----------------------------------------------------------------------------
+# Review runs, outside CI
+# ----------------------------------------------------------------------------
+
+SPICEINIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit
+REVIEW    := $(basename $(notdir $(wildcard benches/review/*.sp)))
+
+review: $(REVIEW:%=build/review/%/run.out)
+
+build/review/%/run.out: benches/review/%.sp
+	mkdir -p $(@D)
+	cp $< $(SPICEINIT) $(@D)/
+	cd $(@D) && PDK=ihp-sg13g2 ngspice -b $(notdir $<) > run.out 2>&1
+	grep -E '^[a-z0-9_]+ = ' $@
 
 clean:
 	rm -rf build

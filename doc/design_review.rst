@@ -12,15 +12,15 @@ Design review
 Rows R1 to R12 are the findings of the design review of the architecture (Section 2,
 Findings), held before design work began. Each of them changed the architecture, and the row
 gives the section that carries the fix. Rows C1 and C2 come from a second reading of the
-architecture, with nothing simulated. Their rules stand in the design descriptions of the two
-blocks, because the architecture does not carry them yet.
+architecture. Their rules stand in the architecture and in the design descriptions of the two
+blocks.
 
-No test or run named in this table exists yet. The typed values, the writers, the MOS and
-guard-ring primitives and three first cells of the reference are built: the PMOS mirror bank
-(``vref_pmirror``), the M7-M8 pair (``vref_nmirror``) and a single thick-oxide NMOS
-(``vref_hvunit``). The reference's netlist, the characterisation benches, the sizing
-module, the specification benches, the faults, the crossings run and the whole level shifter
-come later, so every row is open.
+Apart from the leakage run of C1, no test or run named in this table exists yet. The typed
+values, the writers, the MOS and guard-ring primitives and three first cells of the reference
+are built: the PMOS mirror bank (``vref_pmirror``), the M7-M8 pair (``vref_nmirror``) and a
+single thick-oxide NMOS (``vref_hvunit``). The reference's netlist, the characterisation
+benches, the sizing module, the specification benches, the faults, the crossings run and the
+whole level shifter come later, so every row is open.
 
 2 Documents cited
 =================
@@ -215,7 +215,11 @@ section that holds it, the test or run that must cover it, and its status.
        description, Section 5 (Start-up on a slow supply). It changes Architecture,
        Sections 6.1 (Circuit) and 8 (Benches and figures). The start-up circuit of the
        paper is in Pal and Nagaria, Section 3.3.
-     - Not run yet. ``startup_slow_ramp`` (in the sign-off configuration, failing with no
+     - ``make review`` runs ``benches/review/startup_leak.sp``, an operating point of one
+       sg13_lv_nmos of W/L = 0.5/1 um at V_GS = 0 and V_DS = 1.2 V at tt. On 2026-12-25 it
+       printed 2.4 pA at -40 C, 131 pA at 27 C and 6.3 nA at 125 C, against a kick of 12 pA,
+       so the case holds at 27 C and 125 C for that size of MS1. The reference itself has not
+       been simulated. ``startup_slow_ramp`` (in the sign-off configuration, failing with no
        bench) ramps VDD from 0 V to 0.9 V and 1.2 V in 100 ms at every corner and
        -40, 27 and 125 C, and allows 100 us from the end of the ramp until VREF stays within
        1 % of its working-state value. Its ``startup_slow`` bench comes with the reference's

@@ -65,10 +65,12 @@ benches start from a `.nodeset` of the working state.
 ## 5 Start-up on a slow supply
 
 The reference must start however slowly VDD rises. On a ramp from 0 V to 1.2 V in 100 ms, MS2
-(taken as 1 pF) passes 1 pF x 12 V/s = 12 pA into the gate of MS3, less than MS1 leaks at V_GS = 0 (about
-75 pA at 27 C, a hundredth of the 7.5 nA of a thin NMOS of W/L = 0.5 at 125 C). The gate of
-MS3 stays near 0 V, M6 is never kicked, and the reference can remain in its zero-current state.
-The specification's start-up rows ramp VDD in 1 us and do not see this.
+(taken as 1 pF) passes 1 pF x 12 V/s = 12 pA into the gate of MS3. At tt, a thin NMOS of
+W/L = 0.5/1 um held off at 1.2 V leaks 131 pA at 27 C and 6.3 nA at 125 C, more than that
+kick, and 2.4 pA at -40 C (`make review`, `benches/review/startup_leak.sp`, run on
+2026-12-25). With MS1 of that size the gate of MS3 stays near 0 V, M6 is never kicked, and the
+reference can remain in its zero-current state. The specification's start-up rows ramp VDD in
+1 us and do not see this.
 
 The start-up circuit therefore contains a weak static pull-up from VDD to the gate of MS3,
 which MS1 overrides once I1 flows. It must be weak enough for MS3 to meet the 1 % rule of
