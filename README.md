@@ -43,6 +43,10 @@ The two commands are given below. Both run from the project's root.
 them. An unknown cell or sizes that cannot be read stop it with a message before any file is
 written.
 
+`make review` runs the decks of `benches/review/` outside CI, each in its own folder under
+`build/review/`, and prints their figures. They are the review runs that
+`doc/design_review.rst` cites.
+
 ## 3 Tools
 
 The project needs the tools below on the machine.
@@ -53,6 +57,7 @@ The project needs the tools below on the machine.
 | `signoff` | Sign-off of the cells: the kit's DRC, LVS by Magic and netgen, RC extraction, the LEF abstracts against their layouts, the specification rows and the lock |
 | Python with KLayout's `klayout.db` | The read-back test of the GDS views |
 | `patch` | Applies the deliberate test bugs of `tests/faults/` to a copy |
+| ngspice | The review runs of `benches/review/` |
 | IHP SG13G2 under `$PDK_ROOT` | The kit that `signoff` checks against |
 
 The last line that `signoff run` prints is the verdict. Only SIGNOFF PASS is signed off.
