@@ -8,7 +8,7 @@ CARGO    ?= cargo
 PYTHON   ?= $(or $(PYTHON_EXE),python3)
 REFCELLS := target/debug/refcells
 
-.PHONY: all views test unit doctest doctest-fault signoff review clean
+.PHONY: all views char sizes test unit doctest doctest-fault signoff review clean
 
 all: views
 
@@ -21,10 +21,41 @@ views:
 	$(REFCELLS) build
 
 # ----------------------------------------------------------------------------
+# Characterisation and sizing
+# ----------------------------------------------------------------------------
+
+SPICEINIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit
+KINDS     := lv_nmos lv_nmos_narrow lv_pmos hv_nmos
+CORNERS   := tt ff ss fs sf
+TABLES    := $(foreach kind,$(KINDS),$(foreach corner,$(CORNERS),build/char/$(kind)-$(corner)/table.txt))
+
+# Two runs at a time, one thread each.
+char:
+	$(MAKE) --no-print-directory -j2 $(TABLES)
+
+# One folder for each device kind and corner, named KIND-CORNER.
+.SECONDEXPANSION:
+build/char/%/table.txt: benches/char/$$(firstword $$(subst -, ,$$*)).sp
+	rm -rf $(@D) && mkdir -p $(@D)
+	cp $< $(SPICEINIT) $(@D)/
+	corner=$(lastword $(subst -, ,$*)); \
+	printf '.lib cornerMOSlv.lib mos_%s\n.lib cornerMOShv.lib mos_%s\n' $$corner $$corner > $(@D)/corner.inc
+	cd $(@D) && PDK=ihp-sg13g2 ngspice -b $(notdir $<) > run.log 2>&1
+	! grep -i -m1 'error' $(@D)/run.log
+
+sizes: build/sizing/vref.sizes.toml
+
+build/sizing/vref.sizes.toml: $(TABLES) FORCE
+	$(CARGO) build --locked --bin refcells
+	$(REFCELLS) size --char build/char --out $@
+
+FORCE:
+
+# ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 
-unit: views doctest doctest-fault
+unit: views char doctest doctest-fault
 	$(CARGO) test --workspace --locked
 	$(PYTHON) -m unittest discover -s tests/klayout
 
@@ -51,7 +82,7 @@ doctest-fault:
 
 # The pending list is printed whatever the verdict, and the verdict's status
 # is what make returns.
-signoff: views
+signoff: views sizes
 	@status=0; signoff run signoff/vref.toml || status=$$?; \
 	echo; echo "Open items (signoff/pending):"; grep -v '^#' signoff/pending | grep -v '^$$'; \
 	exit $$status
@@ -62,7 +93,6 @@ test: unit signoff
 # Review runs, outside CI
 # ----------------------------------------------------------------------------
 
-SPICEINIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit
 REVIEW    := $(basename $(notdir $(wildcard benches/review/*.sp)))
 
 review: $(REVIEW:%=build/review/%/run.out)

@@ -54,9 +54,9 @@ pub fn pmirror(sizes: &Sizes) -> Result<Cell> {
     Ok(finish(cell))
 }
 
-/// M7 diode and the four units of M8 with their sources on VO.
+/// M7 diode and M8 with its sources on VO, thick-oxide units.
 pub fn nmirror(sizes: &Sizes) -> Result<Cell> {
-    use DeviceKind::LvNmos as N;
+    use DeviceKind::HvNmos as N;
     let row = Row {
         devices: vec![
             device(sizes, "M7", N, ["G7", "G7", "VSS", "VSS"])?,
@@ -70,10 +70,11 @@ pub fn nmirror(sizes: &Sizes) -> Result<Cell> {
     Ok(finish(cell))
 }
 
-/// One thick-oxide NMOS in a substrate ring, the device kind of M13.
+/// One unit device of M13's stack in a substrate ring.
 pub fn hvunit(sizes: &Sizes) -> Result<Cell> {
+    let terminals = Terminals { drain: "D".into(), gate: "G".into(), source: "S".into(), bulk: "VSS".into() };
     let row = Row {
-        devices: vec![device(sizes, "M13", DeviceKind::HvNmos, ["D", "G", "S", "VSS"])?],
+        devices: vec![RowDevice { mos: sizes.unit("M13", DeviceKind::HvNmos)?, terminals }],
         ring: GuardRing::new(Tie::Substrate, "VSS"),
     };
     let mut cell = Cell::new("vref_hvunit");

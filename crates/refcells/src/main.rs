@@ -8,8 +8,10 @@ use std::process::ExitCode;
 use refcells_blocks::{Sizes, CELLS, VREF_SIZES};
 use refcells_cell::{gds, lef, spice, Library};
 use refcells_sg13g2::layers::ROUTING;
+use refcells_sizing::sizes;
+use refcells_sizing::vref::{self, Characterisation};
 
-const USAGE: &str = "usage: refcells build [--sizes FILE] [--out DIR] [CELL ...]";
+const USAGE: &str = "usage: refcells build [--sizes FILE] [--out DIR] [CELL ...]\n       refcells size [--char DIR] [--out FILE]";
 
 struct BuildOptions {
     sizes: PathBuf,
@@ -79,10 +81,34 @@ fn build(args: &[String]) -> Result<(), String> {
     Ok(())
 }
 
+/// Sizes from the characterisation tables, with the report beside them.
+fn size(args: &[String]) -> Result<(), String> {
+    let mut tables = PathBuf::from("build/char");
+    let mut out = PathBuf::from("build/sizing/vref.sizes.toml");
+    let mut rest = args.iter();
+    while let Some(arg) = rest.next() {
+        match arg.as_str() {
+            "--char" => tables = rest.next().ok_or("--char needs a folder")?.into(),
+            "--out" => out = rest.next().ok_or("--out needs a file")?.into(),
+            other => return Err(format!("unknown argument {other}\n{USAGE}")),
+        }
+    }
+    let characterisation = Characterisation::load(&tables).map_err(|error| error.to_string())?;
+    let sizing = vref::size(&characterisation).map_err(|error| error.to_string())?;
+    let report = vref::report(&sizing, &characterisation);
+    let text = sizes::write(&sizing.choice.devices());
+    let report_path = out.with_file_name("vref.report.md");
+    write(&[(out.clone(), text.into_bytes()), (report_path.clone(), report.clone().into_bytes())])?;
+    print!("{report}");
+    println!("\nwrote {}\nwrote {}", out.display(), report_path.display());
+    Ok(())
+}
+
 fn main() -> ExitCode {
     let args: Vec<String> = std::env::args().skip(1).collect();
     let result = match args.first().map(String::as_str) {
         Some("build") => build(&args[1..]),
+        Some("size") => size(&args[1..]),
         _ => Err(USAGE.to_string()),
     };
     match result {

@@ -74,7 +74,7 @@ fn garbled_sizes_fail_and_write_nothing() {
     let cases = [
         ("unreadable.toml", text.replacen("width_um  = 1.0", "width_um  = \"one\"", 1)),
         ("no_m8.toml", text.replace("[M8]", "[M8X]")),
-        ("off_grid.toml", text.replacen("length_um = 10.0", "length_um = 10.002", 1)),
+        ("off_grid.toml", text.replacen("length_um = 4.0", "length_um = 4.002", 1)),
     ];
     for (name, body) in cases {
         std::fs::write(folder.join(name), body).unwrap();

@@ -110,11 +110,14 @@ impl Row {
             }
         }
 
-        // one pSD over the row, so that no gap between units falls under pSD.b
-        let implants: Vec<Rect> =
-            cell.shapes[first_shape..].iter().filter(|s| s.layer == PSD).map(|s| s.rect).collect();
-        if !implants.is_empty() {
-            cell.rect(PSD, span(&implants));
+        // one pSD and one ThickGateOx over the row, so that no gap between
+        // units falls under pSD.b or TGO.e
+        for layer in [PSD, THICKGATEOX] {
+            let pieces: Vec<Rect> =
+                cell.shapes[first_shape..].iter().filter(|s| s.layer == layer).map(|s| s.rect).collect();
+            if !pieces.is_empty() {
+                cell.rect(layer, span(&pieces));
+            }
         }
 
         // gates of neighbours on one net
@@ -289,6 +292,29 @@ mod tests {
         for shape in cell.shapes.iter().filter(|s| s.layer == ACTIV) {
             assert!(hole.contains(&shape.rect) || ring.outer.contains(&shape.rect));
         }
+    }
+
+    #[test]
+    fn thick_row_has_one_oxide_over_every_unit() {
+        let mut row = pair();
+        for device in &mut row.devices {
+            let mos = &device.mos;
+            device.mos = Mos::new(
+                &mos.name,
+                DeviceKind::HvNmos,
+                Width::from_um(1.0, Oxide::Thick).unwrap(),
+                Length::from_um(4.0, Oxide::Thick).unwrap(),
+                mos.fingers,
+                mos.multiplier,
+            )
+            .unwrap();
+        }
+        let mut cell = Cell::new("thick");
+        row.draw(&mut cell, &PORTS).unwrap();
+        let oxide: Vec<Rect> = cell.shapes.iter().filter(|s| s.layer == THICKGATEOX).map(|s| s.rect).collect();
+        let whole = span(&oxide);
+        assert!(oxide.contains(&whole), "no ThickGateOx spans the five units");
+        assert_eq!(oxide.len(), 5 + 1);
     }
 
     #[test]

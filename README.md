@@ -18,17 +18,18 @@ descriptions are `doc/vref.md` and `doc/enshift.md`.
 ## 1 State
 
 The typed values, the one description and its three writers, the MOS device for
-sg13_lv_nmos, sg13_lv_pmos and sg13_hv_nmos, and the guard ring are built. Three cells of
-`vref` use them, in plain rows for now.
+sg13_lv_nmos, sg13_lv_pmos and sg13_hv_nmos, the guard ring and the sizing of `vref` are
+built. Three cells of `vref` use them, in plain rows for now.
 
 | Cell | Contents |
 |---|---|
-| `vref_pmirror` | PMOS mirror bank: M3, M4 and MS4 on gate net G3, M6 (diode), M5 (two units), M10, M11 and M15 on G6, every source on VDD, one NWell in a well-tie ring |
-| `vref_nmirror` | M7 (diode) and the four units of M8, whose sources are on VO, in a substrate-tie ring |
-| `vref_hvunit` | One sg13_hv_nmos in a substrate-tie ring, the device kind of M13 |
+| `vref_pmirror` | PMOS mirror bank: M3, M4 and MS4 on gate net G3, M6 (diode), M5, M10, M11 and M15 on G6, every source on VDD, one NWell in a well-tie ring |
+| `vref_nmirror` | M7 (diode) and M8, thick-oxide units, with M8's sources on VO, in a substrate-tie ring |
+| `vref_hvunit` | One unit of M13's stack, an sg13_hv_nmos, in a substrate-tie ring |
 
-Their sizes are read from `design/vref/sizes.toml`. Everything that is not built or not met
-yet is listed in `signoff/pending`, which `make test` prints.
+Their sizes are read from `design/vref/sizes.toml`, which `refcells size` generates from the
+characterisation of the kit's devices (`doc/sizing.md`). Everything that is not built or not
+met yet is listed in `signoff/pending`, which `make test` prints.
 
 ## 2 Commands
 
@@ -37,11 +38,18 @@ The two commands are given below. Both run from the project's root.
 | Command | What it does |
 |---|---|
 | `make` | Builds every view: `build/spice`, `build/gds` and `build/lef` for every cell, from `refcells build` |
-| `make test` | Runs the unit tests, the doctests of `refcells-units` with their error codes checked, the KLayout read-back of the GDS views, and `signoff run signoff/vref.toml` whole, then prints `signoff/pending` |
+| `make test` | Characterises the devices, runs the unit tests (the sizing's against fresh ngspice runs among them), the doctests of `refcells-units` with their error codes checked, the KLayout read-back of the GDS views, `refcells size`, and `signoff run signoff/vref.toml` whole, then prints `signoff/pending` |
 
 `refcells build [--sizes FILE] [--out DIR] [CELL ...]` builds the named cells, or all of
 them. An unknown cell or sizes that cannot be read stop it with a message before any file is
 written.
+
+`make char` runs the decks of `benches/char/` for every device kind and process corner, each
+in its own folder `build/char/KIND-CORNER/`, two at a time with one thread each. `make sizes`
+then runs `refcells size [--char DIR] [--out FILE]`, which fits the tables and writes
+`build/sizing/vref.sizes.toml` with its report `build/sizing/vref.report.md`. Signoff's
+`rebuilt` check holds `design/vref/sizes.toml` equal to it, so after a change to the decks,
+the fits or the kit the new file is copied over the committed one.
 
 `make review` runs the decks of `benches/review/` outside CI, each in its own folder under
 `build/review/`, and prints their figures. They are the review runs that
@@ -57,7 +65,7 @@ The project needs the tools below on the machine.
 | `signoff` | Sign-off of the cells: the kit's DRC, LVS by Magic and netgen, RC extraction, the LEF abstracts against their layouts, the specification rows and the lock |
 | Python with KLayout's `klayout.db` | The read-back test of the GDS views |
 | `patch` | Applies the deliberate test bugs of `tests/faults/` to a copy |
-| ngspice | The review runs of `benches/review/` |
+| ngspice | The characterisation decks, the sizing's tests and the review runs of `benches/review/` |
 | IHP SG13G2 under `$PDK_ROOT` | The kit that `signoff` checks against |
 
 The last line that `signoff run` prints is the verdict. Only SIGNOFF PASS is signed off.
@@ -77,6 +85,7 @@ The crates of the workspace are listed below.
 | `crates/units` | `Nm`, `Width`, `Length`, `Fingers`, `Multiplier`, `Ratio` |
 | `crates/cell` | The cell description and its SPICE, GDS and LEF writers |
 | `crates/sg13g2` | Layer map, rule values, `Mos`, `GuardRing` and the row placer |
+| `crates/sizing` | Characterisation tables, subthreshold and EKV fits, Eqs. (11), (14) and (17), the loop and the dVREF/dT = 0 solver, the budgets |
 | `crates/blocks` | The cells of the blocks and the sizes they read |
 | `crates/refcells` | The `refcells` command |
 
@@ -101,7 +110,8 @@ repeated instances (`XM8_1` to `XM8_4`) and never as `m=`.
 
 `Mos` draws fingers of 0.40 um and wider, because a narrower finger needs contacts on a
 widened diffusion, which is not drawn yet. The row placer takes devices of one kind and one
-finger width and refuses nets that would need crossing wires.
+finger width, refuses nets that would need crossing wires, and does not draw series stacks.
+The cells therefore refuse a stacked device, and `vref_hvunit` draws one unit of M13.
 
 The locked limits files `signoff/vref.limits.toml` and `signoff/enshift.limits.toml` are
 unchanged copies, made with `rsync -rl --exclude pending ../shared/lock/ .`.

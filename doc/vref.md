@@ -12,9 +12,10 @@ Subthreshold Voltage Reference for Wide Temperature Range", Sections 3.1 to 3.3)
 generator sets a bias current I8 that does not depend on VDD, and an active load turns I8 into
 VREF, the difference of the gate-source voltages of two NMOS devices of unequal threshold.
 
-The block is not built yet. Its PMOS mirror bank (`vref_pmirror`), the M7-M8 pair
-(`vref_nmirror`) and a single thick-oxide NMOS (`vref_hvunit`) are drawn with unit sizes, and
-the sizing, the netlist and the benches do not exist yet.
+The block is not built yet. Its sizes come from the characterisation of SG13G2's devices and
+are described in `doc/sizing.md`. The PMOS mirror bank (`vref_pmirror`), the M7-M8 pair
+(`vref_nmirror`) and one unit of M13 (`vref_hvunit`) are drawn with those sizes. The netlist
+and the benches do not exist yet.
 
 ## 2 Ports
 
@@ -35,7 +36,8 @@ the devices are grouped in the table below.
 
 | Devices                 | Kind       | Role                                           |
 |-------------------------|------------|------------------------------------------------|
-| M1, M2, M7, M8          | thin NMOS  | Loop mirrors, M2 and M7 diode-connected        |
+| M1, M2                  | thin NMOS  | Loop mirror, M2 diode-connected                |
+| M7, M8                  | thick NMOS | Loop mirror, M7 diode-connected                |
 | M9                      | thin NMOS  | Deep-triode resistor from node VO to VSS       |
 | M3 to M6, M10, M11, M15 | PMOS       | Supply-side mirrors, M3 and M6 diode-connected |
 | MC1, MC8, MB            | thin NMOS  | Cascodes on M1 and M8, MB sets their gate (VC) |
@@ -43,8 +45,10 @@ the devices are grouped in the table below.
 | M13                     | thick NMOS | Output device, body in an isolated p-well      |
 | MS1 to MS5              | mixed      | Start-up (Section 4)                           |
 
-The port differs from the paper in four points. M13 is a thick-oxide `sg13_hv_nmos` in its
-own p-well over nBuLay, because the kit has one thin-oxide threshold. M1 and M2 share the
+The port differs from the paper in five points. M13 is a thick-oxide `sg13_hv_nmos` in its
+own p-well over nBuLay, because the kit has one thin-oxide threshold. M7 and M8 are
+thick-oxide too, so that they stay in weak inversion while M7's V_GS stays above 3 V_T at ff,
+125 C (`doc/sizing.md`, Section 2). M1 and M2 share the
 grounded substrate and always sit in one region, so the loop ratio is
 I7/I8 = (K1 K4 K5)/(K2 K3 K6) and the sizing solves the full loop. MC1 and MC8 hold the drains
 of M1 and M8 still, because a thin NMOS moves its V_GS by about 16 mV per volt of drain voltage
