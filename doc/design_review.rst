@@ -15,12 +15,14 @@ gives the section that carries the fix. Rows C1 and C2 come from a second readin
 architecture. Their rules stand in the architecture and in the design descriptions of the two
 blocks.
 
-Apart from the leakage run of C1, no test or run named in this table exists yet. The typed
-values, the writers, the MOS and guard-ring primitives and three first cells of the reference
-are built: the PMOS mirror bank (``vref_pmirror``), the M7-M8 pair (``vref_nmirror``) and a
-single thick-oxide NMOS (``vref_hvunit``). The reference's netlist, the characterisation
-benches, the sizing module, the specification benches, the faults, the crossings run and the
-whole level shifter come later, so every row is open.
+The typed values, the writers, the MOS and guard-ring primitives, three first cells of the
+reference and the sizing are built. The cells are the PMOS mirror bank (``vref_pmirror``),
+the M7-M8 pair (``vref_nmirror``) and one unit of M13 (``vref_hvunit``). The sizing is the
+characterisation benches of ``benches/char/`` and ``crates/sizing``, described in the
+reference's sizing document. The tests and runs named below for the sizing exist. The
+reference's netlist, the specification benches, the faults, the crossings run and the whole
+level shifter come later, so every row that needs them is open. Row S1 was found while the
+sizing was built.
 
 2 Documents cited
 =================
@@ -39,6 +41,8 @@ The table cites the documents below by the short name in the first column.
      - vref: nanowatt MOS-only voltage reference
    * - Level shifter description
      - enshift: enable level shifter, 0.6 V to 1.2 V
+   * - Sizing document
+     - vref sizing
    * - Pal and Nagaria
      - A Low-Power Low-Supply MOS-Only Subthreshold Voltage Reference for Wide Temperature
        Range
@@ -130,9 +134,14 @@ section that holds it, the test or run that must cover it, and its status.
        and eta are fitted for each device, and dVREF/dT = 0 is solved on the corrected
        Eq. (17). Architecture, Section 6.3 (Sizing module). Eq. (17) is in Pal and Nagaria,
        Section 3.2.
-     - Not run yet. The VREF of the sizing at -40 C and 125 C must lie within 2 mV of
-       ngspice at tt. The characterisation benches and the sizing module are not written.
-     - open, not built yet
+     - ``body_coefficients_within_10_percent_of_a_finite_difference`` and
+       ``sizing_predicts_the_core_with_ideal_mirrors`` in ``crates/sizing/tests/ngspice.rs``.
+       The fitted thick forward coefficient is 0.369 at tt, 27 C (ngspice 0.369), and the
+       published form's least-TC ratio gives 1135 ppm/C in the corrected form (sizing
+       document, Section 4). The sizing's VREF lies within 1.4 mV of ngspice at -40, 27 and
+       125 C on the core with ideal mirrors. The same check on the reference's netlist is not
+       built yet.
+     - open, the netlist check is not built yet
    * - R7
      - Sizing at tt, 27 C to a VREF target of 0.25 to 0.45 V. The zero-TC VREF is about
        0.17 to 0.29 V, and forcing 0.25 V or more costs 575 to 990 ppm/C in the worst
@@ -140,9 +149,12 @@ section that holds it, the test or run that must cover it, and its status.
      - Fails ``tc_box``
      - VREF is the value that dVREF/dT = 0 gives, with a floor of 0.15 V at ff, 125 C to keep
        M13 saturated. Architecture, Section 6.2 (Budgets).
-     - Not run yet. The sizing prints the zero-TC VREF, and the crossings run prints
-       ``dc.vref_mv`` at ff, 125 C.
-     - open, not built yet
+     - ``refcells size`` prints the zero-TC VREF in its budget table, and the rules are held
+       by ``every_rule_just_inside_and_just_past`` in ``crates/sizing/src/budget.rs``. The
+       zero-TC VREF is 344 mV at tt, 27 C, above the estimate, and 354 mV at ff, 125 C
+       (sizing document, Section 8). ``dc.vref_mv`` at ff, 125 C in the crossings run is not
+       built yet.
+     - open, the crossings run is not built yet
    * - R8
      - Sizing check at tt. M1 and M2 share gate, source and body, so they sit in one region
        and I7/I8 = (K1 K4 K5)/(K2 K3 K6). Eq. (11) holds only for K1 K4 = K2 K3, and
@@ -154,10 +166,13 @@ section that holds it, the test or run that must cover it, and its status.
        prints Eq. (14) beside the loop with its error. Architecture, Sections 6.1 (Circuit),
        6.2 (Budgets) and 6.3 (Sizing module). Eqs. (10), (11) and (14) are in Pal and
        Nagaria, Section 3.1.
-     - Not run yet. Sizing unit tests at a = 0.3 (accepted, within 30 % of ngspice) and
-       a = 0.6 (refused), and a -40 C ``dc`` Monte Carlo in the crossings run that prints
-       the smallest I8.
-     - open, not built yet
+     - ``loop_at_a_of_0_3_has_a_solution``, ``loop_near_the_existence_limit_is_refused`` and
+       ``ratio_past_the_existence_limit_is_refused`` in ``crates/sizing/src/ekv.rs``, and
+       ``sizing_predicts_the_core_with_ideal_mirrors``, where the sizing's I8 of 20.17 nA
+       lies 4 % from ngspice's 19.34 nA at tt, 27 C. The chosen a is 0.273, with 2.5 times
+       the 3 sigma offset as existence margin at -40 C. The -40 C ``dc`` Monte Carlo of the
+       crossings run is not built yet.
+     - open, the crossings run is not built yet
    * - R9
      - ``supply_current`` at ff. The ff/tt current ratio of the paper is 2.07, so a design
        drawing 250 nA at tt fails at ff.
@@ -189,9 +204,13 @@ section that holds it, the test or run that must cover it, and its status.
        ``[[rebuilt]]`` holds the committed copy equal to it, and the build of a fault runs
        ``refcells build`` only. Architecture, Sections 2 (Data flow), 6.3 (Sizing module)
        and 9 (Sign-off configuration).
-     - Not run yet. A copy with one characterisation table changed must fail ``rebuilt``,
-       and ``triode_w_doubled`` must still fail ``spec:supply_current``.
-     - open, not built yet
+     - Run once on 2026-12-25 on a copy of the project at commit e48f53b. The currents of
+       ``build/char/lv_nmos_narrow-tt/table.txt`` were scaled by 0.7, then ``make sizes`` and
+       ``signoff run signoff/vref.toml --only rebuilt`` were run. M1 and M2 went from 11 to 7
+       units, M9 from 3 to 2, M12 to a stack of 3, M13 from 9 to 16 and M14 from 2 to 1, and
+       ``rebuilt`` failed with "design/vref/sizes.toml: differs from
+       build/sizing/vref.sizes.toml". ``triode_w_doubled`` is not planted yet.
+     - open, the fault is not planted yet
    * - R12
      - Diode-connected thin NMOS at 125 C. At W/L = 0.5 and 10 nA, V_GS = V_DS = 13 mV,
        where the saturation factor is 0.32. V_GS7 becomes 34 mV instead of 13 mV, and I8
@@ -200,8 +219,13 @@ section that holds it, the test or run that must cover it, and its status.
      - Diode-connected devices are characterised at V_DS = V_GS, and every diode keeps its
        V_GS at 3 V_T or more at ff, 125 C. Architecture, Sections 6.2 (Budgets) and 6.3
        (Sizing module).
-     - Not run yet. An operating point at ff, 125 C that prints the V_GS of each diode.
-     - open, not built yet
+     - The characterisation decks sweep each unit diode-connected, and the sizing reads M2,
+       M7, M12, M14, MB and MS5 from those sweeps. ``refcells size`` prints each diode's V_GS
+       at ff, 125 C, the least being M14 at 4.2 V_T (sizing document, Section 8), and the
+       rule is held by ``every_rule_just_inside_and_just_past``. M7 became a thick-oxide
+       device for this rule (row S1). The operating point of the netlist at ff, 125 C is not
+       built yet.
+     - open, the netlist check is not built yet
    * - C1
      - Start-up on a slow supply. VDD rises from 0 V to 1.2 V in 100 ms at 27 C. MS2 passes
        only 1 pF x 12 V/s = 12 pA into the gate of MS3, less than MS1 leaks at V_GS = 0
@@ -242,3 +266,17 @@ section that holds it, the test or run that must cover it, and its status.
      - Not run yet. The power-up row ``powerup_standby`` comes with the level shifter's
        benches.
      - open, not built yet (pending as ``enshift:spec:powerup_standby``)
+   * - S1
+     - Sizing at ff, 125 C with thin M7 and M8. A thin diode needs a high current density
+       to keep V_GS above 3 V_T there (R12), which puts M7 in moderate inversion at the other
+       corners. V_O then grows with I8 and the loop current is poorly defined. Scratch
+       ngspice runs of the core with ideal mirrors, not kept, gave I8 of 24 nA and 39 nA for
+       two stack sizes that the EKV loop of that time put 6 % apart.
+     - Breaks the flow, fails ``supply_current``
+     - M7 and M8 are thick-oxide ``sg13_hv_nmos`` units, which stay in weak inversion with
+       V_G7 of 356 mV at ff, 125 C. The loop is solved on the measured sweeps, and M1, M2
+       and M9 are stacks of a 0.15/10 um unit. This changes Architecture, Section 6.1
+       (Circuit). Sizing document, Section 2.
+     - ``sizing_predicts_the_core_with_ideal_mirrors``: the sizing's I8 and V_O lie within
+       5 % and 0.3 % of ngspice at tt, 27 C. The check on the netlist is not built yet.
+     - open, the netlist check is not built yet

@@ -6,6 +6,7 @@
 
 use std::path::{Path, PathBuf};
 use std::process::Command;
+use std::sync::atomic::{AtomicUsize, Ordering};
 
 use refcells_sizing::fit::DeviceFit;
 use refcells_sizing::plan::{Kind, Units};
@@ -17,15 +18,22 @@ fn root() -> PathBuf {
 }
 
 fn fit(kind: Kind, celsius: i32) -> DeviceFit {
-    let path = root().join(format!("build/char/{}-tt/table.txt", kind.bench()));
+    fit_at(kind, "tt", celsius)
+}
+
+fn fit_at(kind: Kind, corner: &str, celsius: i32) -> DeviceFit {
+    let path = root().join(format!("build/char/{}-{corner}/table.txt", kind.bench()));
     let table = Table::read(&path).unwrap_or_else(|error| panic!("{error}; run make char first"));
     DeviceFit::of(&table, celsius, kind.ekv_window()).unwrap()
 }
 
 /// Runs `deck` in a folder of its own and returns every "name = number" it prints.
+/// Tests run in parallel, so each run numbers its folder.
 fn ngspice(name: &str, deck: &str) -> Vec<(String, f64)> {
+    static RUNS: AtomicUsize = AtomicUsize::new(0);
+    let run = RUNS.fetch_add(1, Ordering::SeqCst);
     let pdk = std::env::var("PDK_ROOT").expect("PDK_ROOT must point at the process kits");
-    let folder = std::env::temp_dir().join(format!("refcells-sizing-{name}-{}", std::process::id()));
+    let folder = std::env::temp_dir().join(format!("refcells-sizing-{}-{run}-{name}", std::process::id()));
     std::fs::create_dir_all(&folder).unwrap();
     std::fs::copy(format!("{pdk}/ihp-sg13g2/libs.tech/ngspice/.spiceinit"), folder.join(".spiceinit")).unwrap();
     std::fs::write(folder.join("deck.sp"), deck).unwrap();
@@ -53,12 +61,33 @@ fn ngspice(name: &str, deck: &str) -> Vec<(String, f64)> {
     values
 }
 
+/// Whether signoff/pending lists `key` as a miss of an own test case.
+fn listed_miss(key: &str) -> bool {
+    let pending = std::fs::read_to_string(root().join("signoff/pending")).expect("signoff/pending");
+    pending.lines().any(|line| line.split_whitespace().next() == Some(key))
+}
+
+/// A case that may miss only while signoff/pending lists it, and must be
+/// delisted once it holds.
+fn case(key: &str, holds: bool, what: &str) {
+    let listed = listed_miss(key);
+    assert!(holds || listed, "{what}; not listed as {key}");
+    assert!(!holds || !listed, "{what} holds; remove {key} from signoff/pending");
+    if !holds {
+        println!("listed miss {key}: {what}");
+    }
+}
+
 fn value(values: &[(String, f64)], name: &str) -> f64 {
     values.iter().find(|(key, _)| key == name).unwrap_or_else(|| panic!("no {name} in {values:?}")).1
 }
 
 fn header() -> String {
-    "* sizing check\n.lib cornerMOSlv.lib mos_tt\n.lib cornerMOShv.lib mos_tt\n".to_string()
+    header_at("tt")
+}
+
+fn header_at(corner: &str) -> String {
+    format!("* sizing check\n.lib cornerMOSlv.lib mos_{corner}\n.lib cornerMOShv.lib mos_{corner}\n")
 }
 
 /// V_GS of one unit device at 10 nA and V_DS = 0.6 V, by a 0.2 mV sweep, for
@@ -110,6 +139,24 @@ fn body_coefficients_within_10_percent_of_a_finite_difference() {
     let fitted = thin.body_reverse.unwrap();
     println!("lv_nmos: reverse body coefficient, fit {fitted:.4}, ngspice {difference:.4}");
     assert!((fitted / difference - 1.0).abs() < 0.1, "thin: fit {fitted:.3}, ngspice {difference:.3}");
+}
+
+/// The held-off budget reads the unit's current at V_GS = 0 and V_DS = 1.2 V.
+#[test]
+fn leakage_at_ff_and_125_c_within_10_percent_of_ngspice() {
+    for kind in [Kind::HvNmos, Kind::LvNmos] {
+        let fit = fit_at(kind, "ff", 125);
+        let (width, length) = kind.unit();
+        let deck = format!(
+            "{}vd d 0 1.2\nxm d 0 0 0 {} w={width}u l={length}u ng=1\n\
+             .control\nset num_threads=1\noption temp=125\nop\necho \"leak = $&i(vd)\"\n.endc\n.end\n",
+            header_at("ff"),
+            kind.model()
+        );
+        let fresh = -value(&ngspice(&format!("leak-{}", kind.bench()), &deck), "leak");
+        println!("{}: leakage at ff, 125 C, fit {:.3e} A, ngspice {fresh:.3e} A", kind.bench(), fit.leakage);
+        assert!((fit.leakage / fresh - 1.0).abs() < 0.1, "{}: table {:e}, ngspice {fresh:e}", kind.bench(), fit.leakage);
+    }
 }
 
 // ----------------------------------------------------------------------------
@@ -176,7 +223,8 @@ fn sizing_predicts_the_core_with_ideal_mirrors() {
     deck += ".control\nset num_threads=1\n";
     for (index, celsius) in [-40, 27, 125].iter().enumerate() {
         deck += &format!(
-            "option temp={celsius}\nop\necho \"vref{index} = $&v(vref)\"\necho \"i8_{index} = $&i(v8)\"\necho \"vo{index} = $&v(vo)\"\n"
+            "option temp={celsius}\nop\necho \"vref{index} = $&v(vref)\"\necho \"i8_{index} = $&i(v8)\"\n\
+             echo \"vo{index} = $&v(vo)\"\necho \"body{index} = $&v(b)\"\n"
         );
     }
     deck += ".endc\n.end\n";
@@ -187,6 +235,10 @@ fn sizing_predicts_the_core_with_ideal_mirrors() {
         let vref = value(&values, &format!("vref{index}"));
         println!("{celsius} C: VREF ngspice {:.2} mV, sizing {:.2} mV", vref * 1e3, point.load.vref * 1e3);
         assert!((vref - point.load.vref).abs() < 2e-3, "{celsius} C: VREF {vref:.4} V, sizing {:.4} V", point.load.vref);
+        let body = value(&values, &format!("body{index}"));
+        let what = format!("{celsius} C: V_GS14 ngspice {:.2} mV, sizing {:.2} mV", body * 1e3, point.load.vgs14 * 1e3);
+        println!("{what}");
+        case(&format!("misses:sizing/core_vgs14_{celsius}c"), (body - point.load.vgs14).abs() < 2e-3, &what);
     }
     let i8 = value(&values, "i8_1");
     let vo = value(&values, "vo1");
