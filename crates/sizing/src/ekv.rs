@@ -11,15 +11,6 @@ pub fn interpolation(v: f64) -> f64 {
     root * root
 }
 
-pub fn inverse(value: f64) -> f64 {
-    let root = value.sqrt();
-    if root > 30.0 {
-        2.0 * (root + (-(-root).exp()).ln_1p())
-    } else {
-        2.0 * root.exp_m1().ln()
-    }
-}
-
 /// One device kind at one corner and temperature, voltages referred to the bulk.
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct Ekv {
@@ -253,12 +244,9 @@ mod tests {
     }
 
     #[test]
-    fn interpolation_limits_and_inverse() {
+    fn interpolation_limits() {
         assert!((interpolation(-20.0) / (-20.0f64).exp() - 1.0).abs() < 1e-4);
         assert!((interpolation(200.0) / (200.0 * 200.0 / 4.0) - 1.0).abs() < 0.01);
-        for v in [-30.0, -3.0, 0.0, 2.5, 40.0, 90.0] {
-            assert!((inverse(interpolation(v)) - v).abs() < 1e-6, "{v}");
-        }
     }
 
     #[test]

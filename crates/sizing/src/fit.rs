@@ -97,9 +97,6 @@ impl Fit {
         self.vth + self.eta * self.ut * (current / (self.io * aspect)).ln()
     }
 
-    pub fn current(&self, vgs: f64, aspect: f64) -> f64 {
-        self.io * aspect * ((vgs - self.vth) / (self.eta * self.ut)).exp()
-    }
 
 }
 
@@ -318,26 +315,22 @@ impl DeviceFit {
     }
 }
 
-fn triode_sweeps(table: &Table, celsius: i32) -> Vec<Sweep> {
-    let mut list: Vec<Sweep> = table
-        .sweeps
-        .iter()
-        .filter(|s| s.bias == Bias::Fixed && s.celsius == celsius && s.vbs == 0.0 && s.vds.is_some_and(|v| v <= VDS_LOW + 1e-9))
-        .cloned()
-        .collect();
-    list.sort_by(|a, b| a.vds.unwrap_or(0.0).total_cmp(&b.vds.unwrap_or(0.0)));
+/// The fixed sweeps at `celsius` that `keep` takes, ordered by `order`.
+fn fixed_sweeps(table: &Table, celsius: i32, keep: impl Fn(&Sweep) -> bool, order: impl Fn(&Sweep) -> f64) -> Vec<Sweep> {
+    let mut list: Vec<Sweep> =
+        table.sweeps.iter().filter(|s| s.bias == Bias::Fixed && s.celsius == celsius && keep(s)).cloned().collect();
+    list.sort_by(|a, b| order(a).total_cmp(&order(b)));
     list
 }
 
+fn triode_sweeps(table: &Table, celsius: i32) -> Vec<Sweep> {
+    let low = |s: &Sweep| s.vbs == 0.0 && s.vds.is_some_and(|v| v <= VDS_LOW + 1e-9);
+    fixed_sweeps(table, celsius, low, |s| s.vds.unwrap_or(0.0))
+}
+
 fn body_sweeps(table: &Table, celsius: i32) -> Vec<Sweep> {
-    let mut list: Vec<Sweep> = table
-        .sweeps
-        .iter()
-        .filter(|s| s.bias == Bias::Fixed && s.celsius == celsius && s.vds.is_some_and(|v| (v - VDS_MAIN).abs() < 1e-9))
-        .cloned()
-        .collect();
-    list.sort_by(|a, b| a.vbs.total_cmp(&b.vbs));
-    list
+    let main = |s: &Sweep| s.vds.is_some_and(|v| (v - VDS_MAIN).abs() < 1e-9);
+    fixed_sweeps(table, celsius, main, |s| s.vbs)
 }
 
 #[cfg(test)]
@@ -391,8 +384,6 @@ pub(crate) mod tests {
         assert!((fit.dibl - 0.02).abs() < 1e-3, "{}", fit.dibl);
         assert!((fit.body_forward.unwrap() - 0.4).abs() < 1e-3);
         assert!((fit.body_reverse.unwrap() - 0.4).abs() < 1e-3);
-        let vgs = fit.fixed.vgs(REFERENCE_CURRENT, ASPECT);
-        assert!((fit.fixed.current(vgs, ASPECT) / REFERENCE_CURRENT - 1.0).abs() < 1e-9);
     }
 
     #[test]

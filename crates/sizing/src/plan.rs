@@ -104,10 +104,6 @@ impl Units {
         width * length * (self.parallel * self.series) as f64
     }
 
-    pub fn count(self) -> u32 {
-        self.parallel * self.series
-    }
-
     /// Options for a solved device: series stacks from `longest` down, then parallel units.
     pub fn ladder(longest: u32, widest: u32) -> Vec<Units> {
         let stacks = (2..=longest).rev().map(Units::series);

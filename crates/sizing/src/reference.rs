@@ -24,8 +24,6 @@ pub struct LoadPoint {
     pub vgs13: f64,
     /// V_GS of M14, the forward body bias of M13.
     pub vgs14: f64,
-    pub i10: f64,
-    pub i11: f64,
 }
 
 /// Solves VREF = V_GS13 - V_GS12 on the measured sweeps: the thin kind for M12
@@ -77,7 +75,7 @@ pub fn solve(thin: &DeviceFit, thick: &DeviceFit, i8: f64, load: &Load) -> Resul
         }
     }
     let vref = 0.5 * (low + high);
-    Ok(LoadPoint { vref, vgs12: vgs12(vref), vgs13: vgs13(vref), vgs14, i10, i11 })
+    Ok(LoadPoint { vref, vgs12: vgs12(vref), vgs13: vgs13(vref), vgs14 })
 }
 
 /// Box method over the whole range: (largest - smallest) / (mean x span) x 1e6, in ppm/C.

@@ -140,6 +140,14 @@ pub struct Choice {
 }
 
 impl Choice {
+    pub fn loop_sizes(&self) -> LoopSizes {
+        loop_sizes(self.m2, self.m9)
+    }
+
+    pub fn load(&self) -> Load {
+        load_of(self.m12, self.m13, self.m14)
+    }
+
     pub fn devices(&self) -> Vec<Device> {
         let mut list: Vec<Device> = plan::FIXED.to_vec();
         let narrow = Kind::LvNmosNarrow;
@@ -228,8 +236,6 @@ pub struct Continuous {
 #[derive(Debug, Clone, PartialEq)]
 pub struct Sizing {
     pub choice: Choice,
-    pub loop_sizes: LoopSizes,
-    pub load: Load,
     pub margins: Vec<(&'static str, f64)>,
     pub offset: f64,
     /// Every temperature at tt.
@@ -360,7 +366,7 @@ pub fn size(characterisation: &Characterisation) -> Result<Sizing> {
         return fail("no load choice gives a VREF at every temperature");
     };
     let choice = Choice { m2, m9, m12, m13, m14 };
-    let load = load_of(m12, m13, m14);
+    let load = choice.load();
 
     let continuous = continuous(&solver, &load)?;
     let ekv_loop = {
@@ -392,8 +398,6 @@ pub fn size(characterisation: &Characterisation) -> Result<Sizing> {
 
     let mut sizing = Sizing {
         choice,
-        loop_sizes: sizes,
-        load,
         margins,
         offset: offset_3sigma(),
         tt,
@@ -499,7 +503,7 @@ fn budgets(sizing: &Sizing, solver: &Solver) -> Result<Vec<Verdict>> {
     verdicts.push(judge(budget::TOTAL_TT, &[(label("tt", 27), total_current(&room.current) * nano)])?);
     verdicts.push(judge(budget::TOTAL_FF, &[(label("ff", 27), total_current(&fast.current) * nano)])?);
     verdicts.push(judge(budget::I8, &[(label("tt", 27), room.current.i8 * nano)])?);
-    verdicts.push(judge(budget::LOOP_FACTOR, &[("sizes".to_string(), sizing.loop_sizes.factor())])?);
+    verdicts.push(judge(budget::LOOP_FACTOR, &[("sizes".to_string(), sizing.choice.loop_sizes().factor())])?);
     let margins: Vec<(String, f64)> =
         sizing.margins.iter().map(|(corner, margin)| (label(corner, -40), margin / sizing.offset)).collect();
     verdicts.push(judge(budget::EXISTENCE, &margins)?);
@@ -573,6 +577,7 @@ fn bound(rule: &budget::Rule) -> String {
 
 /// The report as Markdown tables.
 pub fn report(sizing: &Sizing, characterisation: &Characterisation) -> String {
+    let load = sizing.choice.load();
     let mut out = String::new();
     let push = |out: &mut String, line: String| {
         out.push_str(&line);
@@ -616,33 +621,30 @@ pub fn report(sizing: &Sizing, characterisation: &Characterisation) -> String {
     push(&mut out, "|---|---|---|---|---|".into());
     let error = |published: f64, corrected: f64| format!("{:+.0} %", (published / corrected - 1.0) * 100.0);
     let ekv = |value: Option<f64>, scale: fn(f64) -> String| value.map_or("none".to_string(), scale);
-    push(
-        &mut out,
-        format!(
-            "| V_O, Eq. (11) (mV) | {} | {} | {} | {} |",
-            mv(published.vo),
-            ekv(sizing.ekv_loop.map(|p| p.vo), mv),
-            mv(room.current.vo),
-            error(published.vo, room.current.vo)
-        ),
-    );
-    push(
-        &mut out,
-        format!(
-            "| I8, Eq. (14) (nA) | {} | {} | {} | {} |",
-            na(published.i8),
-            ekv(sizing.ekv_loop.map(|p| p.i8), na),
-            na(room.current.i8),
-            error(published.i8, room.current.i8)
-        ),
-    );
+    let ekv_loop = sizing.ekv_loop;
+    let rows: [(&str, f64, Option<f64>, f64, fn(f64) -> String); 2] = [
+        ("V_O, Eq. (11) (mV)", published.vo, ekv_loop.map(|p| p.vo), room.current.vo, mv),
+        ("I8, Eq. (14) (nA)", published.i8, ekv_loop.map(|p| p.i8), room.current.i8, na),
+    ];
+    for (quantity, paper, ekv_value, measured, scale) in rows {
+        push(
+            &mut out,
+            format!(
+                "| {quantity} | {} | {} | {} | {} |",
+                scale(paper),
+                ekv(ekv_value, scale),
+                scale(measured),
+                error(paper, measured)
+            ),
+        );
+    }
     push(&mut out, format!("| VREF, Eq. (17) (mV) | {} | | {} | {} |", mv(published.vref), mv(room.load.vref), error(published.vref, room.load.vref)));
     push(&mut out, format!("| Box TC at tt (ppm/C) | {:.0} | | {:.0} | |", published.tc, tt_tc));
     push(
         &mut out,
         format!(
             "\nSolving the published Eq. (17) for its least box TC gives K12/K13 = {:.3}; the corrected form gives {:.0} ppm/C at that ratio.",
-            published.k12 / sizing.load.k13,
+            published.k12 / load.k13,
             published.corrected_tc
         ),
     );
@@ -651,9 +653,9 @@ pub fn report(sizing: &Sizing, characterisation: &Characterisation) -> String {
     push(&mut out, "\n## dVREF/dT = 0 at tt\n".into());
     push(&mut out, "| Solution | K12/K13 | K11/K14 | Box TC (ppm/C) |".into());
     push(&mut out, "|---|---|---|---|".into());
-    let k11 = sizing.load.m11_ratio * aspect("M6");
-    push(&mut out, format!("| Continuous | {:.4} | {:.3} | {:.1} |", continuous.k12 / sizing.load.k13, k11 / continuous.k14, continuous.tc));
-    push(&mut out, format!("| Whole units | {:.4} | {:.3} | {:.1} |", sizing.load.k12 / sizing.load.k13, k11 / sizing.load.k14, tt_tc));
+    let k11 = load.m11_ratio * aspect("M6");
+    push(&mut out, format!("| Continuous | {:.4} | {:.3} | {:.1} |", continuous.k12 / load.k13, k11 / continuous.k14, continuous.tc));
+    push(&mut out, format!("| Whole units | {:.4} | {:.3} | {:.1} |", load.k12 / load.k13, k11 / load.k14, tt_tc));
 
     push(&mut out, "\n## Chosen sizes\n".into());
     push(&mut out, "| Device | Kind | Unit W/L (um) | Units | W/L |".into());
@@ -673,7 +675,7 @@ pub fn report(sizing: &Sizing, characterisation: &Characterisation) -> String {
             ),
         );
     }
-    push(&mut out, format!("\nLoop factor a = {:.3}, existence limit {:.3}.", sizing.loop_sizes.factor(), sizing.loop_sizes.existence_limit()));
+    push(&mut out, format!("\nLoop factor a = {:.3}, existence limit {:.3}.", sizing.choice.loop_sizes().factor(), sizing.choice.loop_sizes().existence_limit()));
 
     push(&mut out, "\n## Operating points\n".into());
     push(&mut out, "| Corner | T (C) | I8 (nA) | Total (nA) | V_O (mV) | V_G7 (mV) | V_G2 (mV) | V_GS12 (mV) | V_GS13 (mV) | V_GS14 (mV) | VREF (mV) |".into());
