@@ -8,7 +8,7 @@ CARGO    ?= cargo
 PYTHON   ?= $(or $(PYTHON_EXE),python3)
 REFCELLS := target/debug/refcells
 
-.PHONY: all views char sizes test unit doctest doctest-fault signoff review clean
+.PHONY: all views char sizes test unit doctest doctest-fault signoff review review-copies clean
 
 all: views
 
@@ -102,6 +102,24 @@ build/review/%/run.out: benches/review/%.sp
 	cp $< $(SPICEINIT) $(@D)/
 	cd $(@D) && PDK=ihp-sg13g2 ngspice -b $(notdir $<) > run.out 2>&1
 	grep -E '^[a-z0-9_]+ = ' $@
+
+# Review copies: a clean copy of the committed files with one deliberate test
+# bug applied, its own netlist and one signoff sim of the schematic.
+COPIES      := ms3_drain_open m9_gate_grounded
+COPY_TARGET := $(CURDIR)/build/review/target
+
+review-copies: $(COPIES:%=build/review/%/sim.out)
+
+build/review/ms3_drain_open/sim.out:   SIM := startup --corner ss --at vdd=0.9 --at temp=-40
+build/review/m9_gate_grounded/sim.out: SIM := dc
+
+build/review/%/sim.out: tests/faults/%.patch
+	rm -rf $(@D) && mkdir -p $(@D)
+	git ls-files | tar -cf - -T - | tar -xf - -C $(@D)
+	patch -s -d $(@D) -p1 < $<
+	cd $(@D) && CARGO_TARGET_DIR=$(COPY_TARGET) $(CARGO) run --locked -q --bin refcells -- build vref
+	cd $(@D) && signoff sim signoff/vref.toml $(SIM) --schematic --samples 0 > sim.out 2>&1 || true
+	cat $@
 
 clean:
 	rm -rf build

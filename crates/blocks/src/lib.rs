@@ -36,11 +36,21 @@ pub(crate) fn fail<T>(message: impl Into<String>) -> Result<T> {
 
 type Builder = fn(&Sizes) -> Result<Cell>;
 
+/// The views that a cell has.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Views {
+    /// SPICE, GDS and LEF.
+    Drawn,
+    /// SPICE alone, until the layout is drawn.
+    Schematic,
+}
+
 /// Every cell that `refcells build` knows.
-pub const CELLS: [(&str, Builder); 3] = [
-    ("vref_pmirror", vref::pmirror),
-    ("vref_nmirror", vref::nmirror),
-    ("vref_hvunit", vref::hvunit),
+pub const CELLS: [(&str, Builder, Views); 4] = [
+    ("vref_pmirror", vref::pmirror, Views::Drawn),
+    ("vref_nmirror", vref::nmirror, Views::Drawn),
+    ("vref_hvunit", vref::hvunit, Views::Drawn),
+    ("vref", vref::reference, Views::Schematic),
 ];
 
 pub const VREF_SIZES: &str = "design/vref/sizes.toml";

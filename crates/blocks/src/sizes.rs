@@ -7,6 +7,7 @@ use std::path::Path;
 
 use serde::Deserialize;
 
+use refcells_cell::Device;
 use refcells_sg13g2::{DeviceKind, Mos};
 use refcells_units::{Fingers, Length, Multiplier, Width};
 
@@ -79,6 +80,41 @@ impl Sizes {
         self.build(name, kind, size, size.units)
     }
 
+    /// The schematic devices of `name` between `drain` and `source`. A stack
+    /// is netlisted as unit devices from the drain end, `M1_1` to `M1_11` on
+    /// the nets `M1_N1` to `M1_N10`, with its parallel units on each step.
+    pub fn schematic(&self, name: &str, kind: DeviceKind, [drain, gate, source, bulk]: [&str; 4]) -> Result<Vec<Device>> {
+        let size = self.size(name, kind)?;
+        let context = |error: &dyn std::fmt::Display| Error(format!("{}: {name}: {error}", self.source));
+        let oxide = kind.oxide();
+        let finger_width = Width::from_um(size.width_um, oxide).map_err(|e| context(&e))?;
+        let length = Length::from_um(size.length_um, oxide).map_err(|e| context(&e))?;
+        let fingers = Fingers::new(size.fingers).map_err(|e| context(&e))?;
+        let multiplier = Multiplier::new(size.units).map_err(|e| context(&e))?;
+        if size.series == 0 {
+            return fail(format!("{}: {name} has no unit devices", self.source));
+        }
+
+        let series = size.series;
+        let node = |step: u32| match step {
+            0 => drain.to_string(),
+            step if step == series => source.to_string(),
+            step => format!("{name}_N{step}"),
+        };
+        let devices = (1..=series)
+            .map(|step| Device {
+                name: if series == 1 { name.to_string() } else { format!("{name}_{step}") },
+                model: kind.model().to_string(),
+                terminals: [node(step - 1), gate.to_string(), node(step), bulk.to_string()],
+                finger_width,
+                length,
+                fingers,
+                multiplier,
+            })
+            .collect();
+        Ok(devices)
+    }
+
     /// One unit device of `name`, whatever its stack and count.
     pub fn unit(&self, name: &str, kind: DeviceKind) -> Result<Mos> {
         let size = self.size(name, kind)?;
@@ -129,6 +165,42 @@ mod tests {
         assert!(error.to_string().contains("the cell draws sg13_hv_nmos"), "{error}");
         let missing = ONE.replace("series = 1\n", "");
         assert!(Sizes::parse(&missing, "t").is_err());
+    }
+
+    #[test]
+    fn stack_is_chained_from_the_drain() {
+        let stack = ONE.replace("series = 1", "series = 3").replace("units = 1", "units = 2");
+        let sizes = Sizes::parse(&stack, "t").unwrap();
+        let devices = sizes.schematic("M7", DeviceKind::LvNmos, ["D", "G", "S", "B"]).unwrap();
+        let chain: Vec<(&str, [&str; 4])> =
+            devices.iter().map(|d| (d.name.as_str(), d.terminals.each_ref().map(String::as_str))).collect();
+        assert_eq!(
+            chain,
+            [
+                ("M7_1", ["D", "G", "M7_N1", "B"]),
+                ("M7_2", ["M7_N1", "G", "M7_N2", "B"]),
+                ("M7_3", ["M7_N2", "G", "S", "B"]),
+            ]
+        );
+        assert!(devices.iter().all(|d| d.multiplier.get() == 2));
+
+        let single = Sizes::parse(ONE, "t").unwrap().schematic("M7", DeviceKind::LvNmos, ["D", "G", "S", "B"]).unwrap();
+        assert_eq!(single.len(), 1);
+        assert_eq!(single[0].name, "M7");
+        assert_eq!(single[0].terminals, ["D", "G", "S", "B"].map(String::from));
+    }
+
+    #[test]
+    fn schematic_takes_narrow_units_and_refuses_bad_ones() {
+        let narrow = ONE.replace("width_um = 1.0", "width_um = 0.15");
+        let devices = Sizes::parse(&narrow, "t").unwrap().schematic("M7", DeviceKind::LvNmos, ["D", "G", "S", "B"]).unwrap();
+        assert_eq!(devices[0].finger_width.nm().0, 150);
+        let thin = ONE.replace("width_um = 1.0", "width_um = 0.145");
+        assert!(Sizes::parse(&thin, "t").unwrap().schematic("M7", DeviceKind::LvNmos, ["D", "G", "S", "B"]).is_err());
+        let none = ONE.replace("series = 1", "series = 0");
+        let error = Sizes::parse(&none, "t").unwrap().schematic("M7", DeviceKind::LvNmos, ["D", "G", "S", "B"]).unwrap_err();
+        assert!(error.to_string().contains("no unit devices"), "{error}");
+        assert!(Sizes::parse(ONE, "t").unwrap().schematic("M7", DeviceKind::HvNmos, ["D", "G", "S", "B"]).is_err());
     }
 
     #[test]

@@ -13,6 +13,12 @@ fn device(sizes: &Sizes, name: &str, kind: DeviceKind, nets: [&str; 4]) -> Resul
     Ok(RowDevice { mos: sizes.mos(name, kind)?, terminals: Terminals { drain, gate, source, bulk } })
 }
 
+/// One unit of a device that the netlist stacks, since the rows draw no stacks yet.
+fn unit(sizes: &Sizes, name: &str, kind: DeviceKind, nets: [&str; 4]) -> Result<RowDevice> {
+    let [drain, gate, source, bulk] = nets.map(String::from);
+    Ok(RowDevice { mos: sizes.unit(name, kind)?, terminals: Terminals { drain, gate, source, bulk } })
+}
+
 fn finish(mut cell: Cell) -> Cell {
     let bbox = refcells_cell::bounding_box(cell.shapes.iter().map(|s| &s.rect)).expect("drawn cell");
     cell.translate(Point::new(-bbox.x0, -bbox.y0));
@@ -20,18 +26,19 @@ fn finish(mut cell: Cell) -> Cell {
 }
 
 /// PMOS mirror bank: M3, M4 and MS4 on G3; M6, M5, M10, M11 and M15 on G6.
+/// Each device is two units in series in the netlist, and one unit here.
 pub fn pmirror(sizes: &Sizes) -> Result<Cell> {
     use DeviceKind::LvPmos as P;
     let row = Row {
         devices: vec![
-            device(sizes, "M3", P, ["G3", "G3", "VDD", "VDD"])?,
-            device(sizes, "M4", P, ["G7", "G3", "VDD", "VDD"])?,
-            device(sizes, "MS4", P, ["GS1", "G3", "VDD", "VDD"])?,
-            device(sizes, "M6", P, ["G6", "G6", "VDD", "VDD"])?,
-            device(sizes, "M5", P, ["G2", "G6", "VDD", "VDD"])?,
-            device(sizes, "M10", P, ["D", "G6", "VDD", "VDD"])?,
-            device(sizes, "M11", P, ["VB", "G6", "VDD", "VDD"])?,
-            device(sizes, "M15", P, ["VC", "G6", "VDD", "VDD"])?,
+            unit(sizes, "M3", P, ["G3", "G3", "VDD", "VDD"])?,
+            unit(sizes, "M4", P, ["G7", "G3", "VDD", "VDD"])?,
+            unit(sizes, "MS4", P, ["GS1", "G3", "VDD", "VDD"])?,
+            unit(sizes, "M6", P, ["G6", "G6", "VDD", "VDD"])?,
+            unit(sizes, "M5", P, ["G2", "G6", "VDD", "VDD"])?,
+            unit(sizes, "M10", P, ["D", "G6", "VDD", "VDD"])?,
+            unit(sizes, "M11", P, ["VB", "G6", "VDD", "VDD"])?,
+            unit(sizes, "M15", P, ["VC", "G6", "VDD", "VDD"])?,
         ],
         ring: GuardRing::new(Tie::Well, "VDD"),
     };
@@ -81,4 +88,58 @@ pub fn hvunit(sizes: &Sizes) -> Result<Cell> {
     let signal = PortUse::Signal;
     row.draw(&mut cell, &[("D", signal), ("G", signal), ("S", signal), ("VSS", PortUse::Ground)])?;
     Ok(finish(cell))
+}
+
+// ----------------------------------------------------------------------------
+// The whole reference
+// ----------------------------------------------------------------------------
+
+/// Every device of the reference with its drain, gate, source and bulk nets.
+/// M13's bulk is VB, the isolated well that M14 biases.
+pub const NETLIST: [(&str, DeviceKind, [&str; 4]); 23] = {
+    use DeviceKind::{HvNmos as H, LvNmos as N, LvPmos as P};
+    [
+        // loop
+        ("M1", N, ["D1", "G2", "VSS", "VSS"]),
+        ("M2", N, ["G2", "G2", "VSS", "VSS"]),
+        ("M3", P, ["G3", "G3", "VDD", "VDD"]),
+        ("M4", P, ["G7", "G3", "VDD", "VDD"]),
+        ("M5", P, ["G2", "G6", "VDD", "VDD"]),
+        ("M6", P, ["G6", "G6", "VDD", "VDD"]),
+        ("M7", H, ["G7", "G7", "VSS", "VSS"]),
+        ("M8", H, ["D8", "G7", "VO", "VSS"]),
+        ("M9", N, ["VO", "G2", "VSS", "VSS"]),
+        // cascodes and their bias
+        ("MC1", N, ["G3", "VC", "D1", "VSS"]),
+        ("MC8", N, ["G6", "VC", "D8", "VSS"]),
+        ("M15", P, ["VC", "G6", "VDD", "VDD"]),
+        ("MB", N, ["VC", "VC", "VSS", "VSS"]),
+        // active load
+        ("M10", P, ["D", "G6", "VDD", "VDD"]),
+        ("M11", P, ["VB", "G6", "VDD", "VDD"]),
+        ("M12", N, ["D", "D", "VREF", "VSS"]),
+        ("M13", H, ["VREF", "D", "VSS", "VB"]),
+        ("M14", N, ["VB", "VB", "VSS", "VSS"]),
+        // start-up
+        ("MS2", P, ["VDD", "GS3", "VDD", "VDD"]),
+        ("MS3", H, ["G6", "GS3", "VSS", "VSS"]),
+        ("MS4", P, ["GS1", "G3", "VDD", "VDD"]),
+        ("MS5", N, ["GS1", "GS1", "VSS", "VSS"]),
+        ("MS1", N, ["GS3", "GS1", "VSS", "VSS"]),
+    ]
+};
+
+/// The reference as a schematic: every device of `NETLIST`, ports VDD, VSS
+/// and VREF. Its layout is not drawn yet.
+pub fn reference(sizes: &Sizes) -> Result<Cell> {
+    let mut cell = Cell::new("vref");
+    cell.port("VDD", PortUse::Power);
+    cell.port("VSS", PortUse::Ground);
+    cell.port("VREF", PortUse::Signal);
+    for (name, kind, nets) in NETLIST {
+        for device in sizes.schematic(name, kind, nets)? {
+            cell.device(device);
+        }
+    }
+    Ok(cell)
 }

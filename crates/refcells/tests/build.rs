@@ -6,7 +6,7 @@ use std::fmt::Write;
 use std::path::{Path, PathBuf};
 use std::process::{Command, Output};
 
-use refcells_blocks::{Sizes, CELLS};
+use refcells_blocks::{Sizes, Views, CELLS};
 use refcells_cell::Library;
 
 fn root() -> PathBuf {
@@ -38,13 +38,14 @@ fn stderr(output: &Output) -> String {
 // ----------------------------------------------------------------------------
 
 #[test]
-fn every_cell_gets_three_views() {
+fn drawn_cells_get_three_views_and_schematics_one() {
     let folder = scratch("good");
     let output = refcells(&["build", "--sizes", &sizes_path(), "--out", "views"], &folder);
     assert!(output.status.success(), "{}", stderr(&output));
-    for (name, _) in CELLS {
+    for (name, _, views) in CELLS {
         for (kind, ext) in [("spice", "spice"), ("gds", "gds"), ("lef", "lef")] {
-            assert!(folder.join("views").join(kind).join(format!("{name}.{ext}")).is_file());
+            let written = folder.join("views").join(kind).join(format!("{name}.{ext}")).is_file();
+            assert_eq!(written, kind == "spice" || views == Views::Drawn, "{name}.{ext}");
         }
     }
 }
@@ -133,7 +134,7 @@ fn gds_reads_back() {
     assert!(output.status.success(), "{}", stderr(&output));
     let sizes = Sizes::read(Path::new(&sizes_path())).unwrap();
 
-    for (name, builder) in CELLS {
+    for (name, builder, _) in CELLS.into_iter().filter(|(_, _, views)| *views == Views::Drawn) {
         let mut library = Library::new();
         library.add(builder(&sizes).unwrap()).unwrap();
         let table = folder.join(format!("{name}.expected"));

@@ -136,27 +136,32 @@ const fn device(name: &'static str, kind: Kind, units: Units) -> Device {
 // ----------------------------------------------------------------------------
 // Fixed choices
 // ----------------------------------------------------------------------------
-// The PMOS mirrors copy I8 one to one. M7 and M8 are thick-oxide devices, so
-// that they stay in weak inversion with V_GS above 3 V_T at ff and 125 C. M8
-// is four times M7, so M7 runs at four times M8's current density.
+// The PMOS mirrors copy I8 one to one. Each is two units in series, because
+// the drains of M4, M5, M10 and M11 follow VDD, and one 10 um unit moved its
+// current by 0.4 to 0.8 % from 0.9 V to 1.2 V on the netlist. M7 and M8 are
+// thick-oxide devices, so that they stay in weak inversion with V_GS above
+// 3 V_T at ff and 125 C. M8 is four times M7, so M7 runs at four times M8's
+// current density. M1 sits below its saturation voltage, so the cascodes are
+// two units deep to hold its drain still, and MB is long enough to lift that
+// drain from 0.17 V to 0.21 V at ss and -40 C.
 
 pub const FIXED: [Device; 17] = [
-    device("M3", Kind::LvPmos, Units::parallel(1)),
-    device("M4", Kind::LvPmos, Units::parallel(1)),
-    device("M5", Kind::LvPmos, Units::parallel(1)),
-    device("M6", Kind::LvPmos, Units::parallel(1)),
-    device("M10", Kind::LvPmos, Units::parallel(1)),
-    device("M11", Kind::LvPmos, Units::parallel(1)),
-    device("M15", Kind::LvPmos, Units::parallel(1)),
+    device("M3", Kind::LvPmos, Units::series(2)),
+    device("M4", Kind::LvPmos, Units::series(2)),
+    device("M5", Kind::LvPmos, Units::series(2)),
+    device("M6", Kind::LvPmos, Units::series(2)),
+    device("M10", Kind::LvPmos, Units::series(2)),
+    device("M11", Kind::LvPmos, Units::series(2)),
+    device("M15", Kind::LvPmos, Units::series(2)),
     device("M7", Kind::HvNmos, Units::parallel(2)),
     device("M8", Kind::HvNmos, Units::parallel(8)),
-    device("MC1", Kind::LvNmos, Units::parallel(4)),
-    device("MC8", Kind::LvNmos, Units::parallel(4)),
-    device("MB", Kind::LvNmos, Units::series(16)),
+    device("MC1", Kind::LvNmos, Units { parallel: 4, series: 2 }),
+    device("MC8", Kind::LvNmos, Units { parallel: 4, series: 2 }),
+    device("MB", Kind::LvNmos, Units::series(32)),
     device("MS1", Kind::LvNmos, Units::parallel(1)),
     device("MS2", Kind::LvPmos, Units::parallel(4)),
     device("MS3", Kind::HvNmos, Units::parallel(1)),
-    device("MS4", Kind::LvPmos, Units::parallel(1)),
+    device("MS4", Kind::LvPmos, Units::series(2)),
     device("MS5", Kind::LvNmos, Units::series(2)),
 ];
 
