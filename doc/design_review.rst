@@ -16,13 +16,21 @@ architecture. Their rules stand in the architecture and in the design descriptio
 blocks.
 
 The typed values, the writers, the MOS and guard-ring primitives, three first cells of the
-reference and the sizing are built. The cells are the PMOS mirror bank (``vref_pmirror``),
-the M7-M8 pair (``vref_nmirror``) and one unit of M13 (``vref_hvunit``). The sizing is the
-characterisation benches of ``benches/char/`` and ``crates/sizing``, described in the
-reference's sizing document. The tests and runs named below for the sizing exist. The
-reference's netlist, the specification benches, the faults, the crossings run and the whole
-level shifter come later, so every row that needs them is open. Row S1 was found while the
-sizing was built.
+reference, the sizing and the reference's netlist with its benches are built. The cells are
+the PMOS mirror bank (``vref_pmirror``), the M7-M8 pair (``vref_nmirror``) and one unit of
+M13 (``vref_hvunit``). The sizing is the characterisation benches of ``benches/char/`` and
+``crates/sizing``, described in the reference's sizing document. The netlist is the ``vref``
+cell of ``crates/blocks``, and its benches are those of ``benches/vref/``, described in the
+reference description, Sections 6 to 8. The layout of the whole reference, the layout
+faults, the crossings run and the whole level shifter come later, so every row that needs
+them is open. Row S1 was found while the sizing was built, and rows S2 and S3 while the
+netlist was simulated.
+
+Every run below that names commit 5e502e4 was made on 2026-12-25 on the files of that
+commit. ``signoff run`` means ``signoff run signoff/vref.toml`` as ``.ci/run`` calls it on a
+clean clone, and ``sim`` stands for ``signoff sim signoff/vref.toml``. The copies of
+``make review-copies`` apply one patch of ``tests/faults/`` to a copy of the committed files,
+build its netlist and run one ``sim`` there.
 
 2 Documents cited
 =================
@@ -73,10 +81,12 @@ section that holds it, the test or run that must cover it, and its status.
      - MS3 pulls the gate of M6 low, which kicks M5, M10, M11, M15 and the gate of M2 together.
        MS4 and MS5 copy I1, so MS3 is released only after the loop has closed. Architecture,
        Section 6.1 (Circuit). The paper's start-up is in Pal and Nagaria, Section 3.3.
-     - Not run yet. ``startup`` at every corner with and without the ``startup_opened``
-       fault, and one crossings run with a 100 us ramp. The ``startup`` bench comes with the
-       reference's netlist, the fault and the crossings run after its layout.
-     - open, not built yet
+     - Commit 5e502e4. ``sim startup --schematic --corner ss --at vdd=0.9 --at temp=-40
+       --samples 0`` printed ``settle_us`` 68.1 and ``vref_end_mv`` 321.88. In ``signoff
+       run`` the ``startup`` row holds on the schematic at every corner, worst 68.8 us at ss,
+       -40 C, 1.2 V, and ``startup_mc`` in 40 samples at -40 C, 0.9 V, worst 90.1 us. The
+       ``startup_opened`` fault and the crossings run come with the layout.
+     - open, the layout and its fault are not built yet
    * - R2
      - ``startup`` at -40 C, 0.9 V with the start-up branch cut. VREF sits about 30 mV from
        its working value and drifts less than 0.5 mV in 400 us. A band around the end-of-run
@@ -85,9 +95,11 @@ section that holds it, the test or run that must cover it, and its status.
      - Blocks sign-off
      - Settling is measured against the operating point of the working state, and 400 is
        printed when VREF ends outside the band. Architecture, Section 8 (Benches and figures).
-     - Not run yet. The ``startup_opened`` fault must print 400 at -40 C, 0.9 V. It is
-       planted once the reference's layout exists.
-     - open, not built yet
+     - Commit 5e502e4. ``make review-copies`` with ``tests/faults/ms3_drain_open.patch``,
+       which cuts the drain of MS3 from the gate of M6, ran the ``sim`` of R1 on the copy. It
+       printed ``settle_us`` 400, with VREF stuck at 300.05 mV against 321.88 mV, 7 % low. The
+       ``startup_opened`` fault in the layout is planted once the layout exists.
+     - open, the layout fault is not planted yet
    * - R3
      - ``dc``, ``line``, ``tc`` and ``psrr`` from a plain operating point. MS2 is a
        capacitor, so the zero-current state is also a DC solution. A rough port read 9.7 nA
@@ -98,10 +110,13 @@ section that holds it, the test or run that must cover it, and its status.
        sizing. Own binding rows ``bias_alive``, ``bias_alive_line`` and ``bias_alive_tc``
        require 20 nA or more, with Monte Carlo copies. Architecture, Section 8 (Benches and
        figures).
-     - Not run yet. A copy with the gate of M9 tied to VSS must fail ``bias_alive``, and the
-       crossings run must find ``dc`` within 1 % of the end of ``startup`` at every corner.
-       Both need the reference's netlist and benches.
-     - open, not built yet
+     - Commit 5e502e4. ``make review-copies`` with ``tests/faults/m9_gate_grounded.patch``
+       ran ``sim dc --schematic --samples 0`` on the copy. The supply current fell to 1.6 to
+       14.7 nA with VREF at 314 to 340 mV, so ``supply_current`` passed and ``bias_alive``
+       failed at all five corners. In ``signoff run``, ``dc.vref_mv`` and the end of
+       ``startup`` (``vref_end_mv``) at 27 C and 1.2 V agree within 0.002 mV at every corner,
+       for example 342.291 and 342.290 mV at tt. The crossings run comes with the layout.
+     - open, the crossings run is not built yet
    * - R4
      - ``line`` at tt and fs, 27 C and 125 C. The drains of M1 and M8 follow VDD, and the
        thin NMOS moves its V_GS by 15.6 mV/V even at L = 10 um (tt, 27 C, 10 nA). I8 rises
@@ -111,9 +126,14 @@ section that holds it, the test or run that must cover it, and its status.
      - Cascodes MC1 and MC8, with their gate bias VC from the weak diode MB fed by M15. I8
        may change by at most 8 % over the sweep at 125 C. Architecture, Sections 6.1
        (Circuit) and 6.2 (Budgets).
-     - Not run yet. ``signoff sim ... line --schematic`` at the five corners and at -40, 27
-       and 125 C, before layout. It needs the reference's netlist and the ``line`` bench.
-     - open, not built yet
+     - Commit 5e502e4. ``signoff run`` gave ``line_regulation`` on the schematic of 0.98 to
+       1.89 mV/V over the five corners at -40, 27 and 125 C, worst at ff, 125 C, and 1.40 mV/V
+       at worst in 40 samples. ``make review`` ran ``benches/review/vref_hot.sp``: I8 rises by
+       3.24 % from 0.9 V to 1.2 V at ff, 125 C. ``benches/review/vref_cold.sp`` at ss, -40 C,
+       0.9 V gave the least PMOS source-drain voltage as 245 mV (M10), the cascoded drains at
+       209 mV (M1) and 208 mV (M8), and 248 mV across each cascode. The cascodes became deeper
+       for this row (row S2).
+     - met on the schematic; open until the layout
    * - R5
      - ``line`` and ``tc`` at ff, 125 C. MS3 is nominally off but leaks 17 nA (tt) to about
        50 nA (ff) at W/L = 0.15/0.13. The leakage adds to I1, follows VDD through DIBL and
@@ -122,9 +142,12 @@ section that holds it, the test or run that must cover it, and its status.
      - A device held off carries at most 1 % of the current of its node at ff, 125 C, 1.2 V.
        MS3 becomes a series stack of W/L about 1/150 or a thick-oxide device. Architecture,
        Section 6.2 (Budgets).
-     - Not run yet. The crossings run at ff, 125 C with the line sweep prints the drain
-       current of MS3. It comes after the reference's layout.
-     - open, not built yet
+     - Commit 5e502e4. ``make review`` ran ``benches/review/vref_hot.sp`` at ff, 125 C,
+       1.2 V. MS3, one thick unit of 1/4 um, carries 23.1 pA with its gate at 51.3 mV, 0.14 %
+       of the 17.1 nA of M6's gate net. By hand, the unit's 8.5 pA at V_GS = 0 (sizing
+       report) times exp(51.3 mV / (1.551 x 34.3 mV)) gives 22.3 pA. The crossings run comes
+       after the layout.
+     - met on the schematic; open until the crossings run
    * - R6
      - ``tc`` at tt with sizes from Eq. (17) as published. The body coefficient of the thick
        NMOS is 0.34 to 0.43, not eta - 1 = 0.63, and eta is 1.31 for M12 but 1.63 for M13.
@@ -139,9 +162,11 @@ section that holds it, the test or run that must cover it, and its status.
        The fitted thick forward coefficient is 0.369 at tt, 27 C (ngspice 0.369), and the
        published form's least-TC ratio gives 1135 ppm/C in the corrected form (sizing
        document, Section 4). The sizing's VREF lies within 1.4 mV of ngspice at -40, 27 and
-       125 C on the core with ideal mirrors. The same check on the reference's netlist is not
-       built yet.
-     - open, the netlist check is not built yet
+       125 C on the core with ideal mirrors. ``sizing_predicts_the_netlist_at_tt`` in
+       ``crates/refcells/tests/netlist.rs`` holds the same on the netlist: VREF within 1.5 mV
+       at -40, 27 and 125 C (342.29 against 343.76 mV at 27 C). ``tc_box`` holds on the
+       schematic, worst 46.6 ppm/C at fs, 0.9 V.
+     - met on the schematic; open until the layout
    * - R7
      - Sizing at tt, 27 C to a VREF target of 0.25 to 0.45 V. The zero-TC VREF is about
        0.17 to 0.29 V, and forcing 0.25 V or more costs 575 to 990 ppm/C in the worst
@@ -170,8 +195,11 @@ section that holds it, the test or run that must cover it, and its status.
        ``ratio_past_the_existence_limit_is_refused`` in ``crates/sizing/src/ekv.rs``, and
        ``sizing_predicts_the_core_with_ideal_mirrors``, where the sizing's I8 of 20.17 nA
        lies 4 % from ngspice's 19.34 nA at tt, 27 C. The chosen a is 0.273, with 2.5 times
-       the 3 sigma offset as existence margin at -40 C. The -40 C ``dc`` Monte Carlo of the
-       crossings run is not built yet.
+       the 3 sigma offset as existence margin at -40 C. On the netlist,
+       ``sizing_predicts_the_netlist_at_tt`` finds I8 of 17.48 nA, 13 % below the sizing, and
+       V_O 4.5 % below, inside its 30 % and 10 % limits. ``vref_spread`` is 1.21 % in 40 samples
+       and ``startup_mc`` holds at -40 C. The -40 C ``dc`` Monte Carlo of the crossings run is
+       not built yet.
      - open, the crossings run is not built yet
    * - R9
      - ``supply_current`` at ff. The ff/tt current ratio of the paper is 2.07, so a design
@@ -179,9 +207,12 @@ section that holds it, the test or run that must cover it, and its status.
      - Fails ``supply_current``
      - 130 to 200 nA at tt, at most 420 nA at ff, and 520 nA or more at tt with W9 doubled.
        Architecture, Section 6.2 (Budgets).
-     - Not run yet. ``signoff sim ... dc --corner ff --schematic``, and the
-       ``triode_w_doubled`` fault must fail ``spec:supply_current``.
-     - open, not built yet
+     - Commit 5e502e4. ``signoff run`` gave ``dc.idd_na`` of 151.2 nA at ff and 144.7 nA at
+       tt, a ratio of 1.04, not the paper's 2.07. The ``triode_w_doubled`` fault
+       (``tests/faults/triode_w_doubled.patch``, W9 from 0.15 to 0.3 um, built by
+       ``target/debug/refcells build``) was caught by ``spec:supply_current/schematic`` with
+       860 to 1089 nA at all five corners.
+     - met on the schematic; open until the layout
    * - R10
      - ``enshift`` in standby with the output stage of the core on the virtual rails and the
        keeper on the real rails. The conducting output device ties VDDV to VDDH (OUT high) or
@@ -209,8 +240,9 @@ section that holds it, the test or run that must cover it, and its status.
        ``signoff run signoff/vref.toml --only rebuilt`` were run. M1 and M2 went from 11 to 7
        units, M9 from 3 to 2, M12 to a stack of 3, M13 from 9 to 16 and M14 from 2 to 1, and
        ``rebuilt`` failed with "design/vref/sizes.toml: differs from
-       build/sizing/vref.sizes.toml". ``triode_w_doubled`` is not planted yet.
-     - open, the fault is not planted yet
+       build/sizing/vref.sizes.toml". ``triode_w_doubled`` is planted, and its build runs
+       the compiled ``refcells build`` only (row R9).
+     - closed
    * - R12
      - Diode-connected thin NMOS at 125 C. At W/L = 0.5 and 10 nA, V_GS = V_DS = 13 mV,
        where the saturation factor is 0.32. V_GS7 becomes 34 mV instead of 13 mV, and I8
@@ -223,9 +255,10 @@ section that holds it, the test or run that must cover it, and its status.
        M7, M12, M14, MB and MS5 from those sweeps. ``refcells size`` prints each diode's V_GS
        at ff, 125 C, the least being M14 at 4.2 V_T (sizing document, Section 8), and the
        rule is held by ``every_rule_just_inside_and_just_past``. M7 became a thick-oxide
-       device for this rule (row S1). The operating point of the netlist at ff, 125 C is not
-       built yet.
-     - open, the netlist check is not built yet
+       device for this rule (row S1). On the netlist, ``benches/review/vref_hot.sp`` at ff,
+       125 C, 1.2 V (commit 5e502e4) gave the diodes in thermal voltages as MS5 3.77, M14
+       3.87, M12 4.00, M3 7.08, M6 7.17, M7 9.99, M2 10.70 and MB 12.55.
+     - met on the schematic; open until the crossings run
    * - C1
      - Start-up on a slow supply. VDD rises from 0 V to 1.2 V in 100 ms at 27 C. MS2 passes
        only 1 pF x 12 V/s = 12 pA into the gate of MS3, less than MS1 leaks at V_GS = 0
@@ -278,5 +311,33 @@ section that holds it, the test or run that must cover it, and its status.
        and M9 are stacks of a 0.15/10 um unit. This changes Architecture, Section 6.1
        (Circuit). Sizing document, Section 2.
      - ``sizing_predicts_the_core_with_ideal_mirrors``: the sizing's I8 and V_O lie within
-       5 % and 0.3 % of ngspice at tt, 27 C. The check on the netlist is not built yet.
-     - open, the netlist check is not built yet
+       5 % and 0.3 % of ngspice at tt, 27 C. On the netlist,
+       ``sizing_predicts_the_netlist_at_tt`` finds them 13 % and 4.5 % apart (row R8).
+     - closed
+   * - S2
+     - ``line`` on the first netlist, with single PMOS units, cascodes of four parallel
+       units and MB of 16 units: 2.0 to 3.3 mV/V, worst at ss, -40 C. From 0.9 V to 1.2 V at
+       tt, 27 C, M4/M3, M5/M6 and M1/M2 moved by 0.42, 0.37 and 0.32 % and I8 by 3.3 %. M1
+       sits below its saturation voltage and follows its drain.
+     - Fails ``line_regulation``
+     - Every PMOS mirror is two units in series, the cascodes are four parallel pairs of
+       units in series, and MB is 32 units long. These are fixed choices of the sizing. The
+       attempts and their figures are in the reference description, Section 8.
+     - ``line_regulation`` in ``signoff run`` at commit 5e502e4 (row R4).
+     - met on the schematic; open until the layout
+   * - S3
+     - ``dc``, ``line`` and ``tc`` at -40 C from the nodeset. Newton, gmin and source
+       stepping fail at ss, and ngspice's transient operating point ends with VREF 23 mV high
+       (10 us default) or with the supply current 8 % low (1 ms). A sweep from -41 C at sf,
+       0.9 V started in the zero-current state.
+     - Fails ``tc_box`` (419 ppm/C at ss, 1.2 V) and ``line_regulation`` (66 mV/V at ss,
+       -40 C) with a healthy circuit
+     - No figure is read from a first operating point. Each sweep starts one step outside its
+       range and drops that point, and ``dc`` and ``startup`` are carried from 26 C to the
+       row's temperature. ``psrr`` prints 0 dB when VREF is below 0.1 V at its operating
+       point. ``reltol`` is 1e-4 and the transient operating point 1 ms. Reference
+       description, Section 6.
+     - ``signoff run`` at commit 5e502e4 reads every row from such sweeps, and
+       ``psrr_bench_prints_0_db_below_100_mv`` in ``crates/refcells/tests/netlist.rs`` holds
+       the guard at 90 and 110 mV on a divider.
+     - closed

@@ -139,8 +139,13 @@ fn bench_nodesets_follow_the_sizing() {
         .map(|entry| entry.unwrap().path())
         .filter(|path| path.extension().is_some_and(|ext| ext == "sp"))
         .collect();
-    decks.push(root().join("benches/review/vref_hot.sp"));
-    assert!(decks.len() >= 8, "{decks:?}");
+    for entry in std::fs::read_dir(root().join("benches/review")).unwrap() {
+        let path = entry.unwrap().path();
+        if path.file_name().unwrap().to_string_lossy().starts_with("vref_") {
+            decks.push(path);
+        }
+    }
+    assert!(decks.len() >= 9, "{decks:?}");
     for deck in decks {
         let set = nodesets(&std::fs::read_to_string(&deck).unwrap());
         for (net, value) in predicted {
@@ -157,4 +162,35 @@ fn garbled_nodesets_fail() {
     assert_eq!(nodesets(".nodeset v(a)=0.5 v(b)=0.25\n* v(c)=1\n"), [("v(a)".into(), 0.5), ("v(b)".into(), 0.25)]);
     assert!(std::panic::catch_unwind(|| nodesets(".nodeset v(a)\n")).is_err());
     assert!(std::panic::catch_unwind(|| nodesets(".nodeset v(a)=half\n")).is_err());
+}
+
+// ----------------------------------------------------------------------------
+// The psrr bench's zero-state guard
+// ----------------------------------------------------------------------------
+
+/// The psrr bench on the divider of tests/cases/psrr_standin.sp at 1.2 V, so
+/// that VREF = 1.2 V x `share`.
+fn psrr_of_standin(share: f64) -> f64 {
+    let bench = std::fs::read_to_string(root().join("benches/vref/psrr.sp")).unwrap();
+    let (_, body) = bench.split_once('\n').unwrap();
+    let standin = root().join("tests/cases/psrr_standin.sp").canonicalize().unwrap();
+    let deck = format!(
+        "* psrr bench on a stand-in\n.param vdd=1.2 share={share}\n.temp 27\n.include {}\n{body}",
+        standin.display()
+    );
+    let folder = std::env::temp_dir().join(format!("refcells-psrr-{}-{share}", std::process::id()));
+    std::fs::create_dir_all(&folder).unwrap();
+    let values = ngspice(&folder, &deck);
+    std::fs::remove_dir_all(&folder).ok();
+    value(&values, "psrr_100hz_db")
+}
+
+/// 0.1 V is the guard's limit: VREF of 90 mV reads as a dead reference and
+/// prints 0 dB, 110 mV prints the divider's ratio.
+#[test]
+fn psrr_bench_prints_0_db_below_100_mv() {
+    assert_eq!(psrr_of_standin(0.075), 0.0);
+    let ratio = 20.0 * (0.11f64 / 1.2).log10();
+    let printed = psrr_of_standin(0.11 / 1.2);
+    assert!((printed - ratio).abs() < 0.05, "printed {printed} dB, divider {ratio:.2} dB");
 }

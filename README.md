@@ -18,14 +18,18 @@ descriptions are `doc/vref.md` and `doc/enshift.md`.
 ## 1 State
 
 The typed values, the one description and its three writers, the MOS device for
-sg13_lv_nmos, sg13_lv_pmos and sg13_hv_nmos, the guard ring and the sizing of `vref` are
-built. Three cells of `vref` use them, in plain rows for now.
+sg13_lv_nmos, sg13_lv_pmos and sg13_hv_nmos, the guard ring, the sizing of `vref` and its
+netlist are built. The netlist is the cell `vref`, a schematic with every device of the
+reference and no layout yet, and the benches of `benches/vref/` hold it to the
+specification at five corners and in a 40-sample Monte Carlo (`doc/vref.md`, Section 7).
+Three cells of `vref` are drawn, in plain rows for now.
 
 | Cell | Contents |
 |---|---|
-| `vref_pmirror` | PMOS mirror bank: M3, M4 and MS4 on gate net G3, M6 (diode), M5, M10, M11 and M15 on G6, every source on VDD, one NWell in a well-tie ring |
+| `vref_pmirror` | PMOS mirror bank, one unit of each stack: M3, M4 and MS4 on gate net G3, M6 (diode), M5, M10, M11 and M15 on G6, every source on VDD, one NWell in a well-tie ring |
 | `vref_nmirror` | M7 (diode) and M8, thick-oxide units, with M8's sources on VO, in a substrate-tie ring |
 | `vref_hvunit` | One unit of M13's stack, an sg13_hv_nmos, in a substrate-tie ring |
+| `vref` | The whole reference as a schematic: SPICE only |
 
 Their sizes are read from `design/vref/sizes.toml`, which `refcells size` generates from the
 characterisation of the kit's devices (`doc/sizing.md`). Everything that is not built or not
@@ -52,8 +56,9 @@ then runs `refcells size [--char DIR] [--out FILE]`, which fits the tables and w
 the fits or the kit the new file is copied over the committed one.
 
 `make review` runs the decks of `benches/review/` outside CI, each in its own folder under
-`build/review/`, and prints their figures. They are the review runs that
-`doc/design_review.rst` cites.
+`build/review/`, and prints their figures. `make review-copies` applies each review patch of
+`tests/faults/` to a copy of the committed files, builds that copy's netlist and runs one
+`signoff sim` of its schematic. They are the review runs that `doc/design_review.rst` cites.
 
 ## 3 Tools
 
@@ -65,7 +70,7 @@ The project needs the tools below on the machine.
 | `signoff` | Sign-off of the cells: the kit's DRC, LVS by Magic and netgen, RC extraction, the LEF abstracts against their layouts, the specification rows and the lock |
 | Python with KLayout's `klayout.db` | The read-back test of the GDS views |
 | `patch` | Applies the deliberate test bugs of `tests/faults/` to a copy |
-| ngspice | The characterisation decks, the sizing's tests and the review runs of `benches/review/` |
+| ngspice | The characterisation decks, the benches that `signoff` runs, the tests against fresh runs and the review runs of `benches/review/` |
 | IHP SG13G2 under `$PDK_ROOT` | The kit that `signoff` checks against |
 
 The last line that `signoff run` prints is the verdict. Only SIGNOFF PASS is signed off.
@@ -86,7 +91,7 @@ The crates of the workspace are listed below.
 | `crates/cell` | The cell description and its SPICE, GDS and LEF writers |
 | `crates/sg13g2` | Layer map, rule values, `Mos`, `GuardRing` and the row placer |
 | `crates/sizing` | Characterisation tables, subthreshold and EKV fits, Eqs. (11), (14) and (17), the loop and the dVREF/dT = 0 solver, the budgets |
-| `crates/blocks` | The cells of the blocks and the sizes they read |
+| `crates/blocks` | The cells of the blocks, the reference's netlist and the sizes they read |
 | `crates/refcells` | The `refcells` command |
 
 gds21 0.2.0 and lef21 0.2.0 are used, the newest releases that the registry serves apart from
@@ -111,7 +116,9 @@ repeated instances (`XM8_1` to `XM8_4`) and never as `m=`.
 `Mos` draws fingers of 0.40 um and wider, because a narrower finger needs contacts on a
 widened diffusion, which is not drawn yet. The row placer takes devices of one kind and one
 finger width, refuses nets that would need crossing wires, and does not draw series stacks.
-The cells therefore refuse a stacked device, and `vref_hvunit` draws one unit of M13.
+The drawn cells therefore take one unit of each stacked device: `vref_pmirror` one unit of
+each PMOS stack and `vref_hvunit` one unit of M13. The netlist of `vref` writes each stack as
+unit devices joined in series.
 
 The locked limits files `signoff/vref.limits.toml` and `signoff/enshift.limits.toml` are
 unchanged copies, made with `rsync -rl --exclude pending ../shared/lock/ .`.

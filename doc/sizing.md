@@ -49,6 +49,9 @@ fits or the kit, the new file is copied over the committed one.
 
 Every figure below comes from the run `make sizes` of commit e48f53b (ngspice 45, kit
 ihp-sg13g2 0.3.0), read from its `build/sizing/vref.report.md`, unless the table names another.
+The tables of Sections 5 and 6 come from the run of commit 5e502e4, where the PMOS mirrors,
+the cascodes and MB changed (Section 2). Every other table of the report is the same in both
+runs.
 
 ## 2 Changes from the plan
 
@@ -70,6 +73,12 @@ slowly with temperature, and the least box TC lies there.
 
 The zero-TC VREF is 344 mV at tt and 27 C, above the plan's estimate of 0.17 to 0.29 V. It is
 the value that dVREF/dT = 0 gives, so it is kept.
+
+The netlist changed three fixed choices, which the sizing does not solve. Every PMOS mirror is
+two units in series, the cascodes MC1 and MC8 are four parallel pairs of units in series, and
+MB is a stack of 32 units. Together they brought the line regulation on the schematic from
+3.3 mV/V to 1.89 mV/V at the worst corner (reference description, Section 8). The mirror
+ratios, and so the loop and the load, are unchanged.
 
 ## 3 Fitted parameters
 
@@ -108,8 +117,8 @@ ignores the budgets.
 
 | Solution     | K12/K13 | K11/K14 | Box TC (ppm/C) |
 |--------------|---------|---------|----------------|
-| Continuous   | 0.723   | 2.09    | 34.1           |
-| Whole units  | 1.440   | 10.0    | 42.0           |
+| Continuous   | 0.723   | 1.05    | 34.1           |
+| Whole units  | 1.440   | 5.00    | 42.0           |
 
 ## 6 Chosen sizes
 
@@ -118,27 +127,28 @@ The devices below are written to `design/vref/sizes.toml`. W/L is that of the wh
 | Device     | Kind         | Unit W/L (um) | Units           | W/L     |
 |------------|--------------|---------------|-----------------|---------|
 | M1, M2     | sg13_lv_nmos | 0.15/10       | 11 in series    | 0.00136 |
-| M3 to M6   | sg13_lv_pmos | 2/10          | 1 unit          | 0.2     |
+| M3 to M6   | sg13_lv_pmos | 2/10          | 2 in series     | 0.1     |
 | M7         | sg13_hv_nmos | 1/4           | 2 in parallel   | 0.5     |
 | M8         | sg13_hv_nmos | 1/4           | 8 in parallel   | 2.0     |
 | M9         | sg13_lv_nmos | 0.15/10       | 3 in series     | 0.005   |
-| M10, M11   | sg13_lv_pmos | 2/10          | 1 unit          | 0.2     |
+| M10, M11   | sg13_lv_pmos | 2/10          | 2 in series     | 0.1     |
 | M12        | sg13_lv_nmos | 0.4/10        | 1 unit          | 0.04    |
 | M13        | sg13_hv_nmos | 1/4           | 9 in series     | 0.0278  |
 | M14        | sg13_lv_nmos | 0.4/10        | 2 in series     | 0.02    |
-| M15        | sg13_lv_pmos | 2/10          | 1 unit          | 0.2     |
-| MC1, MC8   | sg13_lv_nmos | 0.4/10        | 4 in parallel   | 0.16    |
-| MB         | sg13_lv_nmos | 0.4/10        | 16 in series    | 0.0025  |
+| M15        | sg13_lv_pmos | 2/10          | 2 in series     | 0.1     |
+| MC1, MC8   | sg13_lv_nmos | 0.4/10        | 4 x 2           | 0.08    |
+| MB         | sg13_lv_nmos | 0.4/10        | 32 in series    | 0.00125 |
 | MS1        | sg13_lv_nmos | 0.4/10        | 1 unit          | 0.04    |
 | MS2        | sg13_lv_pmos | 2/10          | 4 in parallel   | 0.8     |
 | MS3        | sg13_hv_nmos | 1/4           | 1 unit          | 0.25    |
-| MS4        | sg13_lv_pmos | 2/10          | 1 unit          | 0.2     |
+| MS4        | sg13_lv_pmos | 2/10          | 2 in series     | 0.1     |
 | MS5        | sg13_lv_nmos | 0.4/10        | 2 in series     | 0.02    |
 
 The loop factor is a = 0.273 and its weak-inversion existence limit 0.750. The PMOS mirrors
 copy I8 one to one, so the supply current is eight times I8. The cascodes, MB and the
-start-up devices are the plan's choices, not solved; the start-up's static pull-up of the
-slow-ramp case is not sized yet.
+start-up devices are fixed choices, made on the netlist or taken from the plan, and not
+solved. The static pull-up of the slow-ramp case is not sized yet. K11 in Section 5 is the
+W/L of M11's whole stack.
 
 ## 7 Operating points
 
@@ -178,7 +188,8 @@ The zero-TC VREF row is missed only against the plan's estimate, as Section 2 ex
 3 sigma offset uses the kit's per-device mismatch coefficient of the thick NMOS, 7 mV um
 (`sg13g2_hv_nmos_delvto_mm`). Three budgets need the netlist or the layout and are not
 computed by the sizing: the change of I8 from 0.9 V to 1.2 V at 125 C, the headroom at 0.9 V,
-ss, -40 C, and the layout area.
+ss, -40 C, and the layout area. The first two are measured on the netlist in review runs R4
+and R5 of the design review, and the area waits for the layout.
 
 ## 9 Checks against ngspice
 

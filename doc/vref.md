@@ -12,10 +12,11 @@ Subthreshold Voltage Reference for Wide Temperature Range", Sections 3.1 to 3.3)
 generator sets a bias current I8 that does not depend on VDD, and an active load turns I8 into
 VREF, the difference of the gate-source voltages of two NMOS devices of unequal threshold.
 
-The block is not built yet. Its sizes come from the characterisation of SG13G2's devices and
-are described in `doc/sizing.md`. The PMOS mirror bank (`vref_pmirror`), the M7-M8 pair
-(`vref_nmirror`) and one unit of M13 (`vref_hvunit`) are drawn with those sizes. The netlist
-and the benches do not exist yet.
+The block exists as a schematic, the `vref` cell of `crates/blocks`, which `refcells build`
+writes to `build/spice/vref.spice`. Its sizes come from the characterisation of SG13G2's
+devices and are described in `doc/sizing.md`. Its layout is not drawn yet. The PMOS mirror
+bank (`vref_pmirror`), the M7-M8 pair (`vref_nmirror`) and one unit of M13 (`vref_hvunit`)
+are drawn as first cells, each with one unit where the netlist has a stack.
 
 ## 2 Ports
 
@@ -45,6 +46,25 @@ the devices are grouped in the table below.
 | M13                     | thick NMOS | Output device, body in an isolated p-well      |
 | MS1 to MS5              | mixed      | Start-up (Section 4)                           |
 
+The nets of the netlist are given below with the devices on them. A series stack is
+netlisted as unit devices from its drain end (`XM1_1` to `XM1_11`), joined by the nets
+`M1_N1` to `M1_N10`, and parallel units as repeated instances.
+
+| Net | Devices                                                        |
+|-----|----------------------------------------------------------------|
+| G2  | Gates of M1, M2 and M9; drains of M2 and M5                    |
+| G3  | Gates of M3, M4 and MS4; drains of M3 and MC1                  |
+| G6  | Gates of M5, M6, M10, M11 and M15; drains of M6, MC8 and MS3   |
+| G7  | Gates of M7 and M8; drains of M4 and M7                        |
+| VO  | Sources of M8; drain of M9                                     |
+| D1  | Drain of M1, source of MC1                                     |
+| D8  | Drain of M8, source of MC8                                     |
+| VC  | Gates of MC1, MC8 and MB; drains of MB and M15                 |
+| D   | Gates of M12 and M13; drains of M10 and M12                    |
+| VB  | Body of M13; gate and drain of M14; drain of M11               |
+| GS1 | Gates of MS1 and MS5; drains of MS4 and MS5                    |
+| GS3 | Gates of MS2 and MS3; drain of MS1                             |
+
 The port differs from the paper in five points. M13 is a thick-oxide `sg13_hv_nmos` in its
 own p-well over nBuLay, because the kit has one thin-oxide threshold. M7 and M8 are
 thick-oxide too, so that they stay in weak inversion while M7's V_GS stays above 3 V_T at ff,
@@ -52,8 +72,8 @@ thick-oxide too, so that they stay in weak inversion while M7's V_GS stays above
 grounded substrate and always sit in one region, so the loop ratio is
 I7/I8 = (K1 K4 K5)/(K2 K3 K6) and the sizing solves the full loop. MC1 and MC8 hold the drains
 of M1 and M8 still, because a thin NMOS moves its V_GS by about 16 mV per volt of drain voltage
-even at L = 10 um. MB is about 50 times weaker than the cascodes, to keep VC - V_GS,MC above
-0.1 V at every corner and temperature. The start-up kicks M6 rather than M3 (Section 4).
+even at L = 10 um. MB is 64 times weaker than the cascodes, which keeps VC - V_GS,MC at 0.21 V at ss, -40 C
+and 0.9 V. The start-up kicks M6 rather than M3 (Section 4).
 
 ## 4 Start-up
 
@@ -62,9 +82,10 @@ M6 low, which drives M5, M10, M11 and M15 together and raises the gate of M2, so
 of the loop is kicked. I1 flows once the kick has passed through M5, M2 and M1. MS4 (gate at
 the gate of M3) and MS5 copy it into MS1, which discharges the gate of MS3, so MS3 is released
 only after the loop has closed. Once running, MS3 must carry at most 1 % of the current of the
-node it loads at ff, 125 C, 1.2 V, which makes it a series stack of W/L about 1/150 or a
-thick-oxide device. The zero-current state is also a DC solution, so the DC, AC and noise
-benches start from a `.nodeset` of the working state.
+node it loads at ff, 125 C, 1.2 V, so it is one thick-oxide unit of 1/4 um. MS2 is four
+PMOS units of 2/10 um in parallel, with its gate on GS3 and its other terminals on VDD. The
+zero-current state is also a DC solution, so the DC, AC and noise benches start from a
+`.nodeset` of the working state (Section 6).
 
 ## 5 Start-up on a slow supply
 
@@ -76,10 +97,9 @@ kick, and 2.4 pA at -40 C (`make review`, `benches/review/startup_leak.sp`, run 
 reference can remain in its zero-current state. The specification's start-up rows ramp VDD in
 1 us and do not see this.
 
-The start-up circuit therefore contains a weak static pull-up from VDD to the gate of MS3,
+The start-up circuit therefore needs a weak static pull-up from VDD to the gate of MS3,
 which MS1 overrides once I1 flows. It must be weak enough for MS3 to meet the 1 % rule of
-Section 4, and its current counts in the supply current. The exact circuit is chosen when the
-netlist is built. The project adds its own binding row, compared below with the specification's.
+Section 4, and its current counts in the supply current. The netlist has no pull-up yet. The project adds its own binding row, compared below with the specification's.
 Both run at every corner, at VDD of 0.9 V and 1.2 V and at -40, 27 and 125 C, and start with
 every node at 0 V.
 
@@ -91,3 +111,104 @@ every node at 0 V.
 Settling ends when VREF stays within 1 % of its value in the working state. The row has not
 been run, because its bench (`startup_slow`) is not written, and it stands open on the
 pending list as `vref:spec:startup_slow_ramp`.
+
+## 6 Benches
+
+The benches of `benches/vref/` are plain ngspice decks that signoff runs on the netlist, with
+the kit's models, at every corner and at each row's supply and temperature. Each prints its
+figures as `name = number`, and the table below lists them.
+
+| Bench     | Figures                      | Analysis                                                       |
+|-----------|------------------------------|----------------------------------------------------------------|
+| `dc`      | `idd_na`, `vref_mv`          | Temperature sweep from 26 C to the row's, last point           |
+| `line`    | `lr_mv_per_v`, `idd_min_na`  | VDD from 0.89 V to 1.2 V in 10 mV steps, from 0.9 V on         |
+| `tc`      | `tc_ppm_per_c`, `idd_min_na` | -45 C to 125 C in 5 C steps, box method from -40 C on          |
+| `psrr`    | `psrr_100hz_db`              | AC, 1 V on VDD, 20 log10 of v(VREF) at 100 Hz                  |
+| `startup` | `settle_us`, `vref_end_mv`   | VDD ramped from 0 V in 1 us with every node at 0 V, 400 us     |
+| `noise`   | `vn_10hz_uv`                 | Output noise density at 10 Hz                                  |
+| `vmin`    | `vdd_min_v`                  | VDD from 1.21 V down to 0.3 V, lowest VDD within 1 % of 1.2 V  |
+
+Every deck carries a `.nodeset` on G7, G2, VO, D, VREF and VB at the sizing's prediction for
+tt, 27 C (`make sizes`, `build/sizing/vref.report.md`), and a test holds them within 10 mV of
+it. From that nodeset Newton fails at -40 C for some corners, and ngspice then falls back on
+a transient operating point. Its node voltages come within about 0.05 mV of the working
+state, but its supply current can be 8 % off, and once, at sf, -40 C, 0.9 V, it ended in the
+zero-current state. The benches therefore read no figure from a first operating point. Each
+DC sweep starts one step outside the row's range and drops that point, so every figure comes
+from Newton continued from a neighbouring point. `dc` and the reference value of `startup`
+are carried from 26 C, where Newton holds at every corner, to the row's temperature. `psrr`
+solves its operating point directly and prints 0 dB when VREF there is below 0.1 V, so a
+zero-current state cannot pass. The sign-off configuration sets `reltol = 1e-4` and a 1 ms
+transient operating point (`optran 1 1 1 1u 1m 0`); with ngspice's default 10 us one, VREF
+ended 23 mV high at ss, -40 C.
+
+The project's rows `bias_alive`, `bias_alive_line` and `bias_alive_tc` require 20 nA or more
+on `dc.idd_na`, `line.idd_min_na` and `tc.idd_min_na`, with Monte Carlo copies. With the gate
+of M9 tied to VSS the supply current falls to 1.6 to 14.7 nA while VREF stays between 314 and
+340 mV, which passes `supply_current` and fails `bias_alive` at every corner
+(`doc/design_review.rst`, row R3).
+
+## 7 Figures on the schematic
+
+The table below gives each row of the specification and each project row at its worst
+corner, from `signoff run signoff/vref.toml` in `.ci/run` on a clean clone of commit
+5e502e4. Every row holds on the schematic. Each still stands open on the pending list,
+because the layout of the whole reference is not drawn, and `startup_slow_ramp` has no bench.
+
+| Row                  | Limit            | Worst         | Where                     |
+|----------------------|------------------|---------------|---------------------------|
+| `supply_current`     | at most 500 nA   | 151.2 nA      | ff, 27 C, 1.2 V           |
+| `line_regulation`    | at most 2 mV/V   | 1.89 mV/V     | ff, 125 C                 |
+| `tc_box`             | at most 400 ppm/C| 46.6 ppm/C    | fs, 0.9 V                 |
+| `psrr_100hz`         | at most -40 dB   | -51.5 dB      | ss, -40 C, 0.9 V          |
+| `startup`            | at most 100 us   | 68.8 us       | ss, -40 C, 1.2 V          |
+| `vref_spread`        | at most 3 %      | 1.21 %        | 40 samples, tt, 27 C      |
+| `supply_current_mc`  | at most 500 nA   | 204.6 nA      | sample 10                 |
+| `line_regulation_mc` | at most 2 mV/V   | 1.40 mV/V     | sample 10                 |
+| `tc_box_mc`          | at most 400 ppm/C| 138.6 ppm/C   | sample 38                 |
+| `psrr_100hz_mc`      | at most -40 dB   | -53.8 dB      | sample 10, 0.9 V          |
+| `startup_mc`         | at most 100 us   | 90.1 us       | sample 38, -40 C, 0.9 V   |
+| `bias_alive`         | at least 20 nA   | 138.7 nA      | ss, 27 C, 1.2 V           |
+| `bias_alive_line`    | at least 20 nA   | 114.2 nA      | ss, -40 C                 |
+| `bias_alive_tc`      | at least 20 nA   | 114.5 nA      | ss, 0.9 V                 |
+| `bias_alive_mc`      | at least 20 nA   | 88.8 nA       | sample 38                 |
+| `bias_alive_line_mc` | at least 20 nA   | 83.5 nA       | sample 38                 |
+| `bias_alive_tc_mc`   | at least 20 nA   | 61.9 nA       | sample 38                 |
+| `tc_box_tt` (stretch)| at most 100 ppm/C| 40.5 ppm/C    | tt, 1.2 V                 |
+| `min_supply` (stretch)| at most 0.7 V   | 0.70 V        | ss, 27 C                  |
+| `noise_10hz` (stretch)| none            | 4.72 uV/rtHz  | the greatest of five      |
+
+VREF is 342.3 mV at tt, 27 C and 1.2 V, and the supply current 144.7 nA. The start-up
+margin is the thinnest: 90.1 us against 100 us in the Monte Carlo at -40 C and 0.9 V.
+
+## 8 Changes found on the netlist
+
+The first netlist had the sizing's single PMOS units, cascodes of four parallel units and an
+MB of 16 units. Its line regulation was 2.0 to 3.3 mV/V, worst at ss, -40 C. Probing the
+branch currents from 0.9 V to 1.2 V at tt, 27 C showed three mirror ratios of the loop moving,
+M4/M3 by 0.42 %, M5/M6 by 0.37 % and M1/M2 by 0.32 %, and the loop turned their 1.1 % into
+3.3 % on I8. M10/M6 moved by another 0.51 % on the way to the load. The PMOS shifts come from
+the drain-induced barrier lowering of one 10 um unit whose drain follows VDD. M1 sits below
+its saturation voltage, with its drain at 0.22 V against 0.45 V on M2, so it follows that
+drain, which MC1 moved by 5.5 mV over the sweep. VREF moves by about 17 mV per e-fold of
+current, in the sizing as on the netlist, because M13 is in moderate inversion.
+
+The changes below were tried on the netlist at nine corner and temperature points, in scratch
+runs that are not kept. The last one was taken, and the sizing's fixed choices now hold it.
+
+| Attempt | Change                                              | Line regulation, worst of the nine points |
+|---------|-----------------------------------------------------|-------------------------------------------|
+| 1       | Every PMOS as two units in series                   | 2.13 mV/V at ff, 125 C                    |
+| 2       | As 1, with M8 of 16 units and the loop sized again  | no figure at tt and ss, -40 C             |
+| 3       | As 1, cascodes of 4 x 2 units                       | 2.15 mV/V at ff, 125 C                    |
+| 4       | As 3, MB of 32 units                                | 1.89 mV/V at ff, 125 C                    |
+
+Choosing the load for the least current sensitivity of VREF was also tried in the sizing.
+Among the loads with a worst-corner box TC below 150 ppm/C, the least sensitivity was
+13.6 mV per e-fold, against 18.0 mV for the chosen load, at 66 ppm/C instead of 42 ppm/C at
+tt, so the load was kept.
+
+At ff, 125 C the remaining shift comes from the reverse leakage of the PMOS drains. The drain
+of M4 feeds M7 with 129 pA more at 0.9 V and 194 pA more at 1.2 V than M4's channel carries,
+0.45 % of I7. These junctions take their size from the kit's pre-layout defaults, so the
+figure will move with the extracted layout.
