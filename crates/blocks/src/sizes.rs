@@ -56,18 +56,21 @@ impl Sizes {
         Ok(size)
     }
 
-    fn build(&self, name: &str, kind: DeviceKind, size: &DeviceSize, units: u32) -> Result<Mos> {
+    /// The unit's typed sizes with `units` in parallel, checked against the kind's minima.
+    fn typed(&self, name: &str, kind: DeviceKind, size: &DeviceSize, units: u32) -> Result<(Width, Length, Fingers, Multiplier)> {
         let context = |error: &dyn std::fmt::Display| Error(format!("{}: {name}: {error}", self.source));
         let oxide = kind.oxide();
-        Mos::new(
-            name,
-            kind,
+        Ok((
             Width::from_um(size.width_um, oxide).map_err(|e| context(&e))?,
             Length::from_um(size.length_um, oxide).map_err(|e| context(&e))?,
             Fingers::new(size.fingers).map_err(|e| context(&e))?,
             Multiplier::new(units).map_err(|e| context(&e))?,
-        )
-        .map_err(|e| context(&e))
+        ))
+    }
+
+    fn build(&self, name: &str, kind: DeviceKind, size: &DeviceSize, units: u32) -> Result<Mos> {
+        let (width, length, fingers, multiplier) = self.typed(name, kind, size, units)?;
+        Mos::new(name, kind, width, length, fingers, multiplier).map_err(|e| Error(format!("{}: {name}: {e}", self.source)))
     }
 
     /// The device `name` of kind `kind`, checked against the kind's minima.
@@ -85,12 +88,7 @@ impl Sizes {
     /// the nets `M1_N1` to `M1_N10`, with its parallel units on each step.
     pub fn schematic(&self, name: &str, kind: DeviceKind, [drain, gate, source, bulk]: [&str; 4]) -> Result<Vec<Device>> {
         let size = self.size(name, kind)?;
-        let context = |error: &dyn std::fmt::Display| Error(format!("{}: {name}: {error}", self.source));
-        let oxide = kind.oxide();
-        let finger_width = Width::from_um(size.width_um, oxide).map_err(|e| context(&e))?;
-        let length = Length::from_um(size.length_um, oxide).map_err(|e| context(&e))?;
-        let fingers = Fingers::new(size.fingers).map_err(|e| context(&e))?;
-        let multiplier = Multiplier::new(size.units).map_err(|e| context(&e))?;
+        let (finger_width, length, fingers, multiplier) = self.typed(name, kind, size, size.units)?;
         if size.series == 0 {
             return fail(format!("{}: {name} has no unit devices", self.source));
         }

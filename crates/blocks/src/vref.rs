@@ -1,22 +1,16 @@
 // ============================================================================
-// vref.rs: first cells of the voltage reference
+// vref.rs: drawn cells and netlist of the voltage reference
 // ============================================================================
 
 use refcells_cell::{Cell, Point, PortUse};
-use refcells_sg13g2::{DeviceKind, GuardRing, Row, RowDevice, Terminals, Tie};
+use refcells_sg13g2::{DeviceKind, GuardRing, Mos, Row, RowDevice, Terminals, Tie};
 
 use crate::sizes::Sizes;
 use crate::Result;
 
-fn device(sizes: &Sizes, name: &str, kind: DeviceKind, nets: [&str; 4]) -> Result<RowDevice> {
+fn placed(mos: Mos, nets: [&str; 4]) -> RowDevice {
     let [drain, gate, source, bulk] = nets.map(String::from);
-    Ok(RowDevice { mos: sizes.mos(name, kind)?, terminals: Terminals { drain, gate, source, bulk } })
-}
-
-/// One unit of a device that the netlist stacks, since the rows draw no stacks yet.
-fn unit(sizes: &Sizes, name: &str, kind: DeviceKind, nets: [&str; 4]) -> Result<RowDevice> {
-    let [drain, gate, source, bulk] = nets.map(String::from);
-    Ok(RowDevice { mos: sizes.unit(name, kind)?, terminals: Terminals { drain, gate, source, bulk } })
+    RowDevice { mos, terminals: Terminals { drain, gate, source, bulk } }
 }
 
 fn finish(mut cell: Cell) -> Cell {
@@ -31,14 +25,14 @@ pub fn pmirror(sizes: &Sizes) -> Result<Cell> {
     use DeviceKind::LvPmos as P;
     let row = Row {
         devices: vec![
-            unit(sizes, "M3", P, ["G3", "G3", "VDD", "VDD"])?,
-            unit(sizes, "M4", P, ["G7", "G3", "VDD", "VDD"])?,
-            unit(sizes, "MS4", P, ["GS1", "G3", "VDD", "VDD"])?,
-            unit(sizes, "M6", P, ["G6", "G6", "VDD", "VDD"])?,
-            unit(sizes, "M5", P, ["G2", "G6", "VDD", "VDD"])?,
-            unit(sizes, "M10", P, ["D", "G6", "VDD", "VDD"])?,
-            unit(sizes, "M11", P, ["VB", "G6", "VDD", "VDD"])?,
-            unit(sizes, "M15", P, ["VC", "G6", "VDD", "VDD"])?,
+            placed(sizes.unit("M3", P)?, ["G3", "G3", "VDD", "VDD"]),
+            placed(sizes.unit("M4", P)?, ["G7", "G3", "VDD", "VDD"]),
+            placed(sizes.unit("MS4", P)?, ["GS1", "G3", "VDD", "VDD"]),
+            placed(sizes.unit("M6", P)?, ["G6", "G6", "VDD", "VDD"]),
+            placed(sizes.unit("M5", P)?, ["G2", "G6", "VDD", "VDD"]),
+            placed(sizes.unit("M10", P)?, ["D", "G6", "VDD", "VDD"]),
+            placed(sizes.unit("M11", P)?, ["VB", "G6", "VDD", "VDD"]),
+            placed(sizes.unit("M15", P)?, ["VC", "G6", "VDD", "VDD"]),
         ],
         ring: GuardRing::new(Tie::Well, "VDD"),
     };
@@ -66,8 +60,8 @@ pub fn nmirror(sizes: &Sizes) -> Result<Cell> {
     use DeviceKind::HvNmos as N;
     let row = Row {
         devices: vec![
-            device(sizes, "M7", N, ["G7", "G7", "VSS", "VSS"])?,
-            device(sizes, "M8", N, ["D8", "G7", "VO", "VSS"])?,
+            placed(sizes.mos("M7", N)?, ["G7", "G7", "VSS", "VSS"]),
+            placed(sizes.mos("M8", N)?, ["D8", "G7", "VO", "VSS"]),
         ],
         ring: GuardRing::new(Tie::Substrate, "VSS"),
     };
@@ -79,9 +73,8 @@ pub fn nmirror(sizes: &Sizes) -> Result<Cell> {
 
 /// One unit device of M13's stack in a substrate ring.
 pub fn hvunit(sizes: &Sizes) -> Result<Cell> {
-    let terminals = Terminals { drain: "D".into(), gate: "G".into(), source: "S".into(), bulk: "VSS".into() };
     let row = Row {
-        devices: vec![RowDevice { mos: sizes.unit("M13", DeviceKind::HvNmos)?, terminals }],
+        devices: vec![placed(sizes.unit("M13", DeviceKind::HvNmos)?, ["D", "G", "S", "VSS"])],
         ring: GuardRing::new(Tie::Substrate, "VSS"),
     };
     let mut cell = Cell::new("vref_hvunit");

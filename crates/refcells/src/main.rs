@@ -47,14 +47,14 @@ fn views(options: &BuildOptions) -> Result<Vec<(PathBuf, Vec<u8>)>, String> {
     let sizes = Sizes::read(&options.sizes).map_err(|error| error.to_string())?;
     let mut files = Vec::new();
     for name in &options.cells {
-        let (_, builder, drawn) = CELLS.iter().find(|(known, _, _)| known == name).expect("checked");
+        let (_, builder, views) = CELLS.iter().find(|(known, _, _)| known == name).expect("checked");
         let cell = builder(&sizes).map_err(|error| format!("{name}: {error}"))?;
         let mut library = Library::new();
         library.add(cell).map_err(|error| error.to_string())?;
 
         let text = spice::write(&library, name).map_err(|error| error.to_string())?;
         files.push((options.out.join("spice").join(format!("{name}.spice")), text.into_bytes()));
-        if *drawn == Views::Schematic {
+        if *views == Views::Schematic {
             continue;
         }
         let bytes = gds::write(&library, name).map_err(|error| error.to_string())?;
