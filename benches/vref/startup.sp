@@ -22,6 +22,11 @@ xdut vdd 0 vref vref
 .nodeset v(xdut.g7)=0.527 v(xdut.g2)=0.478 v(xdut.vo)=0.040
 .nodeset v(xdut.d)=0.603 v(vref)=0.344 v(xdut.vb)=0.250
 
+* With uic, ngspice starts the transient from the nodeset, so the same nets
+* are held at 0 V for it here.
+.ic v(xdut.g7)=0 v(xdut.g2)=0 v(xdut.vo)=0
+.ic v(xdut.d)=0 v(vref)=0 v(xdut.vb)=0
+
 .control
 set num_threads=1
 * from 26 C, where Newton holds at every corner, to the row's temperature

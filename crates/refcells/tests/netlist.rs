@@ -1,9 +1,10 @@
 // ============================================================================
-// netlist.rs: sizing predictions against the built reference at tt
+// netlist.rs: the reference's netlist and benches against ngspice
 // ============================================================================
-// The test reads the characterisation tables of `make char` and runs ngspice
-// with the kit's models on the vref netlist built from the committed sizes.
-// A missing table, PDK_ROOT or ngspice fails it.
+// The sizing tests read the characterisation tables of `make char` and run
+// ngspice with the kit's models on the vref netlist built from the committed
+// sizes. The bench tests run each deck of benches/vref on a stand-in whose
+// figures are known. A missing table, PDK_ROOT or ngspice fails them.
 
 use std::path::{Path, PathBuf};
 use std::process::Command;
@@ -165,32 +166,108 @@ fn garbled_nodesets_fail() {
 }
 
 // ----------------------------------------------------------------------------
-// The psrr bench's zero-state guard
+// The benches on a stand-in
 // ----------------------------------------------------------------------------
 
-/// The psrr bench on the divider of tests/cases/psrr_standin.sp at 1.2 V, so
-/// that VREF = 1.2 V x `share`.
-fn psrr_of_standin(share: f64) -> f64 {
-    let bench = std::fs::read_to_string(root().join("benches/vref/psrr.sp")).unwrap();
-    let (_, body) = bench.split_once('\n').unwrap();
-    let standin = root().join("tests/cases/psrr_standin.sp").canonicalize().unwrap();
-    let deck = format!(
-        "* psrr bench on a stand-in\n.param vdd=1.2 share={share}\n.temp 27\n.include {}\n{body}",
-        standin.display()
-    );
-    let folder = std::env::temp_dir().join(format!("refcells-psrr-{}-{share}", std::process::id()));
+/// Runs `bench` of benches/vref on tests/cases/bench_standin.sp at `vdd` and
+/// `celsius`, with the stand-in's parameters set as `params`.
+fn standin(bench: &str, vdd: f64, celsius: i32, params: &[(&str, f64)]) -> Vec<(String, f64)> {
+    let text = std::fs::read_to_string(root().join(format!("benches/vref/{bench}.sp"))).unwrap();
+    let (_, body) = text.split_once('\n').unwrap();
+    let cell = root().join("tests/cases/bench_standin.sp").canonicalize().unwrap();
+    let mut deck = format!("* {bench} bench on the stand-in\n.include {}\n.param vdd={vdd}", cell.display());
+    for (name, value) in params {
+        deck += &format!(" {name}={value:e}");
+    }
+    deck += &format!("\n.temp {celsius}\n{body}");
+    let folder = std::env::temp_dir().join(format!("refcells-bench-{}-{bench}-{}", std::process::id(), deck.len()));
     std::fs::create_dir_all(&folder).unwrap();
     let values = ngspice(&folder, &deck);
     std::fs::remove_dir_all(&folder).ok();
-    value(&values, "psrr_100hz_db")
+    values
+}
+
+fn near(value: f64, expected: f64, within: f64, what: &str) {
+    assert!((value - expected).abs() <= within, "{what}: {value}, expected {expected} within {within}");
+}
+
+#[test]
+fn dc_bench_reads_the_rows_temperature() {
+    let params = [("alpha", 1e-3)];
+    let room = standin("dc", 1.2, 27, &params);
+    near(value(&room, "idd_na"), 120.0, 0.01, "idd at 1.2 V over 10 Mohm");
+    near(value(&room, "vref_mv"), 340.0, 0.01, "VREF at 27 C, not 26 C");
+    let cold = standin("dc", 1.2, -40, &params);
+    near(value(&cold, "vref_mv"), 340.0 * (1.0 - 67e-3), 0.01, "VREF at -40 C");
+}
+
+#[test]
+fn line_bench_drops_its_first_point_in_both_slopes() {
+    for slope in [2e-3, -2e-3] {
+        let values = standin("line", 1.2, 27, &[("slope", slope)]);
+        // 2.067 mV/V if the point at 0.89 V were kept
+        near(value(&values, "lr_mv_per_v"), 2.0, 1e-3, &format!("slope {slope}"));
+        near(value(&values, "idd_min_na"), 90.0, 0.01, "least current at 0.9 V");
+    }
+    let past = standin("line", 1.2, 27, &[("slope", 2.01e-3)]);
+    near(value(&past, "lr_mv_per_v"), 2.01, 1e-3, "just past 2 mV/V");
+}
+
+/// Box TC of the stand-in over -40 C to 125 C in 5 C steps, by hand.
+fn box_of(alpha: f64) -> f64 {
+    let values: Vec<f64> = (-40..=125).step_by(5).map(|t| 0.34 * (1.0 + alpha * (t - 27) as f64)).collect();
+    let largest = values.iter().cloned().fold(f64::MIN, f64::max);
+    let smallest = values.iter().cloned().fold(f64::MAX, f64::min);
+    let mean = values.iter().sum::<f64>() / values.len() as f64;
+    (largest - smallest) / (mean * 165.0) * 1e6
+}
+
+#[test]
+fn tc_bench_spans_minus_40_to_125_c_in_both_signs() {
+    for alpha in [1e-4, -1e-4] {
+        let values = standin("tc", 1.2, 27, &[("alpha", alpha)]);
+        near(value(&values, "tc_ppm_per_c"), box_of(alpha), 0.01, &format!("alpha {alpha}"));
+        near(value(&values, "idd_min_na"), 120.0, 0.01, "current at 1.2 V");
+    }
+    assert!((box_of(1e-4) - 99.85).abs() < 0.01, "{}", box_of(1e-4));
+}
+
+#[test]
+fn vmin_bench_stops_at_the_first_point_out_of_band() {
+    // 5 mV low at 0.69 V is 1.5 % of 0.34 V; 2.5 mV low is 0.7 %
+    let cases = [(0.7, 0.5, 0.70), (0.695, 0.5, 0.69), (1.0, 0.5, 1.0), (1.2, 1.0, 1.2)];
+    for (knee, droop, lowest) in cases {
+        let values = standin("vmin", 1.2, 27, &[("knee", knee), ("droop", droop)]);
+        near(value(&values, "vdd_min_v"), lowest, 1e-6, &format!("knee {knee} V"));
+    }
+}
+
+/// Settling of a first-order lag of `lag` behind the stand-in's target, which
+/// ramps with VDD to full value at 0.5 V, after 0.417 us of the 1 us ramp.
+fn settling_us(lag_us: f64) -> f64 {
+    let ramp = 0.5 / 1.2;
+    lag_us * (100.0 * lag_us / ramp * ((ramp / lag_us).exp() - 1.0)).ln()
+}
+
+#[test]
+fn startup_bench_measures_the_last_exit_or_prints_400() {
+    let fast = standin("startup", 1.2, 27, &[("lag", 10e-6)]);
+    near(value(&fast, "settle_us"), settling_us(10.0), 0.5, "lag 10 us");
+    near(value(&fast, "vref_end_mv"), 340.0, 0.01, "VREF at 400 us");
+
+    // a lag of 85 us settles at 392 us, one of 88 us leaves 1.06 % at 400 us
+    let slow = standin("startup", 1.2, 27, &[("lag", 85e-6)]);
+    near(value(&slow, "settle_us"), settling_us(85.0), 0.5, "lag 85 us");
+    let stuck = standin("startup", 1.2, 27, &[("lag", 88e-6)]);
+    assert_eq!(value(&stuck, "settle_us"), 400.0);
 }
 
 /// 0.1 V is the guard's limit: VREF of 90 mV reads as a dead reference and
-/// prints 0 dB, 110 mV prints the divider's ratio.
+/// prints 0 dB, 110 mV prints the stand-in's supply gain of 0.01.
 #[test]
 fn psrr_bench_prints_0_db_below_100_mv() {
-    assert_eq!(psrr_of_standin(0.075), 0.0);
-    let ratio = 20.0 * (0.11f64 / 1.2).log10();
-    let printed = psrr_of_standin(0.11 / 1.2);
-    assert!((printed - ratio).abs() < 0.05, "printed {printed} dB, divider {ratio:.2} dB");
+    let dead = standin("psrr", 1.2, 27, &[("base", 0.09), ("slope", 0.01)]);
+    assert_eq!(value(&dead, "psrr_100hz_db"), 0.0);
+    let alive = standin("psrr", 1.2, 27, &[("base", 0.11), ("slope", 0.01)]);
+    near(value(&alive, "psrr_100hz_db"), -40.0, 0.01, "gain of 0.01");
 }
