@@ -26,8 +26,9 @@ faults, the crossings run and the whole level shifter come later, so every row t
 them is open. Row S1 was found while the sizing was built, and rows S2 and S3 while the
 netlist was simulated.
 
-Every run below that names commit 5e502e4 was made on 2026-12-25 on the files of that
-commit. ``signoff run`` means ``signoff run signoff/vref.toml`` as ``.ci/run`` calls it on a
+Every run below that names commit 5e502e4 or 64035d6 was made on 2026-12-25 on the files
+of that commit. The two differ in the ``startup`` bench, which 64035d6 starts from 0 V on
+every node (row S4), and in the benches' tests. ``signoff run`` means ``signoff run signoff/vref.toml`` as ``.ci/run`` calls it on a
 clean clone, and ``sim`` stands for ``signoff sim signoff/vref.toml``. The copies of
 ``make review-copies`` apply one patch of ``tests/faults/`` to a copy of the committed files,
 build its netlist and run one ``sim`` there.
@@ -81,10 +82,10 @@ section that holds it, the test or run that must cover it, and its status.
      - MS3 pulls the gate of M6 low, which kicks M5, M10, M11, M15 and the gate of M2 together.
        MS4 and MS5 copy I1, so MS3 is released only after the loop has closed. Architecture,
        Section 6.1 (Circuit). The paper's start-up is in Pal and Nagaria, Section 3.3.
-     - Commit 5e502e4. ``sim startup --schematic --corner ss --at vdd=0.9 --at temp=-40
-       --samples 0`` printed ``settle_us`` 68.1 and ``vref_end_mv`` 321.88. In ``signoff
-       run`` the ``startup`` row holds on the schematic at every corner, worst 68.8 us at ss,
-       -40 C, 1.2 V, and ``startup_mc`` in 40 samples at -40 C, 0.9 V, worst 90.1 us. The
+     - Commit 64035d6. ``sim startup --schematic --corner ss --at vdd=0.9 --at temp=-40
+       --samples 0`` printed ``settle_us`` 68.5 and ``vref_end_mv`` 321.89. In ``signoff
+       run`` the ``startup`` row holds on the schematic at every corner, worst 68.7 us at ss,
+       -40 C, 1.2 V, and ``startup_mc`` in 40 samples at -40 C, 0.9 V, worst 90.4 us. The
        ``startup_opened`` fault and the crossings run come with the layout.
      - open, the layout and its fault are not built yet
    * - R2
@@ -95,10 +96,12 @@ section that holds it, the test or run that must cover it, and its status.
      - Blocks sign-off
      - Settling is measured against the operating point of the working state, and 400 is
        printed when VREF ends outside the band. Architecture, Section 8 (Benches and figures).
-     - Commit 5e502e4. ``make review-copies`` with ``tests/faults/ms3_drain_open.patch``,
+     - Commit 64035d6. ``make review-copies`` with ``tests/faults/ms3_drain_open.patch``,
        which cuts the drain of MS3 from the gate of M6, ran the ``sim`` of R1 on the copy. It
-       printed ``settle_us`` 400, with VREF stuck at 300.05 mV against 321.88 mV, 7 % low. The
-       ``startup_opened`` fault in the layout is planted once the layout exists.
+       printed ``settle_us`` 400, with VREF at 83.9 mV at the end of the run against
+       321.89 mV. At 5e502e4, whose ``startup`` began at the nodeset (row S4), the same copy
+       ended at 300.05 mV, 7 % low, and also printed 400. The ``startup_opened`` fault in the
+       layout is planted once the layout exists.
      - open, the layout fault is not planted yet
    * - R3
      - ``dc``, ``line``, ``tc`` and ``psrr`` from a plain operating point. MS2 is a
@@ -113,9 +116,10 @@ section that holds it, the test or run that must cover it, and its status.
      - Commit 5e502e4. ``make review-copies`` with ``tests/faults/m9_gate_grounded.patch``
        ran ``sim dc --schematic --samples 0`` on the copy. The supply current fell to 1.6 to
        14.7 nA with VREF at 314 to 340 mV, so ``supply_current`` passed and ``bias_alive``
-       failed at all five corners. In ``signoff run``, ``dc.vref_mv`` and the end of
-       ``startup`` (``vref_end_mv``) at 27 C and 1.2 V agree within 0.002 mV at every corner,
-       for example 342.291 and 342.290 mV at tt. The crossings run comes with the layout.
+       failed at all five corners. In ``signoff run`` at commit 64035d6, ``dc.vref_mv`` and
+       the end of ``startup`` (``vref_end_mv``) at 27 C and 1.2 V agree within 0.002 mV at
+       every corner, for example 342.291 and 342.292 mV at tt. The crossings run comes with
+       the layout.
      - open, the crossings run is not built yet
    * - R4
      - ``line`` at tt and fs, 27 C and 125 C. The drains of M1 and M8 follow VDD, and the
@@ -335,9 +339,23 @@ section that holds it, the test or run that must cover it, and its status.
      - No figure is read from a first operating point. Each sweep starts one step outside its
        range and drops that point, and ``dc`` and ``startup`` are carried from 26 C to the
        row's temperature. ``psrr`` prints 0 dB when VREF is below 0.1 V at its operating
-       point. ``reltol`` is 1e-4 and the transient operating point 1 ms. Reference
-       description, Section 6.
-     - ``signoff run`` at commit 5e502e4 reads every row from such sweeps, and
-       ``psrr_bench_prints_0_db_below_100_mv`` in ``crates/refcells/tests/netlist.rs`` holds
-       the guard at 90 and 110 mV on a divider.
+       point. ``reltol`` is 1e-4, the transient operating point 1 ms, and transients use
+       Gear integration. Reference description, Section 6.
+     - ``signoff run`` at commit 64035d6 reads every row from such sweeps. The tests of
+       ``crates/refcells/tests/netlist.rs`` run each bench on ``tests/cases/bench_standin.sp``
+       and hold its figures to hand calculations, among them the dropped first points of
+       ``line`` and ``tc``, the temperature that ``dc`` reads, and the ``psrr`` guard at 90
+       and 110 mV.
+     - closed
+   * - S4
+     - ``startup`` with ``uic`` and the benches' nodeset. ngspice starts the transient from
+       the nodeset's voltages on G7, G2, VO, D, VREF and VB, so VREF began at 0.344 V instead
+       of 0 V and a dead start-up could be helped by the bench. Found by the bench's test on
+       a stand-in whose VREF lags its target by 10 us: it read 1.6 us instead of 46.3 us.
+     - Blocks sign-off (the bench does not start from 0 V)
+     - ``startup`` holds the six nets at 0 V with ``.ic``. Reference description, Section 6.
+     - ``startup_bench_measures_the_last_exit_or_prints_400`` in
+       ``crates/refcells/tests/netlist.rs``: 46.3 us for a 10 us lag, 391.6 us for 85 us, and
+       400 for 88 us, within 0.5 us of the hand calculation. R1 and R2 were run again at
+       64035d6.
      - closed

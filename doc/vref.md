@@ -138,9 +138,15 @@ DC sweep starts one step outside the row's range and drops that point, so every 
 from Newton continued from a neighbouring point. `dc` and the reference value of `startup`
 are carried from 26 C, where Newton holds at every corner, to the row's temperature. `psrr`
 solves its operating point directly and prints 0 dB when VREF there is below 0.1 V, so a
-zero-current state cannot pass. The sign-off configuration sets `reltol = 1e-4` and a 1 ms
-transient operating point (`optran 1 1 1 1u 1m 0`); with ngspice's default 10 us one, VREF
-ended 23 mV high at ss, -40 C.
+zero-current state cannot pass. The sign-off configuration sets `reltol = 1e-4`, Gear
+integration and a 1 ms transient operating point (`optran 1 1 1 1u 1m 0`). With ngspice's
+default 10 us one, VREF ended 23 mV high at ss, -40 C, and with the trapezoidal rule the
+start-up ramp at ss, -40 C, 1.2 V stopped on a too small time step at D1.
+
+With `uic`, ngspice starts a transient from the nodeset's voltages on the nets that it
+names. `startup` therefore holds those six nets at 0 V with `.ic`, so that every node starts
+at 0 V. Each bench is tested on a stand-in of known figures (`tests/cases/bench_standin.sp`),
+and that test found the start from the nodeset.
 
 The project's rows `bias_alive`, `bias_alive_line` and `bias_alive_tc` require 20 nA or more
 on `dc.idd_na`, `line.idd_min_na` and `tc.idd_min_na`, with Monte Carlo copies. With the gate
@@ -152,7 +158,7 @@ of M9 tied to VSS the supply current falls to 1.6 to 14.7 nA while VREF stays be
 
 The table below gives each row of the specification and each project row at its worst
 corner, from `signoff run signoff/vref.toml` in `.ci/run` on a clean clone of commit
-5e502e4. Every row holds on the schematic. Each still stands open on the pending list,
+64035d6. Every row holds on the schematic. Each still stands open on the pending list,
 because the layout of the whole reference is not drawn, and `startup_slow_ramp` has no bench.
 
 | Row                  | Limit            | Worst         | Where                     |
@@ -161,13 +167,13 @@ because the layout of the whole reference is not drawn, and `startup_slow_ramp` 
 | `line_regulation`    | at most 2 mV/V   | 1.89 mV/V     | ff, 125 C                 |
 | `tc_box`             | at most 400 ppm/C| 46.6 ppm/C    | fs, 0.9 V                 |
 | `psrr_100hz`         | at most -40 dB   | -51.5 dB      | ss, -40 C, 0.9 V          |
-| `startup`            | at most 100 us   | 68.8 us       | ss, -40 C, 1.2 V          |
+| `startup`            | at most 100 us   | 68.7 us       | ss, -40 C, 1.2 V          |
 | `vref_spread`        | at most 3 %      | 1.21 %        | 40 samples, tt, 27 C      |
 | `supply_current_mc`  | at most 500 nA   | 204.6 nA      | sample 10                 |
 | `line_regulation_mc` | at most 2 mV/V   | 1.40 mV/V     | sample 10                 |
 | `tc_box_mc`          | at most 400 ppm/C| 138.6 ppm/C   | sample 38                 |
 | `psrr_100hz_mc`      | at most -40 dB   | -53.8 dB      | sample 10, 0.9 V          |
-| `startup_mc`         | at most 100 us   | 90.1 us       | sample 38, -40 C, 0.9 V   |
+| `startup_mc`         | at most 100 us   | 90.4 us       | sample 38, -40 C, 0.9 V   |
 | `bias_alive`         | at least 20 nA   | 138.7 nA      | ss, 27 C, 1.2 V           |
 | `bias_alive_line`    | at least 20 nA   | 114.2 nA      | ss, -40 C                 |
 | `bias_alive_tc`      | at least 20 nA   | 114.5 nA      | ss, 0.9 V                 |
@@ -179,7 +185,7 @@ because the layout of the whole reference is not drawn, and `startup_slow_ramp` 
 | `noise_10hz` (stretch)| none            | 4.72 uV/rtHz  | the greatest of five      |
 
 VREF is 342.3 mV at tt, 27 C and 1.2 V, and the supply current 144.7 nA. The start-up
-margin is the thinnest: 90.1 us against 100 us in the Monte Carlo at -40 C and 0.9 V.
+margin is the thinnest: 90.4 us against 100 us in the Monte Carlo at -40 C and 0.9 V.
 
 ## 8 Changes found on the netlist
 
