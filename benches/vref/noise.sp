@@ -10,10 +10,8 @@ xdut vdd 0 vref vref
 * ----------------------------------------------------------------------------
 * The reference has a second DC solution with no current. The nodeset holds
 * the loop's gate nets at the sizing's prediction for tt and 27 C (make sizes,
-* vref.report.md). At -40 C Newton often fails from it and ngspice falls back
-* to a transient operating point, whose node voltages are close but whose
-* supply current is not, so every figure is read from a DC sweep with its
-* first point dropped: each later point is Newton from the one before.
+* vref.report.md). The row runs at 27 C, where Newton holds from it at every
+* corner.
 
 .nodeset v(xdut.g7)=0.527 v(xdut.g2)=0.478 v(xdut.vo)=0.040
 .nodeset v(xdut.d)=0.603 v(vref)=0.344 v(xdut.vb)=0.250
