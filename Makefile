@@ -104,7 +104,9 @@ build/review/%/run.out: benches/review/%.sp
 	grep -E '^[a-z0-9_]+ = ' $@
 
 # Review copies: a clean copy of the committed files with one deliberate test
-# bug applied, its own netlist and one signoff sim of the schematic.
+# bug applied, its own netlist and one signoff sim of the schematic. The sim
+# is expected to miss a row there, so its exit status is written into sim.out
+# beside its figures instead of stopping make.
 COPIES      := ms3_drain_open m9_gate_grounded
 COPY_TARGET := $(CURDIR)/build/review/target
 
@@ -118,7 +120,8 @@ build/review/%/sim.out: tests/faults/%.patch
 	git ls-files | tar -cf - -T - | tar -xf - -C $(@D)
 	patch -s -d $(@D) -p1 < $<
 	cd $(@D) && CARGO_TARGET_DIR=$(COPY_TARGET) $(CARGO) run --locked -q --bin refcells -- build vref
-	cd $(@D) && signoff sim signoff/vref.toml $(SIM) --schematic --samples 0 > sim.out 2>&1 || true
+	cd $(@D) && { signoff sim signoff/vref.toml $(SIM) --schematic --samples 0; \
+	    echo "signoff sim exit status $$?"; } > sim.out 2>&1
 	cat $@
 
 clean:

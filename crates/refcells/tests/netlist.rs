@@ -11,7 +11,7 @@ use std::process::Command;
 
 use refcells_blocks::{vref, Sizes, VREF_SIZES};
 use refcells_cell::{spice, Library};
-use refcells_sizing::vref::{size, Characterisation, Point};
+use refcells_sizing::vref::{size, Characterisation, Point, Sizing};
 
 fn root() -> PathBuf {
     Path::new(env!("CARGO_MANIFEST_DIR")).join("../..")
@@ -47,16 +47,39 @@ fn value(values: &[(String, f64)], name: &str) -> f64 {
     values.iter().find(|(key, _)| key == name).unwrap_or_else(|| panic!("no {name} in {values:?}")).1
 }
 
+/// The sizing from the tables of `make char`.
+fn sizing() -> Sizing {
+    let characterisation =
+        Characterisation::load(&root().join("build/char")).unwrap_or_else(|error| panic!("{error}; run make char first"));
+    size(&characterisation).unwrap()
+}
+
+fn at(sizing: &Sizing, celsius: i32) -> &Point {
+    sizing.corners.iter().find(|p| p.corner == "tt" && p.celsius == celsius).unwrap()
+}
+
+/// The nets of the working-state nodeset and the sizing's voltage on each.
+fn working_state(point: &Point) -> [(&'static str, f64); 6] {
+    [
+        ("v(xdut.g7)", point.current.vg7),
+        ("v(xdut.g2)", point.current.vg2),
+        ("v(xdut.vo)", point.current.vo),
+        ("v(xdut.d)", point.load.vgs13),
+        ("v(vref)", point.load.vref),
+        ("v(xdut.vb)", point.load.vgs14),
+    ]
+}
+
 /// The deck: nodeset from the sizing at 27 C, Newton at 26 C, then a
 /// temperature sweep to each of -40, 27 and 125 C, reading its last point.
 fn deck(room: &Point) -> String {
     let mut deck = String::from("* vref netlist against the sizing\n");
     deck += ".lib cornerMOSlv.lib mos_tt\n.lib cornerMOShv.lib mos_tt\n.include vref.spice\n";
-    deck += "vdd vdd 0 1.2\nxdut vdd 0 vref vref\n";
-    deck += &format!(
-        ".nodeset v(xdut.g7)={:.4} v(xdut.g2)={:.4} v(xdut.vo)={:.4} v(xdut.d)={:.4} v(vref)={:.4} v(xdut.vb)={:.4}\n",
-        room.current.vg7, room.current.vg2, room.current.vo, room.load.vgs13, room.load.vref, room.load.vgs14
-    );
+    deck += "vdd vdd 0 1.2\nxdut vdd 0 vref vref\n.nodeset";
+    for (net, value) in working_state(room) {
+        deck += &format!(" {net}={value:.4}");
+    }
+    deck += "\n";
     deck += ".control\nset num_threads=1\noption reltol=1e-4\noptran 1 1 1 1u 1m 0\n";
     deck += "save all @n.xdut.xm6_1.nsg13_lv_pmos[ids]\n";
     for (index, (step, celsius)) in [(1, 27), (-1, -40), (1, 125)].iter().enumerate() {
@@ -74,10 +97,8 @@ fn deck(room: &Point) -> String {
 
 #[test]
 fn sizing_predicts_the_netlist_at_tt() {
-    let characterisation =
-        Characterisation::load(&root().join("build/char")).unwrap_or_else(|error| panic!("{error}; run make char first"));
-    let sizing = size(&characterisation).unwrap();
-    let at = |celsius: i32| sizing.corners.iter().find(|p| p.corner == "tt" && p.celsius == celsius).unwrap();
+    let sizing = sizing();
+    let at = |celsius: i32| at(&sizing, celsius);
 
     let sizes = Sizes::read(&root().join(VREF_SIZES)).unwrap();
     let mut library = Library::new();
@@ -122,18 +143,8 @@ fn nodesets(deck: &str) -> Vec<(String, f64)> {
 /// that moves the prediction by more than 10 mV must reach them.
 #[test]
 fn bench_nodesets_follow_the_sizing() {
-    let characterisation =
-        Characterisation::load(&root().join("build/char")).unwrap_or_else(|error| panic!("{error}; run make char first"));
-    let sizing = size(&characterisation).unwrap();
-    let room = sizing.corners.iter().find(|p| p.corner == "tt" && p.celsius == 27).unwrap();
-    let predicted = [
-        ("v(xdut.g7)", room.current.vg7),
-        ("v(xdut.g2)", room.current.vg2),
-        ("v(xdut.vo)", room.current.vo),
-        ("v(xdut.d)", room.load.vgs13),
-        ("v(vref)", room.load.vref),
-        ("v(xdut.vb)", room.load.vgs14),
-    ];
+    let sizing = sizing();
+    let predicted = working_state(at(&sizing, 27));
 
     let mut decks: Vec<PathBuf> = std::fs::read_dir(root().join("benches/vref"))
         .unwrap()
