@@ -8,7 +8,7 @@ CARGO    ?= cargo
 PYTHON   ?= $(or $(PYTHON_EXE),python3)
 REFCELLS := target/debug/refcells
 
-.PHONY: all views char sizes test unit doctest doctest-fault signoff review review-copies clean
+.PHONY: all views char sizes test unit doctest doctest-fault signoff review review-copies step-check clean
 
 all: views
 
@@ -122,6 +122,30 @@ build/review/%/sim.out: tests/faults/%.patch
 	cd $(@D) && CARGO_TARGET_DIR=$(COPY_TARGET) $(CARGO) run --locked -q --bin refcells -- build vref
 	cd $(@D) && { signoff sim signoff/vref.toml $(SIM) --schematic --samples 0; \
 	    echo "signoff sim exit status $$?"; } > sim.out 2>&1
+	cat $@
+
+# Step check: each slow start-up bench at its slowest point, once as
+# committed and once in a copy whose maximum step is halved. A settling time
+# that moves by more than 2 us means that the committed step is too coarse.
+STEPS := startup_slow startup_brownout
+
+step-check: $(STEPS:%=build/review/step_%/sim.out)
+
+build/review/step_startup_slow/sim.out:     AT   := --corner ss --at vdd=0.9 --at temp=-40
+build/review/step_startup_slow/sim.out:     HALF := s/^tran 10u 100.4m 0 10u uic$$/tran 5u 100.4m 0 5u uic/
+build/review/step_startup_brownout/sim.out: AT   := --corner ss --at vdd=1.2 --at temp=-40
+build/review/step_startup_brownout/sim.out: HALF := s/^tran 0.1u 852u 0 0.5u uic$$/tran 0.1u 852u 0 0.25u uic/
+
+build/review/step_%/sim.out: benches/vref/%.sp views
+	rm -rf $(@D) && mkdir -p $(@D)/half/build/spice
+	git ls-files --cached --others --exclude-standard | tar -cf - -T - | tar -xf - -C $(@D)/half
+	cp build/spice/vref.spice $(@D)/half/build/spice/
+	sed -i '$(HALF)' $(@D)/half/$<
+	! cmp -s $< $(@D)/half/$<
+	signoff sim signoff/vref.toml $* $(AT) --schematic --samples 0 --out $(@D)/full > $(@D)/full.out 2>&1
+	cd $(@D)/half && signoff sim signoff/vref.toml $* $(AT) --schematic --samples 0 --out ../half.run > ../half.out 2>&1
+	{ echo "committed step: $$(grep '^$* ' $(@D)/full.out)"; \
+	  echo "halved step:    $$(grep '^$* ' $(@D)/half.out)"; } > $@
 	cat $@
 
 clean:

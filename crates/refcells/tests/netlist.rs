@@ -17,29 +17,53 @@ fn root() -> PathBuf {
     Path::new(env!("CARGO_MANIFEST_DIR")).join("../..")
 }
 
+/// One ngspice run of `deck` beside the kit's .spiceinit.
+struct Run {
+    exited_cleanly: bool,
+    text:           String,
+}
+
+impl Run {
+    fn new(folder: &Path, deck: &str) -> Run {
+        let pdk = std::env::var("PDK_ROOT").expect("PDK_ROOT must point at the process kits");
+        std::fs::copy(format!("{pdk}/ihp-sg13g2/libs.tech/ngspice/.spiceinit"), folder.join(".spiceinit")).unwrap();
+        std::fs::write(folder.join("deck.sp"), deck).unwrap();
+        let output = Command::new("ngspice")
+            .args(["-b", "deck.sp"])
+            .current_dir(folder)
+            .env("PDK", "ihp-sg13g2")
+            .output()
+            .expect("ngspice must be installed");
+        let text = String::from_utf8_lossy(&output.stdout).to_string() + &String::from_utf8_lossy(&output.stderr);
+        Run { exited_cleanly: output.status.success(), text }
+    }
+
+    /// Every "name = number" that the run printed.
+    fn values(&self) -> Vec<(String, f64)> {
+        self.text
+            .lines()
+            .filter_map(|line| {
+                let (key, value) = line.split_once(" = ")?;
+                Some((key.trim().to_string(), value.trim().parse().ok()?))
+            })
+            .filter(|(key, _)| !key.contains(' '))
+            .collect()
+    }
+
+    /// ngspice exits 0 after an error in a control block, so an error line
+    /// counts as a failed run, as it does in signoff.
+    fn failed(&self) -> bool {
+        !self.exited_cleanly || self.text.lines().any(|line| line.trim_start().starts_with("Error"))
+    }
+}
+
 /// Runs `deck` beside the netlist and the kit's .spiceinit and returns every
 /// "name = number" that it prints.
 fn ngspice(folder: &Path, deck: &str) -> Vec<(String, f64)> {
-    let pdk = std::env::var("PDK_ROOT").expect("PDK_ROOT must point at the process kits");
-    std::fs::copy(format!("{pdk}/ihp-sg13g2/libs.tech/ngspice/.spiceinit"), folder.join(".spiceinit")).unwrap();
-    std::fs::write(folder.join("deck.sp"), deck).unwrap();
-    let output = Command::new("ngspice")
-        .args(["-b", "deck.sp"])
-        .current_dir(folder)
-        .env("PDK", "ihp-sg13g2")
-        .output()
-        .expect("ngspice must be installed");
-    let text = String::from_utf8_lossy(&output.stdout).to_string() + &String::from_utf8_lossy(&output.stderr);
-    assert!(output.status.success(), "ngspice failed:\n{text}");
-    let values: Vec<(String, f64)> = text
-        .lines()
-        .filter_map(|line| {
-            let (key, value) = line.split_once(" = ")?;
-            Some((key.trim().to_string(), value.trim().parse().ok()?))
-        })
-        .filter(|(key, _)| !key.contains(' '))
-        .collect();
-    assert!(!values.is_empty(), "ngspice printed no figures:\n{text}");
+    let run = Run::new(folder, deck);
+    assert!(run.exited_cleanly, "ngspice failed:\n{}", run.text);
+    let values = run.values();
+    assert!(!values.is_empty(), "ngspice printed no figures:\n{}", run.text);
     values
 }
 
@@ -180,9 +204,9 @@ fn garbled_nodesets_fail() {
 // The benches on a stand-in
 // ----------------------------------------------------------------------------
 
-/// Runs `bench` of benches/vref on tests/cases/bench_standin.sp at `vdd` and
-/// `celsius`, with the stand-in's parameters set as `params`.
-fn standin(bench: &str, vdd: f64, celsius: i32, params: &[(&str, f64)]) -> Vec<(String, f64)> {
+/// The deck of `bench` from benches/vref on tests/cases/bench_standin.sp at
+/// `vdd` and `celsius`, with the stand-in's parameters set as `params`.
+fn standin_deck(bench: &str, vdd: f64, celsius: i32, params: &[(&str, f64)]) -> String {
     let text = std::fs::read_to_string(root().join(format!("benches/vref/{bench}.sp"))).unwrap();
     let (_, body) = text.split_once('\n').unwrap();
     let cell = root().join("tests/cases/bench_standin.sp").canonicalize().unwrap();
@@ -190,15 +214,35 @@ fn standin(bench: &str, vdd: f64, celsius: i32, params: &[(&str, f64)]) -> Vec<(
     for (name, value) in params {
         deck += &format!(" {name}={value:e}");
     }
-    deck += &format!("\n.temp {celsius}\n{body}");
-    let folder = std::env::temp_dir().join(format!("refcells-bench-{}-{bench}-{}", std::process::id(), deck.len()));
+    deck + &format!("\n.temp {celsius}\n{body}")
+}
+
+/// A run folder of its own for each deck, removed after the run.
+fn run_standin(bench: &str, deck: &str) -> Run {
+    let folder = std::env::temp_dir().join(format!("refcells-bench-{}-{bench}-{:016x}", std::process::id(), hash(deck)));
     std::fs::create_dir_all(&folder).unwrap();
-    let values = ngspice(&folder, &deck);
+    let run = Run::new(&folder, deck);
     std::fs::remove_dir_all(&folder).ok();
+    run
+}
+
+fn hash(text: &str) -> u64 {
+    use std::hash::{Hash, Hasher};
+    let mut hasher = std::collections::hash_map::DefaultHasher::new();
+    text.hash(&mut hasher);
+    hasher.finish()
+}
+
+fn standin(bench: &str, vdd: f64, celsius: i32, params: &[(&str, f64)]) -> Vec<(String, f64)> {
+    let run = run_standin(bench, &standin_deck(bench, vdd, celsius, params));
+    assert!(!run.failed(), "{bench} failed on the stand-in:\n{}", run.text);
+    let values = run.values();
+    assert!(!values.is_empty(), "{bench} printed no figures:\n{}", run.text);
     values
 }
 
 fn near(value: f64, expected: f64, within: f64, what: &str) {
+    println!("{what}: {value}, expected {expected}");
     assert!((value - expected).abs() <= within, "{what}: {value}, expected {expected} within {within}");
 }
 
@@ -281,4 +325,100 @@ fn psrr_bench_prints_0_db_below_100_mv() {
     assert_eq!(value(&dead, "psrr_100hz_db"), 0.0);
     let alive = standin("psrr", 1.2, 27, &[("base", 0.11), ("slope", 0.01)]);
     near(value(&alive, "psrr_100hz_db"), -40.0, 0.01, "gain of 0.01");
+}
+
+// ----------------------------------------------------------------------------
+// Slow ramp and brown-out on the stand-in
+// ----------------------------------------------------------------------------
+
+/// The slow ramp's maximum step, in us.
+const SLOW_STEP_US: f64 = 10.0;
+
+/// A stand-in that wakes `wake_us` after the end of the 100 ms ramp with
+/// VREF half its value, behind a lag of 10 us: 0.5 exp(-t / 10 us) = 1 %.
+fn slow_wake(wake_us: f64) -> Vec<(String, f64)> {
+    let params = [("lag", 10e-6), ("offset", 0.5), ("wake", 0.1 + wake_us * 1e-6)];
+    standin("startup_slow", 1.2, 27, &params)
+}
+
+#[test]
+fn slow_ramp_bench_counts_from_the_end_of_the_ramp() {
+    // in band from 41.7 ms on, when VDD passes 0.5 V
+    let early = standin("startup_slow", 1.2, 27, &[("lag", 10e-6)]);
+    assert_eq!(value(&early, "settle_us"), 0.0);
+    near(value(&early, "vref_end_mv"), 340.0, 0.01, "VREF at the end of the run");
+
+    let late = slow_wake(50.0);
+    near(value(&late, "settle_us"), 50.0 + 10.0 * 50f64.ln(), SLOW_STEP_US, "wake 50 us after the ramp");
+
+    // the run ends 400 us after the ramp: in band 6 us before it, or 1.5 % out
+    near(value(&slow_wake(355.0), "settle_us"), 355.0 + 10.0 * 50f64.ln(), SLOW_STEP_US, "wake at 355 us");
+    assert_eq!(value(&slow_wake(365.0), "settle_us"), 400.0);
+
+    let never = standin("startup_slow", 1.2, 27, &[("offset", 0.5), ("wake", 1.0)]);
+    assert_eq!(value(&never, "settle_us"), 400.0);
+    near(value(&never, "vref_end_mv"), 170.0, 0.01, "VREF of the stuck stand-in");
+}
+
+/// Settling from the start of the return for a lag of `lag_us`. VREF falls
+/// from its full value behind the 1 us drop, whose target reaches 0 V in its
+/// last 0.417 us, decays 50 us at 0 V, and restarts from what is left.
+fn restart_us(lag_us: f64) -> f64 {
+    let ramp = 0.5 / 1.2;
+    let dropped = lag_us / ramp * (1.0 - (-ramp / lag_us).exp());
+    let left = dropped * (-50.0 / lag_us).exp();
+    lag_us * (100.0 * (lag_us / ramp * ((ramp / lag_us).exp() - 1.0) - left)).ln()
+}
+
+#[test]
+fn brownout_bench_counts_from_the_return() {
+    // 171.1 us from the return, against 184.5 us from a cold start; 0.02 mV
+    // of the cold start is still left before the dip
+    let values = standin("startup_brownout", 1.2, 27, &[("lag", 40e-6)]);
+    near(value(&values, "settle_us"), restart_us(40.0), 0.5, "lag 40 us");
+    assert!((restart_us(40.0) - 171.08).abs() < 0.01, "{}", restart_us(40.0));
+    near(value(&values, "vref_before_mv"), 340.0, 0.03, "VREF before the dip");
+    near(value(&values, "idd_before_na"), 120.0, 0.01, "1.2 V over 10 Mohm");
+
+    let never = standin("startup_brownout", 1.2, 27, &[("offset", 0.5), ("wake", 1.0)]);
+    assert_eq!(value(&never, "settle_us"), 400.0);
+}
+
+/// The restart is judged only from the working state: VREF within 1 % and
+/// at least 20 nA before the dip. The offset ends at 420 us, inside the dip.
+#[test]
+fn brownout_bench_prints_400_unless_it_starts_from_the_working_state() {
+    let cases = [
+        ([("offset", 0.009), ("rload", 10e6)], false),
+        ([("offset", 0.011), ("rload", 10e6)], true),
+        ([("offset", 0.0), ("rload", 59e6)], false),
+        ([("offset", 0.0), ("rload", 61e6)], true),
+    ];
+    for (params, dead) in cases {
+        let mut all = vec![("lag", 10e-6), ("wake", 420e-6)];
+        all.extend(params);
+        let values = standin("startup_brownout", 1.2, 27, &all);
+        let settle = value(&values, "settle_us");
+        if dead {
+            assert_eq!(settle, 400.0, "{params:?}");
+        } else {
+            near(settle, restart_us(10.0), 0.5, &format!("{params:?}"));
+        }
+        let (offset, rload) = (params[0].1, params[1].1);
+        near(value(&values, "vref_before_mv"), 340.0 * (1.0 - offset), 0.01, "VREF before the dip");
+        near(value(&values, "idd_before_na"), 1.2 / rload * 1e9, 0.01, "current before the dip");
+    }
+}
+
+/// Without a VREF net the start-up benches must stop with an error and print
+/// no settling time, never a pass.
+#[test]
+fn startup_benches_fail_without_a_vref_net() {
+    for bench in ["startup", "startup_slow", "startup_brownout"] {
+        let deck = standin_deck(bench, 1.2, 27, &[]);
+        assert!(deck.contains("\nxdut vdd 0 vref vref\n"), "{bench}: no xdut line");
+        let run = run_standin(bench, &deck.replace("\nxdut vdd 0 vref vref\n", "\nxdut vdd 0 out vref\n"));
+        assert!(run.failed(), "{bench} ran without VREF:\n{}", run.text);
+        assert!(!run.values().iter().any(|(key, _)| key == "settle_us"), "{bench}: {:?}", run.values());
+    }
 }
