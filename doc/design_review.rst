@@ -12,7 +12,8 @@ Design review
 Rows R1 to R12 are the findings of the design review of the architecture (Section 2,
 Findings), held before design work began. Each of them changed the architecture, and the row
 gives the section that carries the fix. Rows C1 and C2 come from a second reading of the
-architecture. Their rules stand in the architecture and in the design descriptions of the two
+architecture, and rows L4 and L5 from the review of the layout plan (Section 5, Review of the
+layout plan). Their rules stand in the architecture and in the design descriptions of the two
 blocks.
 
 The typed values, the writers, the MOS and guard-ring primitives, three first cells of the
@@ -26,9 +27,10 @@ faults, the crossings run and the whole level shifter come later, so every row t
 them is open. Row S1 was found while the sizing was built, and rows S2 and S3 while the
 netlist was simulated.
 
-Every run below that names commit 5e502e4 or 64035d6 was made on 2026-12-25 on the files
-of that commit. The two differ in the ``startup`` bench, which 64035d6 starts from 0 V on
-every node (row S4), and in the benches' tests. ``signoff run`` means ``signoff run signoff/vref.toml`` as ``.ci/run`` calls it on a
+Every run below that names commit 5e502e4, 64035d6 or b6ff474 was made on 2026-12-25 on
+the files of that commit. The first two differ in the ``startup`` bench, which 64035d6
+starts from 0 V on every node (row S4), and in the benches' tests. Commit b6ff474 adds the
+slow-ramp and brown-out benches and their rows. ``signoff run`` means ``signoff run signoff/vref.toml`` as ``.ci/run`` calls it on a
 clean clone, and ``sim`` stands for ``signoff sim signoff/vref.toml``. The copies of
 ``make review-copies`` apply one patch of ``tests/faults/`` to a copy of the committed files,
 build its netlist and run one ``sim`` there.
@@ -270,22 +272,29 @@ section that holds it, the test or run that must cover it, and its status.
        125 C). The gate of M6 is never pulled down and the reference can settle in its
        zero-current state. The specification's start-up rows ramp in 1 us and all pass.
      - Blocks sign-off (a dead reference on a slow supply passes every specification row)
-     - The reference must start however slowly VDD rises. A weak static pull-up from VDD to
-       the gate of MS3 is added, which MS1 overrides once I1 flows. The exact circuit is
-       chosen with the netlist. Own binding row ``startup_slow_ramp``. Reference
+     - The reference must start however slowly VDD rises. A 100 ms ramp bench and a
+       brown-out bench decide a weak static pull-up from VDD to the gate of MS3, which MS1
+       would override once I1 flows, added only if one of their rows fails. Own binding rows
+       ``startup_slow_ramp``, ``startup_slow_mc`` and ``startup_brownout``. Reference
        description, Section 5 (Start-up on a slow supply). It changes Architecture,
        Sections 6.1 (Circuit) and 8 (Benches and figures). The start-up circuit of the
        paper is in Pal and Nagaria, Section 3.3.
-     - ``make review`` runs ``benches/review/startup_leak.sp``, an operating point of one
-       sg13_lv_nmos of W/L = 0.5/1 um at V_GS = 0 and V_DS = 1.2 V at tt. On 2026-12-25 it
-       printed 2.4 pA at -40 C, 131 pA at 27 C and 6.3 nA at 125 C, against a kick of 12 pA,
-       so the case holds at 27 C and 125 C for that size of MS1. The reference itself has not
-       been simulated. ``startup_slow_ramp`` (in the sign-off configuration, failing with no
-       bench) ramps VDD from 0 V to 0.9 V and 1.2 V in 100 ms at every corner and
-       -40, 27 and 125 C, and allows 100 us from the end of the ramp until VREF stays within
-       1 % of its working-state value. Its ``startup_slow`` bench comes with the reference's
-       netlist.
-     - open, not built yet (pending as ``vref:spec:startup_slow_ramp``)
+     - Commit b6ff474. In ``signoff run``, ``startup_slow_ramp`` (``startup_slow``, VDD
+       ramped from 0 V in 100 ms, settling counted from the end of the ramp) read 0 us at all
+       30 points, because VREF was in its 1 % band while VDD was still rising (0.58 V to
+       0.81 V). ``startup_slow_mc`` read 0 us in all 40 samples at -40 C, 0.9 V, and
+       ``startup_brownout`` read 54.2 to 68.1 us, worst at ss, -40 C, 1.2 V. ``make review``
+       ran ``benches/review/startup_slow_kick.sp`` at tt, 1.2 V: the gate of MS3 peaked at
+       443.8 mV at -40 C, where the kick fires, and at 15.4 and 15.7 mV at 27 and 125 C,
+       where the supply current still reached 20 nA at VDD of 0.456 and 0.325 V. So the
+       case does not occur on the schematic, and no pull-up is added (reference description,
+       Section 5). ``benches/review/startup_leak.sp`` gives MS1-sized leakage of a thin NMOS
+       of W/L = 0.5/1 um as 2.4 pA at -40 C, 131 pA at 27 C and 6.3 nA at 125 C, against the
+       12 pA kick. The start at 27 and 125 C rests on leakage, so the rows are run again
+       after extraction.
+     - met on the schematic; open until the layout (pending as
+       ``vref:spec:startup_slow_ramp``, ``vref:spec:startup_slow_mc`` and
+       ``vref:spec:startup_brownout``)
    * - C2
      - Power-up in standby. IN comes from the always-on 0.6 V domain and is valid before
        VDDH rises. With IN low and VDDH ramped from 0 V with STBY high, the clocked output
@@ -358,4 +367,37 @@ section that holds it, the test or run that must cover it, and its status.
        ``crates/refcells/tests/netlist.rs``: 46.3 us for a 10 us lag, 391.6 us for 85 us, and
        400 for 88 us, within 0.5 us of the hand calculation. R1 and R2 were run again at
        64035d6.
+     - closed
+   * - L4
+     - CI time with the new start-up rows: 30 slow-ramp points, 40 Monte Carlo samples and
+       30 brown-out points on each netlist. A 100 ms ramp took 12.1 s at a 10 us step and
+       would take about 240 s at the 0.5 us step of ``startup``, 4.7 CPU hours in all.
+     - Breaks the 60-minute CI
+     - A 10 us maximum step with a breakpoint at the end of the ramp, checked once outside
+       CI by halving it. Architecture, Section 12 (Build, tests and CI).
+     - Commit b6ff474. ``make step-check`` ran ``startup_slow`` at ss, -40 C, 0.9 V with
+       10 us and 5 us, both 0 us with VREF in band from 79.249 ms, and ``startup_brownout``
+       at ss, -40 C, 1.2 V with 0.5 us and 0.25 us, 68.055 and 68.087 us. A slow-ramp run
+       took about 12 s, and ``signoff run`` spent 21 CPU minutes in all (reference
+       description, Section 5.1). On a 10 ms ramp at -40 C a 10 us step stopped ngspice at
+       D1, while 100 ms ramps did not. ``.ci/run`` times are in the closing note of the
+       issue.
+     - met on the schematic; open until the extracted block is timed
+   * - L5
+     - ``startup_brownout`` from the nodeset's operating point at sf, -40 C, 0.9 V. Newton,
+       gmin and source stepping fail and ngspice falls back on its transient operating
+       point, which row S3 saw end once in the zero-current state, and ``settle_us`` does
+       not show which state the dip started from.
+     - A restart figure from a dead start
+     - A cold start with the 1 us ramp, 400 us in the working state, VREF and the supply
+       current printed before the dip, and 400 unless both are those of the working state.
+       Architecture, Section 8 (Benches and figures).
+     - ``brownout_bench_prints_400_unless_it_starts_from_the_working_state`` in
+       ``crates/refcells/tests/netlist.rs`` runs the bench on the stand-in 0.9 % and 1.1 %
+       low before the dip, and at 20.34 and 19.67 nA: the first of each pair restarts in
+       46.2 us, the second prints 400. ``brownout_bench_counts_from_the_return`` holds a
+       40 us lag to the hand figure of 171.1 us from the return, and
+       ``startup_benches_fail_without_a_vref_net`` makes each start-up bench stop with an
+       error. In ``signoff run`` at commit b6ff474 every point read VREF before the dip within
+       0.001 mV of the ``startup`` bench's VREF at 400 us, and 114.5 to 158.0 nA.
      - closed

@@ -22,6 +22,8 @@ sg13_lv_nmos, sg13_lv_pmos and sg13_hv_nmos, the guard ring, the sizing of `vref
 netlist are built. The netlist is the cell `vref`, a schematic with every device of the
 reference and no layout yet, and the benches of `benches/vref/` hold it to the
 specification at five corners and in a 40-sample Monte Carlo (`doc/vref.md`, Section 7).
+Two of them start the reference on a 100 ms supply ramp and after a brown-out, and it
+starts on both without a pull-up (`doc/vref.md`, Section 5).
 Three cells of `vref` are drawn, in plain rows for now.
 
 | Cell | Contents |
@@ -56,7 +58,9 @@ then runs `refcells size [--char DIR] [--out FILE]`, which fits the tables and w
 the fits or the kit the new file is copied over the committed one.
 
 `make review` runs the decks of `benches/review/` outside CI, each in its own folder under
-`build/review/`, and prints their figures. `make review-copies` applies each review patch of
+`build/review/`, and prints their figures. `make step-check` runs the slow-ramp and
+brown-out benches at their slowest points once as committed and once with the maximum time
+step halved. `make review-copies` applies each review patch of
 `tests/faults/` to a copy of the committed files, builds that copy's netlist and runs one
 `signoff sim` of its schematic. They are the review runs that `doc/design_review.rst` cites.
 

@@ -93,24 +93,82 @@ The reference must start however slowly VDD rises. On a ramp from 0 V to 1.2 V i
 (taken as 1 pF) passes 1 pF x 12 V/s = 12 pA into the gate of MS3. At tt, a thin NMOS of
 W/L = 0.5/1 um held off at 1.2 V leaks 131 pA at 27 C and 6.3 nA at 125 C, more than that
 kick, and 2.4 pA at -40 C (`make review`, `benches/review/startup_leak.sp`, run on
-2026-12-25). With MS1 of that size the gate of MS3 stays near 0 V, M6 is never kicked, and the
-reference can remain in its zero-current state. The specification's start-up rows ramp VDD in
-1 us and do not see this.
+2026-12-25). A slow supply can therefore leave the gate of MS3 near 0 V, so that M6 is never
+kicked. The specification's start-up rows ramp VDD in 1 us and do not see this, so the
+project adds the rows below. Each starts with every node at 0 V and runs at every corner, at
+VDD of 0.9 V and 1.2 V and at -40, 27 and 125 C, unless the table says otherwise.
 
-The start-up circuit therefore needs a weak static pull-up from VDD to the gate of MS3,
-which MS1 overrides once I1 flows. It must be weak enough for MS3 to meet the 1 % rule of
-Section 4, and its current counts in the supply current. The netlist has no pull-up yet. The project adds its own binding row, compared below with the specification's.
-Both run at every corner, at VDD of 0.9 V and 1.2 V and at -40, 27 and 125 C, and start with
-every node at 0 V.
+| Row                 | Source        | Bench              | VDD                                                         | Settling counted from   | Limit  |
+|---------------------|---------------|--------------------|-------------------------------------------------------------|-------------------------|--------|
+| `startup`           | specification | `startup`          | 0 V to VDD in 1 us                                          | the start of the ramp   | 100 us |
+| `startup_slow_ramp` | project       | `startup_slow`     | 0 V to VDD in 100 ms                                        | the end of the ramp     | 100 us |
+| `startup_slow_mc`   | project       | `startup_slow`     | as `startup_slow_ramp`, 40 samples at tt, -40 C, 0.9 V      | the end of the ramp     | 100 us |
+| `startup_brownout`  | project       | `startup_brownout` | 1 us ramp, 400 us, down to 0 V in 1 us, 50 us, back in 1 us | the start of the return | 100 us |
 
-| Row                 | Source        | VDD ramp             | Settling measured from   | Limit  |
-|---------------------|---------------|----------------------|--------------------------|--------|
-| `startup`           | specification | 0 V to VDD in 1 us   | the start of the ramp    | 100 us |
-| `startup_slow_ramp` | project       | 0 V to VDD in 100 ms | the end of the ramp      | 100 us |
+Settling ends when VREF stays within 1 % of its value in the working state. A slow-ramp run
+reads 0 when VREF is already in that band at the end of the ramp. The brown-out bench prints
+400 unless VREF lies within 1 % of the working state and the supply current is at least
+20 nA, both averaged over the 10 us before the drop, because a restart from a reference that
+never started would read as a fast one. At tt, 27 C and 1.2 V it read 144.72 nA and
+342.29 mV there, against 144.72 nA and 342.29 mV from the `dc` bench.
 
-Settling ends when VREF stays within 1 % of its value in the working state. The row has not
-been run, because its bench (`startup_slow`) is not written, and it stands open on the
-pending list as `vref:spec:startup_slow_ramp`.
+Every row holds on the schematic, so no pull-up is added and the netlist has none. The worst
+figures are given below, from `signoff run signoff/vref.toml` in `.ci/run` on a clean clone
+of commit b6ff474.
+
+| Row                 | Worst   | Where                  | Runs                        |
+|---------------------|---------|------------------------|-----------------------------|
+| `startup_slow_ramp` | 0 us    | every corner           | 30, all 0                   |
+| `startup_slow_mc`   | 0 us    | every sample           | 40, all 0                   |
+| `startup_brownout`  | 68.1 us | ss, -40 C, 1.2 V       | 30, from 54.2 us to 68.1 us |
+
+On the 100 ms ramp VREF enters its band while VDD is still rising, at 0.58 V (ff, 125 C,
+0.9 V) to 0.81 V (fs, -40 C, 1.2 V), and at 0.67 V to 0.78 V in the Monte Carlo, so the
+figure is 0 at every point. `signoff sim signoff/vref.toml startup_slow --schematic
+--samples 0 --at temp=-20,0` on the files of that commit gave 0 at every corner at -20 C and
+0 C too. The restart after a brown-out takes about as long as a cold start (68.1 us against
+68.7 us at ss, -40 C, 1.2 V).
+
+Two mechanisms start the reference on a slow supply. `benches/review/startup_slow_kick.sp`
+ramps VDD to 1.2 V in 100 ms at tt and prints the peak of MS3's gate and the supply voltage
+at which the supply current first reaches 20 nA. `make review` gave the figures below on the
+netlist of commit b6ff474.
+
+| Temperature | Peak of GS3 | VDD at 20 nA |
+|-------------|-------------|--------------|
+| -40 C       | 443.8 mV    | 0.717 V      |
+| 27 C        | 15.4 mV     | 0.456 V      |
+| 125 C       | 15.7 mV     | 0.325 V      |
+
+At -40 C, where MS1 leaks least, the kick fires. At 27 C and 125 C it does not, and the
+supply current still reaches 20 nA early in the ramp, so the loop grows out of its own
+leakage. The start at those temperatures rests on leakage, which the layout's junctions
+change, so these rows must be run again after extraction.
+
+### 5.1 Time step
+
+The slow-ramp bench takes a 10 us maximum step, with the end of the ramp as a breakpoint of
+the source, and one run takes about 12 s on the schematic. The brown-out bench takes 0.5 us,
+as `startup` does. `make step-check` runs each bench at the point below once as committed
+and once in a copy with the maximum step halved, and a move of more than 2 us would mean
+that the step is too coarse. On the files of commit b6ff474 it printed the figures below.
+
+| Bench              | Point            | Maximum step | `settle_us` | VREF in band from |
+|--------------------|------------------|--------------|-------------|-------------------|
+| `startup_slow`     | ss, -40 C, 0.9 V | 10 us        | 0           | 79.249 ms         |
+| `startup_slow`     | ss, -40 C, 0.9 V | 5 us         | 0           | 79.249 ms         |
+| `startup_brownout` | ss, -40 C, 1.2 V | 0.5 us       | 68.055      | 520.06 us         |
+| `startup_brownout` | ss, -40 C, 1.2 V | 0.25 us      | 68.087      | 520.09 us         |
+
+Both steps are kept. A faster ramp is harder for ngspice. In a scratch copy with the ramp
+shortened to 10 ms (and the run to 10.4 ms), 9 of the 10 runs at -40 C stopped on "Timestep
+too small" at D1 with a 10 us step, and 8 of the 10 with first-order Gear (`maxord=1`). At
+tt, -40 C, 1.2 V the stop comes where the kick turns M1 on and D1 falls from 83 mV to
+20 mV within about 25 us. There a 5 us step also stopped, and 2 us ran through to 0 us.
+Tighter `reltol`, `trtol`, `abstol`, `vntol` and `chgtol`, a larger `gmin` and `rshunt`,
+each tried at that point alone, did not help. None of the 70 runs on 100 ms ramps stopped,
+and neither did the step check. signoff counts a run that stops as an error, which fails
+its row.
 
 ## 6 Benches
 
@@ -118,15 +176,17 @@ The benches of `benches/vref/` are plain ngspice decks that signoff runs on the 
 the kit's models, at every corner and at each row's supply and temperature. Each prints its
 figures as `name = number`, and the table below lists them.
 
-| Bench     | Figures                      | Analysis                                                       |
-|-----------|------------------------------|----------------------------------------------------------------|
-| `dc`      | `idd_na`, `vref_mv`          | Temperature sweep from 26 C to the row's, last point           |
-| `line`    | `lr_mv_per_v`, `idd_min_na`  | VDD from 0.89 V to 1.2 V in 10 mV steps, from 0.9 V on         |
-| `tc`      | `tc_ppm_per_c`, `idd_min_na` | -45 C to 125 C in 5 C steps, box method from -40 C on          |
-| `psrr`    | `psrr_100hz_db`              | AC, 1 V on VDD, 20 log10 of v(VREF) at 100 Hz                  |
-| `startup` | `settle_us`, `vref_end_mv`   | VDD ramped from 0 V in 1 us with every node at 0 V, 400 us     |
-| `noise`   | `vn_10hz_uv`                 | Output noise density at 10 Hz                                  |
-| `vmin`    | `vdd_min_v`                  | VDD from 1.21 V down to 0.3 V, lowest VDD within 1 % of 1.2 V  |
+| Bench              | Figures                                                       | Analysis                                                               |
+|--------------------|---------------------------------------------------------------|------------------------------------------------------------------------|
+| `dc`               | `idd_na`, `vref_mv`                                           | Temperature sweep from 26 C to the row's, last point                   |
+| `line`             | `lr_mv_per_v`, `idd_min_na`                                   | VDD from 0.89 V to 1.2 V in 10 mV steps, from 0.9 V on                 |
+| `tc`               | `tc_ppm_per_c`, `idd_min_na`                                  | -45 C to 125 C in 5 C steps, box method from -40 C on                  |
+| `psrr`             | `psrr_100hz_db`                                               | AC, 1 V on VDD, 20 log10 of v(VREF) at 100 Hz                          |
+| `startup`          | `settle_us`, `vref_end_mv`                                    | VDD ramped from 0 V in 1 us with every node at 0 V, 400 us             |
+| `startup_slow`     | `settle_us`, `vref_end_mv`                                    | As `startup`, VDD ramped in 100 ms, 400 us after the ramp              |
+| `startup_brownout` | `settle_us`, `idd_before_na`, `vref_before_mv`, `vref_end_mv` | Cold start, VDD at 0 V for 50 us after 400 us, 400 us after the return |
+| `noise`            | `vn_10hz_uv`                                                  | Output noise density at 10 Hz                                          |
+| `vmin`             | `vdd_min_v`                                                   | VDD from 1.21 V down to 0.3 V, lowest VDD within 1 % of 1.2 V          |
 
 Every deck carries a `.nodeset` on G7, G2, VO, D, VREF and VB at the sizing's prediction for
 tt, 27 C (`make sizes`, `build/sizing/vref.report.md`), and a test holds them within 10 mV of
@@ -158,31 +218,35 @@ of M9 tied to VSS the supply current falls to 1.6 to 14.7 nA while VREF stays be
 
 The table below gives each row of the specification and each project row at its worst
 corner, from `signoff run signoff/vref.toml` in `.ci/run` on a clean clone of commit
-64035d6. Every row holds on the schematic. Each still stands open on the pending list,
-because the layout of the whole reference is not drawn, and `startup_slow_ramp` has no bench.
+64035d6, and for the three rows of Section 5 of commit b6ff474, which changed nothing else.
+Every row holds on the schematic. Each still stands open on the pending list, because the
+layout of the whole reference is not drawn.
 
-| Row                  | Limit            | Worst         | Where                     |
-|----------------------|------------------|---------------|---------------------------|
-| `supply_current`     | at most 500 nA   | 151.2 nA      | ff, 27 C, 1.2 V           |
-| `line_regulation`    | at most 2 mV/V   | 1.89 mV/V     | ff, 125 C                 |
-| `tc_box`             | at most 400 ppm/C| 46.6 ppm/C    | fs, 0.9 V                 |
-| `psrr_100hz`         | at most -40 dB   | -51.5 dB      | ss, -40 C, 0.9 V          |
-| `startup`            | at most 100 us   | 68.7 us       | ss, -40 C, 1.2 V          |
-| `vref_spread`        | at most 3 %      | 1.21 %        | 40 samples, tt, 27 C      |
-| `supply_current_mc`  | at most 500 nA   | 204.6 nA      | sample 10                 |
-| `line_regulation_mc` | at most 2 mV/V   | 1.40 mV/V     | sample 10                 |
-| `tc_box_mc`          | at most 400 ppm/C| 138.6 ppm/C   | sample 38                 |
-| `psrr_100hz_mc`      | at most -40 dB   | -53.8 dB      | sample 10, 0.9 V          |
-| `startup_mc`         | at most 100 us   | 90.4 us       | sample 38, -40 C, 0.9 V   |
-| `bias_alive`         | at least 20 nA   | 138.7 nA      | ss, 27 C, 1.2 V           |
-| `bias_alive_line`    | at least 20 nA   | 114.2 nA      | ss, -40 C                 |
-| `bias_alive_tc`      | at least 20 nA   | 114.5 nA      | ss, 0.9 V                 |
-| `bias_alive_mc`      | at least 20 nA   | 88.8 nA       | sample 38                 |
-| `bias_alive_line_mc` | at least 20 nA   | 83.5 nA       | sample 38                 |
-| `bias_alive_tc_mc`   | at least 20 nA   | 61.9 nA       | sample 38                 |
-| `tc_box_tt` (stretch)| at most 100 ppm/C| 40.5 ppm/C    | tt, 1.2 V                 |
-| `min_supply` (stretch)| at most 0.7 V   | 0.70 V        | ss, 27 C                  |
-| `noise_10hz` (stretch)| none            | 4.72 uV/rtHz  | the greatest of five      |
+| Row                    | Limit             | Worst        | Where                   |
+|------------------------|-------------------|--------------|-------------------------|
+| `supply_current`       | at most 500 nA    | 151.2 nA     | ff, 27 C, 1.2 V         |
+| `line_regulation`      | at most 2 mV/V    | 1.89 mV/V    | ff, 125 C               |
+| `tc_box`               | at most 400 ppm/C | 46.6 ppm/C   | fs, 0.9 V               |
+| `psrr_100hz`           | at most -40 dB    | -51.5 dB     | ss, -40 C, 0.9 V        |
+| `startup`              | at most 100 us    | 68.7 us      | ss, -40 C, 1.2 V        |
+| `vref_spread`          | at most 3 %       | 1.21 %       | 40 samples, tt, 27 C    |
+| `supply_current_mc`    | at most 500 nA    | 204.6 nA     | sample 10               |
+| `line_regulation_mc`   | at most 2 mV/V    | 1.40 mV/V    | sample 10               |
+| `tc_box_mc`            | at most 400 ppm/C | 138.6 ppm/C  | sample 38               |
+| `psrr_100hz_mc`        | at most -40 dB    | -53.8 dB     | sample 10, 0.9 V        |
+| `startup_mc`           | at most 100 us    | 90.4 us      | sample 38, -40 C, 0.9 V |
+| `startup_slow_ramp`    | at most 100 us    | 0 us         | every corner            |
+| `startup_slow_mc`      | at most 100 us    | 0 us         | every sample            |
+| `startup_brownout`     | at most 100 us    | 68.1 us      | ss, -40 C, 1.2 V        |
+| `bias_alive`           | at least 20 nA    | 138.7 nA     | ss, 27 C, 1.2 V         |
+| `bias_alive_line`      | at least 20 nA    | 114.2 nA     | ss, -40 C               |
+| `bias_alive_tc`        | at least 20 nA    | 114.5 nA     | ss, 0.9 V               |
+| `bias_alive_mc`        | at least 20 nA    | 88.8 nA      | sample 38               |
+| `bias_alive_line_mc`   | at least 20 nA    | 83.5 nA      | sample 38               |
+| `bias_alive_tc_mc`     | at least 20 nA    | 61.9 nA      | sample 38               |
+| `tc_box_tt` (stretch)  | at most 100 ppm/C | 40.5 ppm/C   | tt, 1.2 V               |
+| `min_supply` (stretch) | at most 0.7 V     | 0.70 V       | ss, 27 C                |
+| `noise_10hz` (stretch) | none              | 4.72 uV/rtHz | the greatest of five    |
 
 VREF is 342.3 mV at tt, 27 C and 1.2 V, and the supply current 144.7 nA. The start-up
 margin is the thinnest: 90.4 us against 100 us in the Monte Carlo at -40 C and 0.9 V.
