@@ -8,6 +8,7 @@
 
 use std::path::{Path, PathBuf};
 use std::process::Command;
+use std::sync::atomic::{AtomicUsize, Ordering};
 
 use refcells_blocks::{vref, Sizes, VREF_SIZES};
 use refcells_cell::{spice, Library};
@@ -219,18 +220,13 @@ fn standin_deck(bench: &str, vdd: f64, celsius: i32, params: &[(&str, f64)]) -> 
 
 /// A run folder of its own for each deck, removed after the run.
 fn run_standin(bench: &str, deck: &str) -> Run {
-    let folder = std::env::temp_dir().join(format!("refcells-bench-{}-{bench}-{:016x}", std::process::id(), hash(deck)));
+    static RUNS: AtomicUsize = AtomicUsize::new(0);
+    let number = RUNS.fetch_add(1, Ordering::Relaxed);
+    let folder = std::env::temp_dir().join(format!("refcells-bench-{}-{bench}-{number}", std::process::id()));
     std::fs::create_dir_all(&folder).unwrap();
     let run = Run::new(&folder, deck);
     std::fs::remove_dir_all(&folder).ok();
     run
-}
-
-fn hash(text: &str) -> u64 {
-    use std::hash::{Hash, Hasher};
-    let mut hasher = std::collections::hash_map::DefaultHasher::new();
-    text.hash(&mut hasher);
-    hasher.finish()
 }
 
 fn standin(bench: &str, vdd: f64, celsius: i32, params: &[(&str, f64)]) -> Vec<(String, f64)> {
