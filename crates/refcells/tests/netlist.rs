@@ -56,16 +56,20 @@ impl Run {
     fn failed(&self) -> bool {
         !self.exited_cleanly || self.text.lines().any(|line| line.trim_start().starts_with("Error"))
     }
+
+    /// The figures of a run that must not fail.
+    fn figures(&self) -> Vec<(String, f64)> {
+        assert!(!self.failed(), "ngspice failed:\n{}", self.text);
+        let values = self.values();
+        assert!(!values.is_empty(), "ngspice printed no figures:\n{}", self.text);
+        values
+    }
 }
 
 /// Runs `deck` beside the netlist and the kit's .spiceinit and returns every
 /// "name = number" that it prints.
 fn ngspice(folder: &Path, deck: &str) -> Vec<(String, f64)> {
-    let run = Run::new(folder, deck);
-    assert!(run.exited_cleanly, "ngspice failed:\n{}", run.text);
-    let values = run.values();
-    assert!(!values.is_empty(), "ngspice printed no figures:\n{}", run.text);
-    values
+    Run::new(folder, deck).figures()
 }
 
 fn value(values: &[(String, f64)], name: &str) -> f64 {
@@ -230,11 +234,7 @@ fn run_standin(bench: &str, deck: &str) -> Run {
 }
 
 fn standin(bench: &str, vdd: f64, celsius: i32, params: &[(&str, f64)]) -> Vec<(String, f64)> {
-    let run = run_standin(bench, &standin_deck(bench, vdd, celsius, params));
-    assert!(!run.failed(), "{bench} failed on the stand-in:\n{}", run.text);
-    let values = run.values();
-    assert!(!values.is_empty(), "{bench} printed no figures:\n{}", run.text);
-    values
+    run_standin(bench, &standin_deck(bench, vdd, celsius, params)).figures()
 }
 
 fn near(value: f64, expected: f64, within: f64, what: &str) {
