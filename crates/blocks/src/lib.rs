@@ -22,6 +22,12 @@ impl fmt::Display for Error {
 
 impl std::error::Error for Error {}
 
+impl From<refcells_units::UnitError> for Error {
+    fn from(error: refcells_units::UnitError) -> Error {
+        Error(error.to_string())
+    }
+}
+
 impl From<refcells_sg13g2::Error> for Error {
     fn from(error: refcells_sg13g2::Error) -> Error {
         Error(error.0)
@@ -46,10 +52,11 @@ pub enum Views {
 }
 
 /// Every cell that `refcells build` knows.
-pub const CELLS: [(&str, Builder, Views); 4] = [
+pub const CELLS: [(&str, Builder, Views); 5] = [
     ("vref_pmirror", vref::pmirror, Views::Drawn),
     ("vref_nmirror", vref::nmirror, Views::Drawn),
     ("vref_hvunit", vref::hvunit, Views::Drawn),
+    ("vref_m9", vref::m9, Views::Drawn),
     ("vref", vref::reference, Views::Schematic),
 ];
 

@@ -8,8 +8,8 @@ use std::path::Path;
 use serde::Deserialize;
 
 use refcells_cell::Device;
-use refcells_sg13g2::{DeviceKind, Mos};
-use refcells_units::{Fingers, Length, Multiplier, Width};
+use refcells_sg13g2::{DeviceKind, Mos, Terminals};
+use refcells_units::{Fingers, Length, Multiplier, Series, Width};
 
 use crate::{fail, Error, Result};
 
@@ -56,70 +56,38 @@ impl Sizes {
         Ok(size)
     }
 
-    /// The unit's typed sizes with `units` in parallel, checked against the kind's minima.
-    fn typed(&self, name: &str, kind: DeviceKind, size: &DeviceSize, units: u32) -> Result<(Width, Length, Fingers, Multiplier)> {
+    /// The device `name` of kind `kind`, with its stack and parallel units,
+    /// checked against the kind's minima.
+    pub fn mos(&self, name: &str, kind: DeviceKind) -> Result<Mos> {
+        let size = self.size(name, kind)?;
         let context = |error: &dyn std::fmt::Display| Error(format!("{}: {name}: {error}", self.source));
         let oxide = kind.oxide();
-        Ok((
+        if size.series == 0 || size.units == 0 {
+            return fail(format!("{}: {name} has no unit devices", self.source));
+        }
+        let mos = Mos::new(
+            name,
+            kind,
             Width::from_um(size.width_um, oxide).map_err(|e| context(&e))?,
             Length::from_um(size.length_um, oxide).map_err(|e| context(&e))?,
             Fingers::new(size.fingers).map_err(|e| context(&e))?,
-            Multiplier::new(units).map_err(|e| context(&e))?,
-        ))
-    }
-
-    fn build(&self, name: &str, kind: DeviceKind, size: &DeviceSize, units: u32) -> Result<Mos> {
-        let (width, length, fingers, multiplier) = self.typed(name, kind, size, units)?;
-        Mos::new(name, kind, width, length, fingers, multiplier).map_err(|e| Error(format!("{}: {name}: {e}", self.source)))
-    }
-
-    /// The device `name` of kind `kind`, checked against the kind's minima.
-    /// A series stack is refused, because the rows do not draw stacks yet.
-    pub fn mos(&self, name: &str, kind: DeviceKind) -> Result<Mos> {
-        let size = self.size(name, kind)?;
-        if size.series != 1 {
-            return fail(format!("{}: {name} is a stack of {} in series, which is not drawn yet", self.source, size.series));
-        }
-        self.build(name, kind, size, size.units)
+            Multiplier::new(size.units).map_err(|e| context(&e))?,
+        )
+        .map_err(|e| context(&e))?;
+        mos.stacked(Series::new(size.series).map_err(|e| context(&e))?).map_err(|e| context(&e))
     }
 
     /// The schematic devices of `name` between `drain` and `source`. A stack
     /// is netlisted as unit devices from the drain end, `M1_1` to `M1_11` on
     /// the nets `M1_N1` to `M1_N10`, with its parallel units on each step.
     pub fn schematic(&self, name: &str, kind: DeviceKind, [drain, gate, source, bulk]: [&str; 4]) -> Result<Vec<Device>> {
-        let size = self.size(name, kind)?;
-        let (finger_width, length, fingers, multiplier) = self.typed(name, kind, size, size.units)?;
-        if size.series == 0 {
-            return fail(format!("{}: {name} has no unit devices", self.source));
-        }
-
-        let series = size.series;
-        let node = |step: u32| match step {
-            0 => drain.to_string(),
-            step if step == series => source.to_string(),
-            step => format!("{name}_N{step}"),
+        let terminals = Terminals {
+            drain: drain.to_string(),
+            gate: gate.to_string(),
+            source: source.to_string(),
+            bulk: bulk.to_string(),
         };
-        let devices = (1..=series)
-            .map(|step| Device {
-                name: if series == 1 { name.to_string() } else { format!("{name}_{step}") },
-                model: kind.model().to_string(),
-                terminals: [node(step - 1), gate.to_string(), node(step), bulk.to_string()],
-                finger_width,
-                length,
-                fingers,
-                multiplier,
-            })
-            .collect();
-        Ok(devices)
-    }
-
-    /// One unit device of `name`, whatever its stack and count.
-    pub fn unit(&self, name: &str, kind: DeviceKind) -> Result<Mos> {
-        let size = self.size(name, kind)?;
-        if size.series == 0 || size.units == 0 {
-            return fail(format!("{}: {name} has no unit devices", self.source));
-        }
-        self.build(name, kind, size, 1)
+        Ok(self.mos(name, kind)?.devices(&terminals))
     }
 }
 
@@ -153,12 +121,13 @@ mod tests {
     }
 
     #[test]
-    fn stacks_and_wrong_kinds_are_refused() {
+    fn stacks_are_read_and_wrong_kinds_refused() {
         let stack = ONE.replace("series = 1", "series = 3");
         let sizes = Sizes::parse(&stack, "t").unwrap();
-        let error = sizes.mos("M7", DeviceKind::LvNmos).unwrap_err();
-        assert!(error.to_string().contains("stack of 3 in series"), "{error}");
-        assert_eq!(sizes.unit("M7", DeviceKind::LvNmos).unwrap().multiplier.get(), 1);
+        assert_eq!(sizes.mos("M7", DeviceKind::LvNmos).unwrap().series.get(), 3);
+        let fingered = stack.replace("fingers = 1", "fingers = 2");
+        let error = Sizes::parse(&fingered, "t").unwrap().mos("M7", DeviceKind::LvNmos).unwrap_err();
+        assert!(error.to_string().contains("a stack's units have one finger"), "{error}");
         let error = Sizes::parse(ONE, "t").unwrap().mos("M7", DeviceKind::HvNmos).unwrap_err();
         assert!(error.to_string().contains("the cell draws sg13_hv_nmos"), "{error}");
         let missing = ONE.replace("series = 1\n", "");

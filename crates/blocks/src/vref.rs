@@ -3,7 +3,8 @@
 // ============================================================================
 
 use refcells_cell::{Cell, Point, PortUse};
-use refcells_sg13g2::{DeviceKind, GuardRing, Mos, Row, RowDevice, Terminals, Tie};
+use refcells_sg13g2::{DeviceKind, GuardRing, Mirror, Mos, Row, RowDevice, Terminals, Tie};
+use refcells_units::Ratio;
 
 use crate::sizes::Sizes;
 use crate::Result;
@@ -20,19 +21,19 @@ fn finish(mut cell: Cell) -> Cell {
 }
 
 /// PMOS mirror bank: M3, M4 and MS4 on G3; M6, M5, M10, M11 and M15 on G6.
-/// Each device is two units in series in the netlist, and one unit here.
+/// Each device is its stack of two units in series.
 pub fn pmirror(sizes: &Sizes) -> Result<Cell> {
     use DeviceKind::LvPmos as P;
     let row = Row {
         devices: vec![
-            placed(sizes.unit("M3", P)?, ["G3", "G3", "VDD", "VDD"]),
-            placed(sizes.unit("M4", P)?, ["G7", "G3", "VDD", "VDD"]),
-            placed(sizes.unit("MS4", P)?, ["GS1", "G3", "VDD", "VDD"]),
-            placed(sizes.unit("M6", P)?, ["G6", "G6", "VDD", "VDD"]),
-            placed(sizes.unit("M5", P)?, ["G2", "G6", "VDD", "VDD"]),
-            placed(sizes.unit("M10", P)?, ["D", "G6", "VDD", "VDD"]),
-            placed(sizes.unit("M11", P)?, ["VB", "G6", "VDD", "VDD"]),
-            placed(sizes.unit("M15", P)?, ["VC", "G6", "VDD", "VDD"]),
+            placed(sizes.mos("M3", P)?, ["G3", "G3", "VDD", "VDD"]),
+            placed(sizes.mos("M4", P)?, ["G7", "G3", "VDD", "VDD"]),
+            placed(sizes.mos("MS4", P)?, ["GS1", "G3", "VDD", "VDD"]),
+            placed(sizes.mos("M6", P)?, ["G6", "G6", "VDD", "VDD"]),
+            placed(sizes.mos("M5", P)?, ["G2", "G6", "VDD", "VDD"]),
+            placed(sizes.mos("M10", P)?, ["D", "G6", "VDD", "VDD"]),
+            placed(sizes.mos("M11", P)?, ["VB", "G6", "VDD", "VDD"]),
+            placed(sizes.mos("M15", P)?, ["VC", "G6", "VDD", "VDD"]),
         ],
         ring: GuardRing::new(Tie::Well, "VDD"),
     };
@@ -55,31 +56,40 @@ pub fn pmirror(sizes: &Sizes) -> Result<Cell> {
     Ok(finish(cell))
 }
 
-/// M7 diode and M8 with its sources on VO, thick-oxide units.
+/// M7 diode and M8 with its sources on VO, thick-oxide units mirrored 1:4.
 pub fn nmirror(sizes: &Sizes) -> Result<Cell> {
     use DeviceKind::HvNmos as N;
-    let row = Row {
-        devices: vec![
-            placed(sizes.mos("M7", N)?, ["G7", "G7", "VSS", "VSS"]),
-            placed(sizes.mos("M8", N)?, ["D8", "G7", "VO", "VSS"]),
-        ],
+    let mirror = Mirror {
+        reference: placed(sizes.mos("M7", N)?, ["G7", "G7", "VSS", "VSS"]),
+        outputs: vec![(placed(sizes.mos("M8", N)?, ["D8", "G7", "VO", "VSS"]), Ratio::new(1, 4)?)],
         ring: GuardRing::new(Tie::Substrate, "VSS"),
     };
     let mut cell = Cell::new("vref_nmirror");
     let signal = PortUse::Signal;
-    row.draw(&mut cell, &[("G7", signal), ("D8", signal), ("VO", signal), ("VSS", PortUse::Ground)])?;
+    mirror.draw(&mut cell, &[("G7", signal), ("D8", signal), ("VO", signal), ("VSS", PortUse::Ground)])?;
     Ok(finish(cell))
 }
 
-/// One unit device of M13's stack in a substrate ring.
+/// M13's whole stack of thick-oxide units in a substrate ring.
 pub fn hvunit(sizes: &Sizes) -> Result<Cell> {
     let row = Row {
-        devices: vec![placed(sizes.unit("M13", DeviceKind::HvNmos)?, ["D", "G", "S", "VSS"])],
+        devices: vec![placed(sizes.mos("M13", DeviceKind::HvNmos)?, ["D", "G", "S", "VSS"])],
         ring: GuardRing::new(Tie::Substrate, "VSS"),
     };
     let mut cell = Cell::new("vref_hvunit");
     let signal = PortUse::Signal;
     row.draw(&mut cell, &[("D", signal), ("G", signal), ("S", signal), ("VSS", PortUse::Ground)])?;
+    Ok(finish(cell))
+}
+
+/// M9's stack of 0.15 um fingers in a substrate ring.
+pub fn m9(sizes: &Sizes) -> Result<Cell> {
+    let row = Row {
+        devices: vec![placed(sizes.mos("M9", DeviceKind::LvNmos)?, ["VO", "G2", "VSS", "VSS"])],
+        ring: GuardRing::new(Tie::Substrate, "VSS"),
+    };
+    let mut cell = Cell::new("vref_m9");
+    row.draw(&mut cell, &[("VO", PortUse::Signal), ("G2", PortUse::Signal), ("VSS", PortUse::Ground)])?;
     Ok(finish(cell))
 }
 
@@ -135,4 +145,141 @@ pub fn reference(sizes: &Sizes) -> Result<Cell> {
         }
     }
     Ok(cell)
+}
+
+// ----------------------------------------------------------------------------
+// Tests
+// ----------------------------------------------------------------------------
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use refcells_cell::{Layer, Rect};
+    use refcells_sg13g2::layers::{ACTIV, CONT, GATPOLY, METAL1, METAL2, VIA1};
+
+    fn sizes() -> Sizes {
+        let path = std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join("../..").join(crate::VREF_SIZES);
+        Sizes::read(&path).unwrap()
+    }
+
+    fn touches(a: &Rect, b: &Rect) -> bool {
+        a.x0 <= b.x1 && b.x0 <= a.x1 && a.y0 <= b.y1 && b.y0 <= a.y1
+    }
+
+    fn root(parent: &mut [usize], mut node: usize) -> usize {
+        while parent[node] != node {
+            parent[node] = parent[parent[node]];
+            node = parent[node];
+        }
+        node
+    }
+
+    /// Pieces of Metal1, Via1 and Metal2 joined where they touch, each with
+    /// the piece it belongs to.
+    fn metal_nets(cell: &Cell) -> (Vec<(Layer, Rect)>, Vec<usize>) {
+        let pieces: Vec<(Layer, Rect)> = cell
+            .shapes
+            .iter()
+            .filter(|s| [METAL1.drawing, VIA1, METAL2.drawing].contains(&s.layer))
+            .map(|s| (s.layer, s.rect))
+            .collect();
+        let mut parent: Vec<usize> = (0..pieces.len()).collect();
+        for a in 0..pieces.len() {
+            for b in a + 1..pieces.len() {
+                let (la, lb) = (pieces[a].0, pieces[b].0);
+                let joined = la == lb || la == VIA1 || lb == VIA1;
+                if joined && touches(&pieces[a].1, &pieces[b].1) {
+                    let (ra, rb) = (root(&mut parent, a), root(&mut parent, b));
+                    parent[ra] = rb;
+                }
+            }
+        }
+        let nets = (0..pieces.len()).map(|k| root(&mut parent, k)).collect();
+        (pieces, nets)
+    }
+
+    /// The metal net of each port, and the ports met in each diffusion island.
+    fn port_nets(cell: &Cell) -> (Vec<(String, usize)>, Vec<Vec<String>>) {
+        let (pieces, nets) = metal_nets(cell);
+        let ports: Vec<(String, usize)> = cell
+            .labels
+            .iter()
+            .map(|label| {
+                let piece = pieces.iter().position(|(layer, rect)| *layer == label.metal.drawing && rect.contains(&label.rect));
+                (label.net.clone(), nets[piece.expect("labelled metal")])
+            })
+            .collect();
+
+        let activ: Vec<Rect> = cell.shapes.iter().filter(|s| s.layer == ACTIV).map(|s| s.rect).collect();
+        let mut parent: Vec<usize> = (0..activ.len()).collect();
+        for a in 0..activ.len() {
+            for b in a + 1..activ.len() {
+                if touches(&activ[a], &activ[b]) {
+                    let (ra, rb) = (root(&mut parent, a), root(&mut parent, b));
+                    parent[ra] = rb;
+                }
+            }
+        }
+        let poly: Vec<Rect> = cell.shapes.iter().filter(|s| s.layer == GATPOLY).map(|s| s.rect).collect();
+        let mut islands: Vec<Vec<String>> = vec![Vec::new(); activ.len()];
+        for contact in cell.shapes.iter().filter(|s| s.layer == CONT).map(|s| s.rect) {
+            let Some(island) = activ.iter().position(|a| a.contains(&contact)) else { continue };
+            if poly.iter().any(|p| p.contains(&contact)) {
+                continue;
+            }
+            let metal = pieces.iter().position(|(layer, rect)| *layer == METAL1.drawing && rect.contains(&contact));
+            let net = nets[metal.expect("strapped contact")];
+            for (name, port) in &ports {
+                let island = root(&mut parent, island);
+                if *port == net && !islands[island].contains(name) {
+                    islands[island].push(name.clone());
+                }
+            }
+        }
+        (ports, islands)
+    }
+
+    /// Whether two ports are on different metal and never on one diffusion.
+    fn apart(cell: &Cell, a: &str, b: &str, diffusion: bool) -> bool {
+        let (ports, islands) = port_nets(cell);
+        let net = |name: &str| ports.iter().find(|(port, _)| port == name).expect("port").1;
+        let shared = islands.iter().any(|island| island.iter().any(|n| n == a) && island.iter().any(|n| n == b));
+        net(a) != net(b) && !(diffusion && shared)
+    }
+
+    #[test]
+    fn nmirror_keeps_vo_apart_from_vss() {
+        let cell = nmirror(&sizes()).unwrap();
+        assert!(apart(&cell, "VO", "VSS", true), "VO and VSS are joined");
+        for (a, b) in [("VO", "D8"), ("G7", "VSS"), ("D8", "G7"), ("VO", "G7"), ("D8", "VSS")] {
+            assert!(apart(&cell, a, b, false), "{a} and {b} are joined");
+        }
+
+        // a Metal1 bridge from an M8 source strap down to the ring must be seen
+        let (pieces, _) = metal_nets(&cell);
+        let vo = cell.labels.iter().find(|l| l.net == "VO").unwrap().rect;
+        let vss = cell.labels.iter().find(|l| l.net == "VSS").unwrap().rect;
+        let via = pieces.iter().find(|(layer, rect)| *layer == VIA1 && touches(rect, &vo)).unwrap().1;
+        let mut shorted = cell.clone();
+        shorted.rect(METAL1.drawing, Rect::new(via.x0, vss.y1 - refcells_units::Nm(10), via.x1, via.y1));
+        assert!(!apart(&shorted, "VO", "VSS", true));
+
+        // and so must diffusion run from that strap into the ring
+        let mut merged = cell.clone();
+        let strip = cell.shapes.iter().filter(|s| s.layer == ACTIV).map(|s| s.rect).find(|a| a.x0 <= via.x0 && a.x1 >= via.x1 && a.y0 > vss.y1).unwrap();
+        merged.rect(ACTIV, Rect::new(via.x0, vss.y0, via.x1, strip.y1));
+        assert!(apart(&merged, "VO", "VSS", false));
+        assert!(!apart(&merged, "VO", "VSS", true));
+    }
+
+    #[test]
+    fn stacks_are_drawn_whole() {
+        let sizes = sizes();
+        let m13 = hvunit(&sizes).unwrap();
+        assert_eq!(m13.devices.len(), 9);
+        assert_eq!(m13.shapes.iter().filter(|s| s.layer == GATPOLY && s.rect.height().0 > 1000).count(), 9);
+        let m9 = m9(&sizes).unwrap();
+        assert_eq!(m9.devices.iter().map(|d| d.name.as_str()).collect::<Vec<_>>(), ["M9_1", "M9_2", "M9_3"]);
+        assert_eq!(pmirror(&sizes).unwrap().devices.len(), 16);
+    }
 }

@@ -5,12 +5,14 @@
 use std::fmt;
 
 pub mod layers;
+pub mod mirror;
 pub mod mos;
 pub mod ring;
 pub mod row;
 pub mod rules;
 
-pub use mos::{DeviceKind, Mos, PlacedUnit, Terminals};
+pub use mirror::Mirror;
+pub use mos::{DeviceKind, Mos, PlacedStack, PlacedStrip, PlacedUnit, Terminals};
 pub use ring::{GuardRing, PlacedRing, Tie};
 pub use row::{Row, RowDevice};
 

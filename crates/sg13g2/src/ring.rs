@@ -2,7 +2,8 @@
 // ring.rs: contacted guard ring of substrate or well tie
 // ============================================================================
 
-use refcells_cell::{Cell, Rect};
+use refcells_cell::{Cell, Layer, Rect, Shape};
+use refcells_units::Nm;
 
 use crate::layers::*;
 use crate::mos::Mos;
@@ -30,6 +31,26 @@ pub struct PlacedRing {
     pub left: Rect,
     pub right: Rect,
     pub outer: Rect,
+}
+
+// Space from each layer of the devices to the ring's diffusion. The 0.45 um
+// from Activ holds the ring's pSD 0.40 um from a thick-oxide gate (pSD.j1).
+fn ring_clearance(layer: Layer) -> Option<Nm> {
+    match layer {
+        l if l == ACTIV => Some(PSD_AROUND_TIE + PSD_TO_NGATE_THICK),
+        l if l == GATPOLY => Some(M1_SPACE),
+        l if l == METAL1.drawing => Some(M1_SPACE),
+        l if l == METAL2.drawing => Some(M1_SPACE),
+        l if l == PSD => Some(Nm(100)),
+        l if l == THICKGATEOX => Some(TGO_TO_ACTIV),
+        _ => None,
+    }
+}
+
+/// The hole of a ring that keeps its clearance from every shape given.
+pub fn ring_hole(shapes: &[Shape]) -> Rect {
+    let grown = shapes.iter().filter_map(|shape| ring_clearance(shape.layer).map(|by| shape.rect.grown(by)));
+    grown.reduce(|hole, rect| hole.union(&rect)).expect("shapes inside a ring")
 }
 
 impl GuardRing {
@@ -92,8 +113,6 @@ impl GuardRing {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use refcells_cell::Shape;
-    use refcells_units::Nm;
 
     fn hole() -> Rect {
         Rect::new(Nm(0), Nm(0), Nm(10_000), Nm(4_000))

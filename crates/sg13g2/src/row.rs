@@ -4,12 +4,12 @@
 
 use std::collections::BTreeMap;
 
-use refcells_cell::{Cell, Layer, Point, PortUse, Rect};
+use refcells_cell::{Cell, Point, PortUse, Rect};
 use refcells_units::Nm;
 
 use crate::layers::*;
-use crate::mos::{Mos, PlacedUnit, Terminals};
-use crate::ring::{GuardRing, PlacedRing};
+use crate::mos::{merge_implants, Mos, PlacedUnit, Terminals};
+use crate::ring::{ring_hole, GuardRing, PlacedRing};
 use crate::rules::*;
 use crate::{fail, Result};
 
@@ -21,7 +21,7 @@ pub struct RowDevice {
 }
 
 /// Devices of one kind and finger width, left to right, in one ring whose
-/// net is every device's bulk.
+/// net is every device's bulk. A stack is drawn whole on one diffusion.
 ///
 /// Gates are joined in Metal1 between neighbours on the same net, a device
 /// whose drain is its gate is joined to its gate strip, drains of one net are
@@ -36,19 +36,6 @@ pub struct Row {
 struct Unit<'a> {
     device: &'a RowDevice,
     placed: PlacedUnit,
-}
-
-// Space from each layer of the devices to the ring's diffusion. The 0.45 um
-// from Activ holds the ring's pSD 0.40 um from a thick-oxide gate (pSD.j1).
-fn ring_clearance(layer: Layer) -> Option<Nm> {
-    match layer {
-        l if l == ACTIV => Some(PSD_AROUND_TIE + PSD_TO_NGATE_THICK),
-        l if l == GATPOLY => Some(M1_SPACE),
-        l if l == METAL1.drawing => Some(M1_SPACE),
-        l if l == PSD => Some(Nm(100)),
-        l if l == THICKGATEOX => Some(TGO_TO_ACTIV),
-        _ => None,
-    }
 }
 
 fn span(rects: &[Rect]) -> Rect {
@@ -68,6 +55,17 @@ impl Row {
             let name = &device.mos.name;
             if device.mos.kind != first.mos.kind || device.mos.width != first.mos.width {
                 return fail(format!("{name}: every device of a row has the kind and finger width of the first"));
+            }
+            if device.mos.series.get() > 1 && device.mos.multiplier.get() > 1 {
+                return fail(format!("{name}: parallel copies of a stack are not placed in a row"));
+            }
+            if device.mos.activ_length() > FOLD_LENGTH {
+                return fail(format!(
+                    "{name}: a stack of {} units is {} um long, over one row of {} um, and a row does not fold it",
+                    device.mos.series.get(),
+                    device.mos.activ_length().um(),
+                    FOLD_LENGTH.um()
+                ));
             }
             if device.terminals.bulk != self.ring.net {
                 return fail(format!("{name}: bulk {} is not the ring's net {}", device.terminals.bulk, self.ring.net));
@@ -102,7 +100,9 @@ impl Row {
         let mut units = Vec::new();
         let mut x = Nm::ZERO;
         for device in &self.devices {
-            cell.device(device.mos.device(&device.terminals));
+            for netlisted in device.mos.devices(&device.terminals) {
+                cell.device(netlisted);
+            }
             for _ in 0..device.mos.multiplier.get() {
                 let placed = device.mos.draw_unit(cell, Point::new(x, Nm::ZERO));
                 x = x + device.mos.activ_length() + DEVICE_GAP;
@@ -110,15 +110,7 @@ impl Row {
             }
         }
 
-        // one pSD and one ThickGateOx over the row, so that no gap between
-        // units falls under pSD.b or TGO.e
-        for layer in [PSD, THICKGATEOX] {
-            let pieces: Vec<Rect> =
-                cell.shapes[first_shape..].iter().filter(|s| s.layer == layer).map(|s| s.rect).collect();
-            if !pieces.is_empty() {
-                cell.rect(layer, span(&pieces));
-            }
-        }
+        merge_implants(cell, first_shape);
 
         // gates of neighbours on one net
         for pair in units.windows(2) {
@@ -198,15 +190,7 @@ impl Row {
             rails.insert(net, rail);
         }
 
-        // the ring keeps its clearance from everything drawn so far
-        let mut hole: Option<Rect> = None;
-        for shape in &cell.shapes[first_shape..] {
-            if let Some(clearance) = ring_clearance(shape.layer) {
-                let grown = shape.rect.grown(clearance);
-                hole = Some(hole.map_or(grown, |h| h.union(&grown)));
-            }
-        }
-        let ring = self.ring.draw(cell, hole.expect("a placed row has shapes"));
+        let ring = self.ring.draw(cell, ring_hole(&cell.shapes[first_shape..]));
 
         // sources on the ring's net go straight down to it
         if let Some(straps) = sources.get(&self.ring.net) {

@@ -26,8 +26,10 @@ pub const ACTIV_CONT_TO_GATE:  Nm = Nm(110);   // Cnt.f
 pub const M1_SPACE:            Nm = Nm(220);   // M1.b is 0.18; 0.22 clears M1.e too
 pub const M1_ENDCAP:           Nm = Nm(50);    // M1.c1
 pub const VIA1_SIZE:           Nm = Nm(190);   // V1.a
+pub const V1_ENDCAP:           Nm = Nm(50);    // V1.c1
 pub const M2_ENDCAP:           Nm = Nm(50);    // M2.c1
 pub const M2_WIDTH:            Nm = Nm(300);   // M2.a is 0.20
+pub const M2_SPACE:            Nm = Nm(220);   // M2.b is 0.21
 
 // Implants and wells
 pub const PSD_AROUND_PACTIV:   Nm = Nm(180);   // pSD.c
@@ -48,6 +50,8 @@ pub const GATE_BAR_HEIGHT:     Nm = Nm(300);
 pub const TIE_WIDTH:           Nm = Nm(300);
 pub const RAIL_WIDTH:          Nm = Nm(300);
 pub const DEVICE_GAP:          Nm = Nm(600);
+pub const DIFFUSION_BREAK:     Nm = Nm(300);   // Act.b is 0.21
 
-/// The narrowest finger that takes a contacted strap of Metal1 area M1.d.
-pub const MIN_CONTACTED_FINGER: Nm = Nm(400);
+pub const PAD_WIDTH:           Nm = Nm(300);   // Cont with Cnt.c on both sides
+pub const STRAP_MIN_HEIGHT:    Nm = Nm(360);   // 0.26 um wide, so over M1.d of 0.09 um2
+pub const FOLD_LENGTH:         Nm = Nm(110_000);

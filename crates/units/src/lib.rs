@@ -271,6 +271,22 @@ impl Multiplier {
     }
 }
 
+/// Unit devices in a series stack, drain to source, sharing one gate.
+#[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord, Hash)]
+pub struct Series(NonZeroU32);
+
+impl Series {
+    pub const ONE: Series = Series(NonZeroU32::MIN);
+
+    pub fn new(count: u32) -> Result<Series, UnitError> {
+        NonZeroU32::new(count).map(Series).ok_or(UnitError::Zero { quantity: "series" })
+    }
+
+    pub fn get(self) -> u32 {
+        self.0.get()
+    }
+}
+
 // ----------------------------------------------------------------------------
 // Ratio
 // ----------------------------------------------------------------------------
@@ -373,6 +389,8 @@ mod tests {
         assert!(Ratio::new(4, 0).is_err());
         assert!(Fingers::new(0).is_err());
         assert!(Multiplier::new(0).is_err());
+        assert!(Series::new(0).is_err());
+        assert_eq!(Series::new(11).unwrap().get(), 11);
         assert_eq!(Fingers::new(4).unwrap().get(), 4);
         assert_eq!(Multiplier::new(3).unwrap().get(), 3);
     }
