@@ -8,7 +8,7 @@ CARGO    ?= cargo
 PYTHON   ?= $(or $(PYTHON_EXE),python3)
 REFCELLS := target/debug/refcells
 
-.PHONY: all views char sizes test unit doctest doctest-fault signoff review review-copies step-check clean
+.PHONY: all views char sizes test unit doctest doctest-fault lvs-klayout signoff review review-copies step-check clean
 
 all: views
 
@@ -16,8 +16,10 @@ all: views
 # Views
 # ----------------------------------------------------------------------------
 
+# build/cdl is cleared first because lvs-klayout takes its cell list from it
 views:
 	$(CARGO) build --locked --bin refcells
+	rm -rf build/cdl
 	$(REFCELLS) build
 
 # ----------------------------------------------------------------------------
@@ -50,6 +52,25 @@ build/sizing/vref.sizes.toml: $(TABLES) FORCE
 	$(REFCELLS) size --char build/char --out $@
 
 FORCE:
+
+# ----------------------------------------------------------------------------
+# LVS with the kit's KLayout deck
+# ----------------------------------------------------------------------------
+
+# Every cell with a CDL view is compared, each in a run folder of its own.
+# The list is read from build/cdl when the recipe runs, after views.
+LVS_RUNS := build/lvs-klayout
+
+lvs-klayout: views
+	@cells=$$(ls build/cdl/*.cdl 2>/dev/null | xargs -r -n1 basename | sed 's/\.cdl$$//'); \
+	[ -n "$$cells" ] || { echo "lvs-klayout: no drawn cell in build/cdl"; exit 1; }; \
+	status=0; \
+	for cell in $$cells; do \
+	    rm -rf $(LVS_RUNS)/$$cell; \
+	    $(PYTHON) checks/lvs_klayout.py build/gds/$$cell.gds build/cdl/$$cell.cdl \
+	        $$cell $(LVS_RUNS)/$$cell || status=1; \
+	done; \
+	exit $$status
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off
@@ -87,7 +108,7 @@ signoff: views sizes
 	echo; echo "Open items (signoff/pending):"; grep -v '^#' signoff/pending | grep -v '^$$'; \
 	exit $$status
 
-test: unit signoff
+test: unit lvs-klayout signoff
 
 # ----------------------------------------------------------------------------
 # Review runs, outside CI

@@ -12,6 +12,8 @@ from pathlib import Path
 
 import klayout.db as db
 
+from cases import add_cases
+
 HERE     = Path(__file__).resolve().parent
 READBACK = HERE / "gds_readback.py"
 
@@ -247,15 +249,7 @@ class ReadbackScript(unittest.TestCase):
             self.assertNotIn(READBACK_PASS, result.stdout, shown)
 
 
-def add_case(name):
-    def test(self):
-        self.check_case(name)
-    test.__name__ = f"test_{name}"
-    setattr(ReadbackScript, test.__name__, test)
-
-
-for case_name in CASES:
-    add_case(case_name)
+add_cases(ReadbackScript, CASES)
 
 
 if __name__ == "__main__":

@@ -7,6 +7,7 @@ use std::fmt;
 
 use refcells_units::{Fingers, Length, Multiplier, Nm, Width};
 
+pub mod cdl;
 pub mod gds;
 pub mod lef;
 pub mod spice;

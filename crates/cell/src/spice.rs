@@ -15,15 +15,20 @@ pub fn micrometres(value: Nm) -> String {
 
 /// The subcircuits of `top` and every cell below it, leaves first.
 pub fn write(library: &Library, top: &str) -> Result<String> {
+    netlist(library, top, 'X')
+}
+
+/// Subcircuits with each copy of a kit device named `prefix` and its name.
+pub(crate) fn netlist(library: &Library, top: &str, prefix: char) -> Result<String> {
     let mut text = format!("* {top}: written by refcells build from the cell description\n");
     for cell in library.hierarchy(top)? {
         text.push('\n');
-        subcircuit(library, cell, &mut text)?;
+        subcircuit(library, cell, prefix, &mut text)?;
     }
     Ok(text)
 }
 
-fn subcircuit(library: &Library, cell: &Cell, text: &mut String) -> Result<()> {
+fn subcircuit(library: &Library, cell: &Cell, prefix: char, text: &mut String) -> Result<()> {
     let ports: Vec<&str> = cell.ports.iter().map(|port| port.name.as_str()).collect();
     writeln!(text, ".subckt {} {}", cell.name, ports.join(" ")).unwrap();
 
@@ -32,8 +37,7 @@ fn subcircuit(library: &Library, cell: &Cell, text: &mut String) -> Result<()> {
         for name in copy_names(&device.name, device.multiplier) {
             writeln!(
                 text,
-                "X{} {} {} w={} l={} ng={}",
-                name,
+                "{prefix}{name} {} {} w={} l={} ng={}",
                 device.terminals.join(" "),
                 device.model,
                 micrometres(device.total_width()),

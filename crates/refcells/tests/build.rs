@@ -38,12 +38,12 @@ fn stderr(output: &Output) -> String {
 // ----------------------------------------------------------------------------
 
 #[test]
-fn drawn_cells_get_three_views_and_schematics_one() {
+fn drawn_cells_get_four_views_and_schematics_one() {
     let folder = scratch("good");
     let output = refcells(&["build", "--sizes", &sizes_path(), "--out", "views"], &folder);
     assert!(output.status.success(), "{}", stderr(&output));
     for (name, _, views) in CELLS {
-        for (kind, ext) in [("spice", "spice"), ("gds", "gds"), ("lef", "lef")] {
+        for (kind, ext) in [("spice", "spice"), ("gds", "gds"), ("lef", "lef"), ("cdl", "cdl")] {
             let written = folder.join("views").join(kind).join(format!("{name}.{ext}")).is_file();
             assert_eq!(written, kind == "spice" || views == Views::Drawn, "{name}.{ext}");
         }
