@@ -12,14 +12,15 @@ Design review
 Rows R1 to R12 are the findings of the design review of the architecture (Section 2,
 Findings), held before design work began. Each of them changed the architecture, and the row
 gives the section that carries the fix. Rows C1 and C2 come from a second reading of the
-architecture, and rows L4 and L5 from the review of the layout plan (Section 5, Review of the
-layout plan). Their rules stand in the architecture and in the design descriptions of the two
-blocks.
+architecture, and rows L1, L4, L5 and L6 from the review of the layout plan (Section 5,
+Review of the layout plan). Their rules stand in the architecture and in the design
+descriptions of the two blocks.
 
-The typed values, the writers, the MOS and guard-ring primitives, three first cells of the
-reference, the sizing and the reference's netlist with its benches are built. The cells are
-the PMOS mirror bank (``vref_pmirror``), the M7-M8 pair (``vref_nmirror``) and one unit of
-M13 (``vref_hvunit``). The sizing is the characterisation benches of ``benches/char/`` and
+The typed values, the writers, the MOS, mirror and guard-ring primitives, four group cells
+of the reference, the sizing and the reference's netlist with its benches are built. The
+cells are the PMOS mirror bank (``vref_pmirror``), the M7-M8 mirror (``vref_nmirror``), M13's
+stack (``vref_hvunit``) and M9's stack (``vref_m9``), described in the reference
+description, Section 9. The sizing is the characterisation benches of ``benches/char/`` and
 ``crates/sizing``, described in the reference's sizing document. The netlist is the ``vref``
 cell of ``crates/blocks``, and its benches are those of ``benches/vref/``, described in the
 reference description, Sections 6 to 8. The layout of the whole reference, the layout
@@ -27,11 +28,12 @@ faults, the crossings run and the whole level shifter come later, so every row t
 them is open. Row S1 was found while the sizing was built, and rows S2 and S3 while the
 netlist was simulated.
 
-Every run below that names commit 5e502e4, 64035d6 or b6ff474 was made on 2026-12-25 on
-the files of that commit. The first two differ in the ``startup`` bench, which 64035d6
-starts from 0 V on every node (row S4), and in the benches' tests. Commit b6ff474 adds the
-slow-ramp and brown-out benches and their rows. ``signoff run`` means ``signoff run signoff/vref.toml`` as ``.ci/run`` calls it on a
-clean clone, and ``sim`` stands for ``signoff sim signoff/vref.toml``. The copies of
+Every run below that names commit 5e502e4, 64035d6, b6ff474 or 9388a5e was made on
+2026-12-25 on the files of that commit. The first two differ in the ``startup`` bench, which
+64035d6 starts from 0 V on every node (row S4), and in the benches' tests. Commit b6ff474
+adds the slow-ramp and brown-out benches and their rows, and 9388a5e the stacks, the mirror,
+the CDL view and the KLayout LVS. ``signoff run`` means ``signoff run signoff/vref.toml`` as
+``.ci/run`` calls it on a clean clone, and ``sim`` stands for ``signoff sim signoff/vref.toml``. The copies of
 ``make review-copies`` apply one patch of ``tests/faults/`` to a copy of the committed files,
 build its netlist and run one ``sim`` there.
 
@@ -401,3 +403,31 @@ section that holds it, the test or run that must cover it, and its status.
        error. In ``signoff run`` at commit b6ff474 every point read VREF before the dip within
        0.001 mV of the ``startup`` bench's VREF at 400 us, and 114.5 to 158.0 nA.
      - closed
+   * - L1
+     - ``vref_nmirror`` drawn as a ``Mirror`` with shared gate and source rails. M8's sources
+       are on VO, so VO is joined to VSS, M9 has its drain on its source, nothing sets I8,
+       and LVS of the cell fails because the SPICE view keeps VO.
+     - Blocks sign-off
+     - A source rail for each source net, with a diffusion break wherever units of different
+       nets meet. Architecture, Section 5 (Primitives).
+     - ``nmirror_keeps_vo_apart_from_vss`` in ``crates/blocks`` holds VO, VSS, D8 and G7 on
+       separate metal and VO and VSS on separate diffusion, and sees one Metal1 or diffusion
+       bridge from an M8 source to the ring. In ``signoff run`` in ``.ci/run`` on a clean
+       clone of commit 9388a5e, ``lvs`` matched ``vref_nmirror`` (12 devices, 4 ports), and
+       ``make lvs-klayout`` matched it with the dummies left out on both sides (reference
+       description, Section 9.3).
+     - closed
+   * - L6
+     - Area with stacks drawn straight. MB (32 gates) is a 326 um strip, so ``vref_cascode``
+       is about 1670 um2, the PMOS array about 1480 um2 and ``vref_loop`` about 860 um2,
+       about 4000 um2 before the rest (an estimate).
+     - Misses the 5000 um2 stretch row
+     - Stacks longer than 110 um fold into rows in ``Mos``, and each cell's area is printed
+       at each layout step. Architecture, Section 5 (Primitives).
+     - ``long_stack_folds_into_rows_joined_end_to_start`` in ``crates/sg13g2`` folds MB's
+       32 units into four rows of eight, each under 110 um. In ``signoff run`` at commit
+       9388a5e the drawn cells took 742.30 um2 (``vref_pmirror``, a plain row), 184.33 um2
+       (``vref_nmirror``), 140.69 um2 (``vref_hvunit``) and 73.75 um2 (``vref_m9``). A
+       scratch cell with MB's folded stack took 525.87 um2 and passed ``drc`` and ``lvs``;
+       no committed cell holds a folded stack yet.
+     - open, the pair, the array and the whole block are not drawn yet

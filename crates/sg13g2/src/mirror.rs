@@ -200,12 +200,12 @@ impl Mirror {
         let mut drains: BTreeMap<&String, Vec<Rect>> = BTreeMap::new();
         let mut sources: BTreeMap<&String, Vec<Rect>> = BTreeMap::new();
         let output_drains: Vec<&String> = self.outputs.iter().map(|(device, _)| &device.terminals.drain).collect();
-        let output_sources: Vec<&String> = devices.iter().map(|device| &device.terminals.source).collect();
+        let source_nets: Vec<&String> = devices.iter().map(|device| &device.terminals.source).collect();
         for (strip, nets) in &strips {
             for (strap, net) in strip.straps.iter().zip(nets) {
                 if output_drains.contains(&net) {
                     drains.entry(net).or_default().push(*strap);
-                } else if output_sources.contains(&net) {
+                } else if source_nets.contains(&net) {
                     sources.entry(net).or_default().push(*strap);
                 }
             }

@@ -2,9 +2,9 @@
 
 Typed layout primitives for IHP SG13G2, written in Rust. A cell is described once, with its
 ports, nets, devices, shapes and labels, and the same description writes its SPICE
-subcircuit, its GDS (through gds21) and its LEF abstract (through lef21). Finger width,
-channel length, fingers, multiplier and mirror ratio are distinct types that do not convert
-into one another, and a width or length below the device kind's minimum or off the 5 nm grid
+subcircuit, its CDL netlist, its GDS (through gds21) and its LEF abstract (through lef21).
+Finger width, channel length, fingers, multiplier, series count and mirror ratio are distinct
+types that do not convert into one another, and a width or length below the device kind's minimum or off the 5 nm grid
 is refused rather than rounded.
 
 The primitives are drawn by the project's own code from the kit's layout rules. No kit PCell
@@ -17,20 +17,22 @@ descriptions are `doc/vref.md` and `doc/enshift.md`.
 
 ## 1 State
 
-The typed values, the one description and its three writers, the MOS device for
-sg13_lv_nmos, sg13_lv_pmos and sg13_hv_nmos, the guard ring, the sizing of `vref` and its
-netlist are built. The netlist is the cell `vref`, a schematic with every device of the
+The typed values, the one description and its four writers, the MOS device for
+sg13_lv_nmos, sg13_lv_pmos and sg13_hv_nmos with its stacks and narrow fingers, the mirror,
+the guard ring, the sizing of `vref` and its netlist are built. The netlist is the cell `vref`, a schematic with every device of the
 reference and no layout yet, and the benches of `benches/vref/` hold it to the
 specification at five corners and in a 40-sample Monte Carlo (`doc/vref.md`, Section 7).
 Two of them start the reference on a 100 ms supply ramp and after a brown-out, and it
 starts on both without a pull-up (`doc/vref.md`, Section 5).
-Three cells of `vref` are drawn, in plain rows for now.
+Four cells of `vref` are drawn. Each has SPICE, CDL, GDS and LEF views and is matched by the
+kit's KLayout LVS deck as well as by signoff.
 
 | Cell | Contents |
 |---|---|
-| `vref_pmirror` | PMOS mirror bank, one unit of each stack: M3, M4 and MS4 on gate net G3, M6 (diode), M5, M10, M11 and M15 on G6, every source on VDD, one NWell in a well-tie ring |
-| `vref_nmirror` | M7 (diode) and M8, thick-oxide units, with M8's sources on VO, in a substrate-tie ring |
-| `vref_hvunit` | One unit of M13's stack, an sg13_hv_nmos, in a substrate-tie ring |
+| `vref_pmirror` | PMOS mirror bank in a plain row: M3, M4 and MS4 on gate net G3, M6 (diode), M5, M10, M11 and M15 on G6, each its stack of two units, every source on VDD, one NWell in a well-tie ring |
+| `vref_nmirror` | `Mirror` of M7 (diode, 2 units) and M8 (8 units), thick-oxide, 1:4, with M8's sources on VO, dummies at both ends, in a substrate-tie ring |
+| `vref_hvunit` | M13's stack of nine sg13_hv_nmos units, in a substrate-tie ring |
+| `vref_m9` | M9's stack of three 0.15/10 um units, in a substrate-tie ring |
 | `vref` | The whole reference as a schematic: SPICE only |
 
 Their sizes are read from `design/vref/sizes.toml`, which `refcells size` generates from the
@@ -43,8 +45,9 @@ The two commands are given below. Both run from the project's root.
 
 | Command | What it does |
 |---|---|
-| `make` | Builds every view: `build/spice`, `build/gds` and `build/lef` for every cell, from `refcells build` |
-| `make test` | Characterises the devices, runs the unit tests (the sizing's against fresh ngspice runs among them), the doctests of `refcells-units` with their error codes checked, the KLayout read-back of the GDS views, `refcells size`, and `signoff run signoff/vref.toml` whole, then prints `signoff/pending` |
+| `make` | Builds every view: `build/spice` for every cell, and `build/cdl`, `build/gds` and `build/lef` for every drawn cell, from `refcells build` |
+| `make test` | Characterises the devices, runs the unit tests (the sizing's against fresh ngspice runs among them), the doctests of `refcells-units` with their error codes checked, the KLayout read-back of the GDS views and the tests of the KLayout LVS check, `make lvs-klayout`, `refcells size`, and `signoff run signoff/vref.toml` whole, then prints `signoff/pending` |
+| `make lvs-klayout` | Runs the kit's KLayout LVS deck on every drawn cell, each in `build/lvs-klayout/CELL/`, and fails unless every one matches |
 
 `refcells build [--sizes FILE] [--out DIR] [CELL ...]` builds the named cells, or all of
 them. An unknown cell or sizes that cannot be read stop it with a message before any file is
@@ -72,10 +75,10 @@ The project needs the tools below on the machine.
 |---|---|
 | Rust (cargo) | The workspace and `refcells` |
 | `signoff` | Sign-off of the cells: the kit's DRC, LVS by Magic and netgen, RC extraction, the LEF abstracts against their layouts, the specification rows and the lock |
-| Python with KLayout's `klayout.db` | The read-back test of the GDS views |
+| Python with KLayout's `klayout.db` | The read-back test of the GDS views and the kit's KLayout LVS deck |
 | `patch` | Applies the deliberate test bugs of `tests/faults/` to a copy |
 | ngspice | The characterisation decks, the benches that `signoff` runs, the tests against fresh runs and the review runs of `benches/review/` |
-| IHP SG13G2 under `$PDK_ROOT` | The kit that `signoff` checks against |
+| IHP SG13G2 under `$PDK_ROOT` | The kit that `signoff` checks against, and its KLayout LVS deck (`libs.tech/klayout/tech/lvs/run_lvs.py`) |
 
 The last line that `signoff run` prints is the verdict. Only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed stands in `signoff/pending` with its reason,
@@ -91,9 +94,9 @@ The crates of the workspace are listed below.
 
 | Crate | Contents |
 |---|---|
-| `crates/units` | `Nm`, `Width`, `Length`, `Fingers`, `Multiplier`, `Ratio` |
-| `crates/cell` | The cell description and its SPICE, GDS and LEF writers |
-| `crates/sg13g2` | Layer map, rule values, `Mos`, `GuardRing` and the row placer |
+| `crates/units` | `Nm`, `Width`, `Length`, `Fingers`, `Multiplier`, `Series`, `Ratio` |
+| `crates/cell` | The cell description and its SPICE, CDL, GDS and LEF writers |
+| `crates/sg13g2` | Layer map, rule values, `Mos`, `Mirror`, `GuardRing` and the row placer |
 | `crates/sizing` | Characterisation tables, subthreshold and EKV fits, Eqs. (11), (14) and (17), the loop and the dVREF/dT = 0 solver, the budgets |
 | `crates/blocks` | The cells of the blocks, the reference's netlist and the sizes they read |
 | `crates/refcells` | The `refcells` command |
@@ -113,16 +116,25 @@ build, so `make test` runs those doctests again with `RUSTC_BOOTSTRAP=1`. It als
 
 The SPICE writer gives a kit device `w` as the finger width times the fingers, with `l` and
 `ng`. A multiplier, on a kit device or on one of the project's own subcircuits, is written as
-repeated instances (`XM8_1` to `XM8_4`) and never as `m=`.
+repeated instances (`XM8_1` to `XM8_4`) and never as `m=`. The CDL view is the same netlist
+with each kit device as an `M` line (`MM8_1`, `MD1`), because the kit's KLayout LVS reader
+builds a MOS device only from an `M` line.
+
+`checks/lvs_klayout.py` runs the kit's deck on one cell with `--run_mode=deep` and passes only
+on the deck's own verdict in its log. The deck purges every device whose terminals are all
+on one net from the layout netlist and not from the schematic, so the check hands it the CDL
+with the dummies' lines commented out and prints how many it left out. Neither this deck nor
+signoff's `lvs` compares the dummies, and `signoff/pending` holds that as a `tool:` row.
 
 ## 5 Limits of the primitives
 
-`Mos` draws fingers of 0.40 um and wider, because a narrower finger needs contacts on a
-widened diffusion, which is not drawn yet. The row placer takes devices of one kind and one
-finger width, refuses nets that would need crossing wires, and does not draw series stacks.
-The drawn cells therefore take one unit of each stacked device: `vref_pmirror` one unit of
-each PMOS stack and `vref_hvunit` one unit of M13. The netlist of `vref` writes each stack as
-unit devices joined in series.
+`Mos` draws fingers from 0.15 um, with the contacts on a widened diffusion below 0.30 um, and
+series stacks whose units have one finger each. A stack longer than 110 um folds into rows
+in `Mos`, but no drawn cell holds a folded stack yet. The row placer takes devices of one kind
+and one finger width, refuses nets that would need crossing wires, draws each stack unfolded
+on one diffusion, and refuses parallel copies of a stack. `Mirror` takes single-finger units
+without a stack. The netlist of `vref` and the drawn cells write each stack as unit devices
+joined in series (`XM13_1` to `XM13_9`).
 
 The locked limits files `signoff/vref.limits.toml` and `signoff/enshift.limits.toml` are
 unchanged copies, made with `rsync -rl --exclude pending ../shared/lock/ .`.

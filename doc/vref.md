@@ -14,9 +14,8 @@ VREF, the difference of the gate-source voltages of two NMOS devices of unequal 
 
 The block exists as a schematic, the `vref` cell of `crates/blocks`, which `refcells build`
 writes to `build/spice/vref.spice`. Its sizes come from the characterisation of SG13G2's
-devices and are described in `doc/sizing.md`. Its layout is not drawn yet. The PMOS mirror
-bank (`vref_pmirror`), the M7-M8 pair (`vref_nmirror`) and one unit of M13 (`vref_hvunit`)
-are drawn as first cells, each with one unit where the netlist has a stack.
+devices and are described in `doc/sizing.md`. Its layout is not drawn yet. Four group cells
+are drawn, each with its stacks whole (Section 9).
 
 ## 2 Ports
 
@@ -282,3 +281,65 @@ At ff, 125 C the remaining shift comes from the reverse leakage of the PMOS drai
 of M4 feeds M7 with 129 pA more at 0.9 V and 194 pA more at 1.2 V than M4's channel carries,
 0.45 % of I7. These junctions take their size from the kit's pre-layout defaults, so the
 figure will move with the extracted layout.
+
+## 9 Drawn cells
+
+The layout is drawn as group cells, each in its own guard ring, from the primitives of
+`crates/sg13g2`. The cells below are drawn so far. Each one's SPICE, CDL, GDS and LEF views come
+from one description, and each passes signoff's `drc`, `lvs`, `pex` and `lef` and the kit's
+KLayout LVS deck (`make lvs-klayout`). The areas are signoff's `area_um2` from `signoff run`
+in `.ci/run` on a clean clone of commit 9388a5e.
+
+| Cell           | Devices                                                    | Primitive | Ring           | area_um2 |
+|----------------|------------------------------------------------------------|-----------|----------------|----------|
+| `vref_pmirror` | M3, M4, MS4, M6, M5, M10, M11, M15, two 2/10 um units each | row       | well tie, VDD  | 742.30   |
+| `vref_nmirror` | M7 (2 units) and M8 (8 units) of 1/4 um, 1:4, D1 and D2    | `Mirror`  | substrate, VSS | 184.33   |
+| `vref_hvunit`  | M13, nine 1/4 um thick-oxide units in series               | row       | substrate, VSS | 140.69   |
+| `vref_m9`      | M9, three 0.15/10 um units in series                       | row       | substrate, VSS | 73.75    |
+
+`vref_pmirror` stays a plain row until the common-centroid array replaces it, and
+`vref_hvunit` and `vref_m9` hold M13's and M9's stacks so that signoff judges a drawn stack
+and a 0.15 um finger before the load and loop cells take them in.
+
+### 9.1 Mirror
+
+`vref_nmirror` places the units as `B B A B B B B A B B`, where A is a unit of M7 and B a unit
+of M8, with a dummy at each end. Both devices' centroids lie at the centre of the row. Units
+of M8 side by side share their diffusion, a source of one with the next, or a drain, and the
+diffusion is broken wherever a unit of M7 meets one of M8, because their sources (VSS and
+VO) and drains (G7 and D8) differ. One Metal1 gate rail runs over every unit, and M7's drains
+rise into it. D8 runs on a Metal2 track over the diffusion. M8's sources drop in Metal1 to a
+Metal2 rail on VO below the row, while M7's sources and every terminal of the dummies drop
+in Metal1 to the ring, under that rail. The dummies D1 and D2 are devices of the SPICE and CDL
+views with all four terminals on VSS. The unit test `nmirror_keeps_vo_apart_from_vss` in
+`crates/blocks` holds VO, VSS, D8 and G7 on separate metal and VO and VSS on separate
+diffusion, and fails on a copy with one Metal1 or diffusion bridge from VO to the ring.
+
+### 9.2 Stacks and narrow fingers
+
+A stack is drawn on one diffusion from its drain to its source, and each inner node between
+two units is contacted and strapped in Metal1. Below 0.30 um a finger cannot hold a contact
+with 0.07 um of Activ on both sides, so each contact sits on a widening of 0.30 by 0.30 um,
+0.07 um from the gate, and its strap is 0.26 by 0.36 um to meet the Metal1 area rule. A stack
+longer than 110 um is folded into rows that run in turn to the right and to the left, the
+end of each row joined to the start of the next in Metal2, and the rows' gate strips joined
+by a Metal1 spine on the left. MB's 32 units of 0.4/10 um fold into four rows of eight.
+
+No drawn cell holds a folded stack yet. In a scratch copy of commit 9388a5e, a cell holding
+MB's folded stack in a substrate ring passed signoff's `drc` and `lvs` (32 devices match,
+525.87 um2). The cell was not committed, and signoff judges a folded stack first in
+`vref_cascode`.
+
+### 9.3 KLayout LVS
+
+The CDL view is the SPICE view with each kit device on an `M` line (`MM8_1`, `MD1`), because
+the kit's reader builds a MOS device only from an `M` line. `make lvs-klayout` runs the kit's
+`run_lvs.py` with `--run_mode=deep` on every drawn cell in its own folder under
+`build/lvs-klayout/`. In `.ci/run` on a clean clone of commit 9388a5e every cell matched, in
+3.6 to 4.5 s each. The deck purges every device whose terminals are all on one net from the
+layout netlist and not from the schematic, so the check comments the dummies' lines out of
+the CDL that it hands the deck. Neither this deck nor signoff's `lvs` compares the dummies,
+which is a `tool:` row of `signoff/pending`. The check's tests give the deck a CDL with one
+device 10 % wider and one with a device's gate and drain swapped, and both fail to match. A
+missing CDL or GDS, a deck that exits with an error, and a log without the deck's verdict
+fail the check.
