@@ -8,7 +8,7 @@ use refcells_cell::{Cell, Device, Point, PortUse, Rect};
 use refcells_units::{Nm, Ratio};
 
 use crate::layers::*;
-use crate::mos::{merge_implants, PlacedStrip};
+use crate::mos::{merge_implants, metal2_line, PlacedStrip};
 use crate::ring::{ring_hole, GuardRing, PlacedRing};
 use crate::row::RowDevice;
 use crate::rules::*;
@@ -272,18 +272,11 @@ impl Mirror {
     }
 }
 
-/// Via1 on each strap at height `y` and one Metal2 line through them.
 fn join_on_metal2(cell: &mut Cell, straps: &[Rect], y: Nm) -> Rect {
-    let half = VIA1_SIZE.half();
-    let mut reach: Option<Rect> = None;
-    for strap in straps {
-        let x = strap.center().x;
-        let via = Rect::new(x - half, y - half, x + half, y + half);
+    let (vias, line) = metal2_line(straps, y);
+    for via in vias {
         cell.rect(VIA1, via);
-        reach = Some(reach.map_or(via, |r| r.union(&via)));
     }
-    let reach = reach.expect("at least one strap");
-    let line = Rect::new(reach.x0 - M2_ENDCAP, y - M2_WIDTH.half(), reach.x1 + M2_ENDCAP, y + M2_WIDTH.half());
     cell.rect(METAL2.drawing, line);
     line
 }

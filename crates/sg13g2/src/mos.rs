@@ -326,6 +326,7 @@ impl Mos {
         }
         let bar = at(self.gate_x(0), bar_y0, self.gate_x(gates - 1) + length, bar_y1);
         cell.rect(GATPOLY, bar);
+        debug_assert!(GATE_BAR_GAP + CONT_IN_POLY >= POLY_CONT_TO_ACTIV);
         for x in Mos::contact_starts(bar.x0 + CONT_IN_POLY, bar.width() - CONT_IN_POLY * 2) {
             let y = bar.y0 + CONT_IN_POLY;
             cell.rect(CONT, Rect::new(x, y, x + CONT_SIZE, y + CONT_SIZE));
@@ -461,6 +462,19 @@ impl Mos {
         let source = ends.last().expect("a row").1;
         PlacedStack { rows, drain, source, gate, links }
     }
+}
+
+/// Via1 on each strap at height `y`, and the Metal2 line through them.
+pub fn metal2_line(straps: &[Rect], y: Nm) -> (Vec<Rect>, Rect) {
+    let half = VIA1_SIZE.half();
+    let vias: Vec<Rect> = straps
+        .iter()
+        .map(|strap| strap.center().x)
+        .map(|x| Rect::new(x - half, y - half, x + half, y + half))
+        .collect();
+    let reach = refcells_cell::bounding_box(&vias).expect("at least one strap");
+    let line = Rect::new(reach.x0 - M2_ENDCAP, y - M2_WIDTH.half(), reach.x1 + M2_ENDCAP, y + M2_WIDTH.half());
+    (vias, line)
 }
 
 /// One pSD, ThickGateOx and NWell over every shape drawn since

@@ -8,7 +8,7 @@ use refcells_cell::{Cell, Point, PortUse, Rect};
 use refcells_units::Nm;
 
 use crate::layers::*;
-use crate::mos::{merge_implants, Mos, PlacedUnit, Terminals};
+use crate::mos::{merge_implants, metal2_line, Mos, PlacedUnit, Terminals};
 use crate::ring::{ring_hole, GuardRing, PlacedRing};
 use crate::rules::*;
 use crate::{fail, Result};
@@ -147,16 +147,7 @@ impl Row {
             if straps.len() < 2 {
                 continue;
             }
-            let centre_y = straps[0].center().y;
-            let half_via = VIA1_SIZE.half();
-            let mut vias = Vec::new();
-            for strap in straps {
-                let centre = strap.center();
-                vias.push(Rect::new(centre.x - half_via, centre_y - half_via, centre.x + half_via, centre_y + half_via));
-            }
-            let reach = span(&vias);
-            let half = M2_WIDTH.half();
-            let link = Rect::new(reach.x0 - M2_ENDCAP - Nm(5), centre_y - half, reach.x1 + M2_ENDCAP + Nm(5), centre_y + half);
+            let (vias, link) = metal2_line(straps, straps[0].center().y);
             if let Some((other, _)) = links.iter().find(|(_, placed)| overlaps_x(placed, &link)) {
                 return fail(format!("drain links of {net} and {other} would cross in Metal2"));
             }
