@@ -52,11 +52,12 @@ pub enum Views {
 }
 
 /// Every cell that `refcells build` knows.
-pub const CELLS: [(&str, Builder, Views); 5] = [
+pub const CELLS: [(&str, Builder, Views); 6] = [
     ("vref_pmirror", vref::pmirror, Views::Drawn),
     ("vref_nmirror", vref::nmirror, Views::Drawn),
     ("vref_hvunit", vref::hvunit, Views::Drawn),
-    ("vref_m9", vref::m9, Views::Drawn),
+    ("vref_loop", vref::loop_pair, Views::Drawn),
+    ("vref_cascode", vref::cascode, Views::Drawn),
     ("vref", vref::reference, Views::Schematic),
 ];
 

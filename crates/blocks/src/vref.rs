@@ -3,7 +3,7 @@
 // ============================================================================
 
 use refcells_cell::{Cell, Point, PortUse};
-use refcells_sg13g2::{DeviceKind, GuardRing, Mirror, Mos, Row, RowDevice, Terminals, Tie};
+use refcells_sg13g2::{DeviceKind, GuardRing, Mirror, Mos, Pair, Pattern, PlacedPair, Row, RowDevice, Terminals, Tie};
 use refcells_units::Ratio;
 
 use crate::sizes::Sizes;
@@ -82,14 +82,57 @@ pub fn hvunit(sizes: &Sizes) -> Result<Cell> {
     Ok(finish(cell))
 }
 
-/// M9's stack of 0.15 um fingers in a substrate ring.
-pub fn m9(sizes: &Sizes) -> Result<Cell> {
-    let row = Row {
-        devices: vec![placed(sizes.mos("M9", DeviceKind::LvNmos)?, ["VO", "G2", "VSS", "VSS"])],
+/// The pair's centroid offsets as lines for the build to print.
+fn note_offsets(cell: &mut Cell, placed: &PlacedPair) {
+    for offset in &placed.offsets {
+        cell.notes.push(format!(
+            "{}: {} centroid offset from the pair's centre x {:.3} um, y {:.3} um",
+            cell.name, offset.device, offset.x, offset.y
+        ));
+    }
+}
+
+/// M1 and M2 cross-coupled unit by unit, M9's stack on the right, where
+/// `vref_nmirror` and VO are placed.
+pub fn loop_pair(sizes: &Sizes) -> Result<Cell> {
+    use DeviceKind::LvNmos as N;
+    let pair = Pair {
+        a: placed(sizes.mos("M1", N)?, ["D1", "G2", "VSS", "VSS"]),
+        b: placed(sizes.mos("M2", N)?, ["G2", "G2", "VSS", "VSS"]),
+        pattern: Pattern::CrossCoupled,
+        beside: Some(placed(sizes.mos("M9", N)?, ["VO", "G2", "VSS", "VSS"])),
         ring: GuardRing::new(Tie::Substrate, "VSS"),
     };
-    let mut cell = Cell::new("vref_m9");
-    row.draw(&mut cell, &[("VO", PortUse::Signal), ("G2", PortUse::Signal), ("VSS", PortUse::Ground)])?;
+    let mut cell = Cell::new("vref_loop");
+    let signal = PortUse::Signal;
+    let placed = pair.draw(&mut cell, &[("D1", signal), ("G2", signal), ("VO", signal), ("VSS", PortUse::Ground)])?;
+    note_offsets(&mut cell, &placed);
+    Ok(finish(cell))
+}
+
+/// The cascodes MC1 and MC8 cross-coupled copy by copy, with MB's stack
+/// folded on their right.
+pub fn cascode(sizes: &Sizes) -> Result<Cell> {
+    use DeviceKind::LvNmos as N;
+    let pair = Pair {
+        a: placed(sizes.mos("MC1", N)?, ["G3", "VC", "D1", "VSS"]),
+        b: placed(sizes.mos("MC8", N)?, ["G6", "VC", "D8", "VSS"]),
+        pattern: Pattern::CrossCoupled,
+        beside: Some(placed(sizes.mos("MB", N)?, ["VC", "VC", "VSS", "VSS"])),
+        ring: GuardRing::new(Tie::Substrate, "VSS"),
+    };
+    let mut cell = Cell::new("vref_cascode");
+    let signal = PortUse::Signal;
+    let ports = [
+        ("G3", signal),
+        ("D1", signal),
+        ("G6", signal),
+        ("D8", signal),
+        ("VC", signal),
+        ("VSS", PortUse::Ground),
+    ];
+    let placed = pair.draw(&mut cell, &ports)?;
+    note_offsets(&mut cell, &placed);
     Ok(finish(cell))
 }
 
@@ -273,13 +316,47 @@ mod tests {
     }
 
     #[test]
+    fn pair_cells_keep_their_ports_apart() {
+        // every port on its own metal, and no diffusion shared between devices
+        let sizes = sizes();
+        let cells = [
+            (loop_pair(&sizes).unwrap(), vec![("D1", "G2"), ("D1", "VO"), ("G2", "VO")]),
+            (cascode(&sizes).unwrap(), vec![("G3", "G6"), ("G3", "D8"), ("D1", "G6"), ("D1", "D8")]),
+        ];
+        for (cell, others) in cells {
+            let names: Vec<String> = cell.ports.iter().map(|p| p.name.clone()).collect();
+            for (index, a) in names.iter().enumerate() {
+                for b in &names[index + 1..] {
+                    assert!(apart(&cell, a, b, false), "{}: {a} and {b} are joined", cell.name);
+                }
+            }
+            for (a, b) in others {
+                assert!(apart(&cell, a, b, true), "{}: {a} and {b} share diffusion", cell.name);
+            }
+        }
+    }
+
+    #[test]
+    fn pair_cells_print_their_offsets() {
+        let sizes = sizes();
+        let looped = loop_pair(&sizes).unwrap();
+        assert_eq!(looped.notes.len(), 2);
+        let notes = &looped.notes;
+        assert!(notes[0].contains("M1 centroid offset from the pair's centre x 0.000 um, y 0.074 um"), "{notes:?}");
+        assert!(notes[1].contains("M2 centroid offset from the pair's centre x 0.000 um, y -0.074 um"), "{notes:?}");
+        let cascode = cascode(&sizes).unwrap();
+        assert!(cascode.notes.iter().all(|note| note.ends_with("x 0.000 um, y 0.000 um")), "{:?}", cascode.notes);
+    }
+
+    #[test]
     fn stacks_are_drawn_whole() {
         let sizes = sizes();
         let m13 = hvunit(&sizes).unwrap();
         assert_eq!(m13.devices.len(), 9);
         assert_eq!(m13.shapes.iter().filter(|s| s.layer == GATPOLY && s.rect.height().0 > 1000).count(), 9);
-        let m9 = m9(&sizes).unwrap();
-        assert_eq!(m9.devices.iter().map(|d| d.name.as_str()).collect::<Vec<_>>(), ["M9_1", "M9_2", "M9_3"]);
+        let looped = loop_pair(&sizes).unwrap();
+        let m9: Vec<&str> = looped.devices.iter().map(|d| d.name.as_str()).filter(|n| n.starts_with("M9")).collect();
+        assert_eq!(m9, ["M9_1", "M9_2", "M9_3"]);
         assert_eq!(pmirror(&sizes).unwrap().devices.len(), 16);
     }
 }

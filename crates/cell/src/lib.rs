@@ -224,6 +224,8 @@ pub struct Cell {
     pub instances: Vec<Instance>,
     pub shapes: Vec<Shape>,
     pub labels: Vec<Label>,
+    /// Lines that the build prints for the cell, such as a pair's offsets.
+    pub notes: Vec<String>,
 }
 
 impl Cell {

@@ -49,6 +49,9 @@ fn views(options: &BuildOptions) -> Result<Vec<(PathBuf, Vec<u8>)>, String> {
     for name in &options.cells {
         let (_, builder, views) = CELLS.iter().find(|(known, _, _)| known == name).expect("checked");
         let cell = builder(&sizes).map_err(|error| format!("{name}: {error}"))?;
+        for note in &cell.notes {
+            println!("{note}");
+        }
         let mut library = Library::new();
         library.add(cell).map_err(|error| error.to_string())?;
 

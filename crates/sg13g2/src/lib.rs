@@ -4,15 +4,19 @@
 
 use std::fmt;
 
+use refcells_cell::{Cell, Metal, PortUse, Rect};
+
 pub mod layers;
 pub mod mirror;
 pub mod mos;
+pub mod pair;
 pub mod ring;
 pub mod row;
 pub mod rules;
 
 pub use mirror::Mirror;
 pub use mos::{DeviceKind, Mos, PlacedStack, PlacedStrip, PlacedUnit, Terminals};
+pub use pair::{Offset, Pair, Pattern, PlacedPair};
 pub use ring::{GuardRing, PlacedRing, Tie};
 pub use row::{Row, RowDevice};
 
@@ -31,4 +35,22 @@ pub type Result<T> = std::result::Result<T, Error>;
 
 pub(crate) fn fail<T>(message: impl Into<String>) -> Result<T> {
     Err(Error(message.into()))
+}
+
+/// Declares each of `ports` and labels it on the metal that `piece` finds
+/// for its net.
+pub(crate) fn label_ports(
+    cell: &mut Cell,
+    ports: &[(&str, PortUse)],
+    what: &str,
+    piece: impl Fn(&str) -> Option<(Metal, Rect)>,
+) -> Result<()> {
+    for (name, usage) in ports {
+        let Some((metal, rect)) = piece(name) else {
+            return fail(format!("port {name} is on no net of the {what}"));
+        };
+        cell.port(name, *usage);
+        cell.label(name, metal, rect);
+    }
+    Ok(())
 }

@@ -12,7 +12,7 @@ use crate::mos::{merge_implants, metal2_line, PlacedStrip};
 use crate::ring::{ring_hole, GuardRing, PlacedRing};
 use crate::row::RowDevice;
 use crate::rules::*;
-use crate::{fail, Result};
+use crate::{fail, label_ports, Result};
 
 /// A diode-connected reference device and its outputs, each output's
 /// current in `ratio` to the reference's (M7:M8 = 1:4), every unit a
@@ -251,9 +251,9 @@ impl Mirror {
         }
 
         // ports
-        for (name, usage) in ports {
-            let net = name.to_string();
-            let piece = if net == *ring_net {
+        label_ports(cell, ports, "mirror", |net| {
+            let net = net.to_string();
+            if net == *ring_net {
                 Some((METAL1, ring.bottom))
             } else if net == *gate {
                 Some((METAL1, rail))
@@ -261,13 +261,8 @@ impl Mirror {
                 Some((METAL2, *track))
             } else {
                 rails.get(&net).map(|rail| (METAL2, *rail))
-            };
-            let Some((metal, rect)) = piece else {
-                return fail(format!("port {name} is on no net of the mirror"));
-            };
-            cell.port(name, *usage);
-            cell.label(name, metal, rect);
-        }
+            }
+        })?;
         Ok(ring)
     }
 }

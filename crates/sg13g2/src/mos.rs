@@ -118,6 +118,28 @@ pub struct PlacedStack {
     pub links: Vec<Rect>,
 }
 
+impl PlacedStrip {
+    pub fn translated(&self, by: Point) -> PlacedStrip {
+        PlacedStrip {
+            activ: self.activ.translated(by),
+            gate_strip: self.gate_strip.translated(by),
+            straps: self.straps.iter().map(|strap| strap.translated(by)).collect(),
+        }
+    }
+}
+
+impl PlacedStack {
+    pub fn translated(&self, by: Point) -> PlacedStack {
+        PlacedStack {
+            rows: self.rows.iter().map(|row| row.translated(by)).collect(),
+            drain: self.drain.translated(by),
+            source: self.source.translated(by),
+            gate: self.gate.translated(by),
+            links: self.links.iter().map(|link| link.translated(by)).collect(),
+        }
+    }
+}
+
 impl Mos {
     pub fn new(
         name: &str,
@@ -489,7 +511,7 @@ pub fn merge_implants(cell: &mut Cell, first_shape: usize) {
     }
 }
 
-fn snap_down(value: Nm) -> Nm {
+pub(crate) fn snap_down(value: Nm) -> Nm {
     Nm(value.0 - value.0.rem_euclid(refcells_units::GRID.0))
 }
 

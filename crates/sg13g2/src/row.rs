@@ -11,7 +11,7 @@ use crate::layers::*;
 use crate::mos::{merge_implants, metal2_line, Mos, PlacedUnit, Terminals};
 use crate::ring::{ring_hole, GuardRing, PlacedRing};
 use crate::rules::*;
-use crate::{fail, Result};
+use crate::{fail, label_ports, Result};
 
 /// A device of the row with the nets on its terminals.
 #[derive(Debug, Clone, PartialEq)]
@@ -194,26 +194,17 @@ impl Row {
         }
 
         // ports
-        for (name, usage) in ports {
-            let net = name.to_string();
-            let piece = if net == self.ring.net {
+        label_ports(cell, ports, "row", |net| {
+            if net == self.ring.net {
                 Some((METAL1, ring.bottom))
-            } else if let Some(rail) = rails.get(&net) {
+            } else if let Some(rail) = rails.get(&net.to_string()) {
                 Some((METAL1, *rail))
             } else if let Some(unit) = units.iter().find(|u| u.device.terminals.gate == net) {
                 Some((METAL1, unit.placed.gate_strip))
             } else {
-                units
-                    .iter()
-                    .find(|u| u.device.terminals.drain == net)
-                    .map(|u| (METAL1, u.placed.drain_straps[0]))
-            };
-            let Some((metal, rect)) = piece else {
-                return fail(format!("port {name} is on no net of the row"));
-            };
-            cell.port(name, *usage);
-            cell.label(name, metal, rect);
-        }
+                units.iter().find(|u| u.device.terminals.drain == net).map(|u| (METAL1, u.placed.drain_straps[0]))
+            }
+        })?;
         Ok(ring)
     }
 }
