@@ -19,12 +19,12 @@ descriptions are `doc/vref.md` and `doc/enshift.md`.
 
 The typed values, the one description and its four writers, the MOS device for
 sg13_lv_nmos, sg13_lv_pmos and sg13_hv_nmos with its stacks and narrow fingers, the mirror,
-the guard ring, the sizing of `vref` and its netlist are built. The netlist is the cell `vref`, a schematic with every device of the
+the matched pair, the guard ring, the sizing of `vref` and its netlist are built. The netlist is the cell `vref`, a schematic with every device of the
 reference and no layout yet, and the benches of `benches/vref/` hold it to the
 specification at five corners and in a 40-sample Monte Carlo (`doc/vref.md`, Section 7).
 Two of them start the reference on a 100 ms supply ramp and after a brown-out, and it
 starts on both without a pull-up (`doc/vref.md`, Section 5).
-Four cells of `vref` are drawn. Each has SPICE, CDL, GDS and LEF views and is matched by the
+Five cells of `vref` are drawn. Each has SPICE, CDL, GDS and LEF views and is matched by the
 kit's KLayout LVS deck as well as by signoff.
 
 | Cell | Contents |
@@ -32,7 +32,8 @@ kit's KLayout LVS deck as well as by signoff.
 | `vref_pmirror` | PMOS mirror bank in a plain row: M3, M4 and MS4 on gate net G3, M6 (diode), M5, M10, M11 and M15 on G6, each its stack of two units, every source on VDD, one NWell in a well-tie ring |
 | `vref_nmirror` | `Mirror` of M7 (diode, 2 units) and M8 (8 units), thick-oxide, 1:4, with M8's sources on VO, dummies at both ends, in a substrate-tie ring |
 | `vref_hvunit` | M13's stack of nine sg13_hv_nmos units, in a substrate-tie ring |
-| `vref_m9` | M9's stack of three 0.15/10 um units, in a substrate-tie ring |
+| `vref_loop` | `Pair` of M1 and M2, eleven 0.15/10 um units each, cross-coupled unit by unit in two rows with dummies, and M9's stack folded on the right, in a substrate-tie ring |
+| `vref_cascode` | `Pair` of MC1 and MC8, four copies of two 0.4/10 um units each, cross-coupled copy by copy, and MB's 32-unit stack folded on the right, in a substrate-tie ring |
 | `vref` | The whole reference as a schematic: SPICE only |
 
 Their sizes are read from `design/vref/sizes.toml`, which `refcells size` generates from the
@@ -50,8 +51,8 @@ The two commands are given below. Both run from the project's root.
 | `make lvs-klayout` | Runs the kit's KLayout LVS deck on every drawn cell, each in `build/lvs-klayout/CELL/`, and fails unless every one matches |
 
 `refcells build [--sizes FILE] [--out DIR] [CELL ...]` builds the named cells, or all of
-them. An unknown cell or sizes that cannot be read stop it with a message before any file is
-written.
+them, and prints each matched pair's centroid offsets. An unknown cell or sizes that cannot
+be read stop it with a message before any file is written.
 
 `make char` runs the decks of `benches/char/` for every device kind and process corner, each
 in its own folder `build/char/KIND-CORNER/`, two at a time with one thread each. `make sizes`
@@ -96,7 +97,7 @@ The crates of the workspace are listed below.
 |---|---|
 | `crates/units` | `Nm`, `Width`, `Length`, `Fingers`, `Multiplier`, `Series`, `Ratio` |
 | `crates/cell` | The cell description and its SPICE, CDL, GDS and LEF writers |
-| `crates/sg13g2` | Layer map, rule values, `Mos`, `Mirror`, `GuardRing` and the row placer |
+| `crates/sg13g2` | Layer map, rule values, `Mos`, `Mirror`, `Pair`, `GuardRing` and the row placer |
 | `crates/sizing` | Characterisation tables, subthreshold and EKV fits, Eqs. (11), (14) and (17), the loop and the dVREF/dT = 0 solver, the budgets |
 | `crates/blocks` | The cells of the blocks, the reference's netlist and the sizes they read |
 | `crates/refcells` | The `refcells` command |
@@ -130,10 +131,12 @@ signoff's `lvs` compares the dummies, and `signoff/pending` holds that as a `too
 
 `Mos` draws fingers from 0.15 um, with the contacts on a widened diffusion below 0.30 um, and
 series stacks whose units have one finger each. A stack longer than 110 um folds into rows
-in `Mos`, but no drawn cell holds a folded stack yet. The row placer takes devices of one kind
+in `Mos`. The row placer takes devices of one kind
 and one finger width, refuses nets that would need crossing wires, draws each stack unfolded
 on one diffusion, and refuses parallel copies of a stack. `Mirror` takes single-finger units
-without a stack. The netlist of `vref` and the drawn cells write each stack as unit devices
+without a stack. `Pair` takes two devices of one kind, size, series count and number of
+copies on one gate net, with single-finger units, and one stack of that kind on the same gate
+beside them. A pair with two gate nets is refused. The netlist of `vref` and the drawn cells write each stack as unit devices
 joined in series (`XM13_1` to `XM13_9`).
 
 The locked limits files `signoff/vref.limits.toml` and `signoff/enshift.limits.toml` are

@@ -14,8 +14,8 @@ VREF, the difference of the gate-source voltages of two NMOS devices of unequal 
 
 The block exists as a schematic, the `vref` cell of `crates/blocks`, which `refcells build`
 writes to `build/spice/vref.spice`. Its sizes come from the characterisation of SG13G2's
-devices and are described in `doc/sizing.md`. Its layout is not drawn yet. Four group cells
-are drawn, each with its stacks whole (Section 9).
+devices and are described in `doc/sizing.md`. Its layout is not drawn yet. Five group cells
+are drawn (Section 9).
 
 ## 2 Ports
 
@@ -288,18 +288,20 @@ The layout is drawn as group cells, each in its own guard ring, from the primiti
 `crates/sg13g2`. The cells below are drawn so far. Each one's SPICE, CDL, GDS and LEF views come
 from one description, and each passes signoff's `drc`, `lvs`, `pex` and `lef` and the kit's
 KLayout LVS deck (`make lvs-klayout`). The areas are signoff's `area_um2` from `signoff run`
-in `.ci/run` on a clean clone of commit 9388a5e.
+in `.ci/run` on a clean clone of commit f15add3.
 
-| Cell           | Devices                                                    | Primitive | Ring           | area_um2 |
-|----------------|------------------------------------------------------------|-----------|----------------|----------|
-| `vref_pmirror` | M3, M4, MS4, M6, M5, M10, M11, M15, two 2/10 um units each | row       | well tie, VDD  | 742.30   |
-| `vref_nmirror` | M7 (2 units) and M8 (8 units) of 1/4 um, 1:4, D1 and D2    | `Mirror`  | substrate, VSS | 184.33   |
-| `vref_hvunit`  | M13, nine 1/4 um thick-oxide units in series               | row       | substrate, VSS | 140.69   |
-| `vref_m9`      | M9, three 0.15/10 um units in series                       | row       | substrate, VSS | 73.75    |
+| Cell           | Devices                                                                           | Primitive | Ring           | area_um2 |
+|----------------|-----------------------------------------------------------------------------------|-----------|----------------|----------|
+| `vref_pmirror` | M3, M4, MS4, M6, M5, M10, M11, M15, two 2/10 um units each                        | row       | well tie, VDD  | 742.30   |
+| `vref_nmirror` | M7 (2 units) and M8 (8 units) of 1/4 um, 1:4, D1 and D2                           | `Mirror`  | substrate, VSS | 184.33   |
+| `vref_hvunit`  | M13, nine 1/4 um thick-oxide units in series                                      | row       | substrate, VSS | 140.69   |
+| `vref_loop`    | M1 and M2, eleven 0.15/10 um units each, D1 to D4, and M9's three units           | `Pair`    | substrate, VSS | 1078.34  |
+| `vref_cascode` | MC1 and MC8, four copies of two 0.4/10 um units each, D1 to D4, and MB's 32 units | `Pair`    | substrate, VSS | 1657.37  |
 
 `vref_pmirror` stays a plain row until the common-centroid array replaces it, and
-`vref_hvunit` and `vref_m9` hold M13's and M9's stacks so that signoff judges a drawn stack
-and a 0.15 um finger before the load and loop cells take them in.
+`vref_hvunit` holds M13's stack so that signoff judges a drawn thick-oxide stack before the
+load cell takes it in. M9 sits at the right of `vref_loop`, the side where `vref_nmirror` is to
+be placed, so that VO stays short.
 
 ### 9.1 Mirror
 
@@ -315,7 +317,50 @@ views with all four terminals on VSS. The unit test `nmirror_keeps_vo_apart_from
 `crates/blocks` holds VO, VSS, D8 and G7 on separate metal and VO and VSS on separate
 diffusion, and fails on a copy with one Metal1 or diffusion bridge from VO to the ring.
 
-### 9.2 Stacks and narrow fingers
+### 9.2 Matched pairs
+
+`Pair` places two devices of one size on one gate net unit by unit in the order A B B A. In one
+row (interdigitated) the order repeats along the row. In two rows (cross-coupled) the upper
+row holds the complement, B A A B, and is mirrored so that the gate strips of both rows face
+each other under one Metal1 rail. A single stack (M1, M2) is placed one unit at a time, and a
+device of parallel copies (MC1, MC8) one whole copy at a time. Each device's chain runs from its
+drain through the lower row right to left and through the upper row left to right.
+Neighbouring units of one chain share their inner node on one diffusion, and the diffusion is
+broken everywhere else. Each row ends in a dummy at both ends, with all four terminals on VSS,
+so each cell has the dummies D1 to D4.
+
+Every net of two or more straps, apart from the gate and the ring's net, runs on a Metal2 track
+outside its row, below the lower row or above the upper, and each strap reaches its track
+through a Metal1 column. A net with straps in both rows is joined by a Metal2 jog left of the
+rows. VSS straps drop in Metal1 to the near side of the ring, and a drain on the gate net
+rises into the rail. The netlist gives each device of parallel copies one inner node
+(`XMC1_1_1` to `XMC1_1_4` all end on MC1_N1), so those nodes are joined on tracks as well. The
+stack beside the pair is folded to the pair's height on its right, with its gate joined to
+the rail by a Metal2 jumper over the right-hand dummies and its source taken up to the ring
+in Metal2. In `vref_cascode` the six nets G3, D1, MC1_N1, G6, D8 and MC8_N1 lie in both rows,
+so their twelve track levels take 6.24 um of the cell's 9.46 um height.
+
+`refcells build` prints each device's centroid offset from the centre of both devices' units,
+taken over the gate centres. The table below gives the offsets printed in `.ci/run` on a clean
+clone of commit f15add3.
+
+| Cell           | Device | Units         | x offset (um) | y offset (um) |
+|----------------|--------|---------------|---------------|---------------|
+| `vref_loop`    | M1     | 11 in series  | 0.000         | 0.074         |
+| `vref_loop`    | M2     | 11 in series  | 0.000         | -0.074        |
+| `vref_cascode` | MC1    | 4 copies of 2 | 0.000         | 0.000         |
+| `vref_cascode` | MC8    | 4 copies of 2 | 0.000         | 0.000         |
+
+Both rows of a cross-coupled pair have the same run lengths, so both devices share one x
+centroid for any count. An odd count still leaves a residual in y. M1 has five units in the
+lower row and six in the upper, so its centroid lies 6/11 - 1/2 = 1/22 of the row pitch of
+1.62 um above the centre, and M2's as far below. The sizing's count of 11 is kept, and the
+offset is printed. In one row the same devices would sit 1/22 of the 11.04 um gate pitch
+across a break apart from the centre, 0.502 um each way. The unit tests of `crates/sg13g2`
+hold both residuals against these hand calculations and hold even pairs at zero in both
+patterns.
+
+### 9.3 Stacks and narrow fingers
 
 A stack is drawn on one diffusion from its drain to its source, and each inner node between
 two units is contacted and strapped in Metal1. Below 0.30 um a finger cannot hold a contact
@@ -323,20 +368,17 @@ with 0.07 um of Activ on both sides, so each contact sits on a widening of 0.30 
 0.07 um from the gate, and its strap is 0.26 by 0.36 um to meet the Metal1 area rule. A stack
 longer than 110 um is folded into rows that run in turn to the right and to the left, the
 end of each row joined to the start of the next in Metal2, and the rows' gate strips joined
-by a Metal1 spine on the left. MB's 32 units of 0.4/10 um fold into four rows of eight.
+by a Metal1 spine on the left. Beside a pair, a stack is folded into as many rows as the
+pair's height holds. MB's 32 units of 0.4/10 um fold into seven rows of five and four units
+in `vref_cascode`, and M9's three units into three rows of one in `vref_loop`.
 
-No drawn cell holds a folded stack yet. In a scratch copy of commit 9388a5e, a cell holding
-MB's folded stack in a substrate ring passed signoff's `drc` and `lvs` (32 devices match,
-525.87 um2). The cell was not committed, and signoff judges a folded stack first in
-`vref_cascode`.
-
-### 9.3 KLayout LVS
+### 9.4 KLayout LVS
 
 The CDL view is the SPICE view with each kit device on an `M` line (`MM8_1`, `MD1`), because
 the kit's reader builds a MOS device only from an `M` line. `make lvs-klayout` runs the kit's
 `run_lvs.py` with `--run_mode=deep` on every drawn cell in its own folder under
-`build/lvs-klayout/`. In `.ci/run` on a clean clone of commit 9388a5e every cell matched, in
-3.6 to 4.5 s each. The deck purges every device whose terminals are all on one net from the
+`build/lvs-klayout/`. In `.ci/run` on a clean clone of commit f15add3 every cell matched, in
+3.8 to 4.9 s each. The deck purges every device whose terminals are all on one net from the
 layout netlist and not from the schematic, so the check comments the dummies' lines out of
 the CDL that it hands the deck. Neither this deck nor signoff's `lvs` compares the dummies,
 which is a `tool:` row of `signoff/pending`. The check's tests give the deck a CDL with one
