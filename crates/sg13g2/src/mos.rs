@@ -119,12 +119,17 @@ pub struct PlacedStack {
 }
 
 impl PlacedStrip {
-    pub fn translated(&self, by: Point) -> PlacedStrip {
+    /// The same strip with `move_rect` applied to each of its rectangles.
+    pub fn mapped(&self, move_rect: impl Fn(Rect) -> Rect) -> PlacedStrip {
         PlacedStrip {
-            activ: self.activ.translated(by),
-            gate_strip: self.gate_strip.translated(by),
-            straps: self.straps.iter().map(|strap| strap.translated(by)).collect(),
+            activ: move_rect(self.activ),
+            gate_strip: move_rect(self.gate_strip),
+            straps: self.straps.iter().map(|strap| move_rect(*strap)).collect(),
         }
+    }
+
+    pub fn translated(&self, by: Point) -> PlacedStrip {
+        self.mapped(|rect| rect.translated(by))
     }
 }
 

@@ -87,6 +87,15 @@ fn via_at(x: Nm, y: Nm) -> Rect {
     Rect::new(x - half, y - half, x + half, y + half)
 }
 
+/// A straight Metal2 link with a Via1 at each end.
+fn link_on_metal2(cell: &mut Cell, from: Point, to: Point) {
+    let vias = [via_at(from.x, from.y), via_at(to.x, to.y)];
+    for via in vias {
+        cell.rect(VIA1, via);
+    }
+    cell.rect(METAL2.drawing, vias[0].union(&vias[1]).grown(M2_ENDCAP));
+}
+
 impl Pair {
     fn devices(&self) -> [&RowDevice; 2] {
         [&self.a, &self.b]
@@ -249,12 +258,7 @@ impl Pair {
                 cell.rect(shape.layer, flip(shape.rect));
             }
             for placed in &mut strips {
-                let strip = &placed.strip;
-                placed.strip = PlacedStrip {
-                    activ: flip(strip.activ),
-                    gate_strip: flip(strip.gate_strip),
-                    straps: strip.straps.iter().map(|strap| flip(*strap)).collect(),
-                };
+                placed.strip = placed.strip.mapped(flip);
             }
             drawn.extend(strips);
         }
@@ -414,11 +418,7 @@ impl Pair {
             }
             let stack: PlacedStack = stack.translated(at);
 
-            let vias = [via_at(rail.x1 - reach, y), via_at(stack.gate.x0 + reach, y)];
-            for via in vias {
-                cell.rect(VIA1, via);
-            }
-            cell.rect(METAL2.drawing, vias[0].union(&vias[1]).grown(M2_ENDCAP));
+            link_on_metal2(cell, Point::new(rail.x1 - reach, y), Point::new(stack.gate.x0 + reach, y));
 
             if beside.terminals.drain == *gate {
                 let bar = stack.rows[0].gate_strip;
@@ -441,11 +441,8 @@ impl Pair {
         let mut source_strap = None;
         if let Some((net, strap)) = beside_source {
             if net == ring_net {
-                let x = strap.center().x;
-                let (low_via, high_via) = (via_at(x, strap.center().y), via_at(x, ring.top.center().y));
-                cell.rect(VIA1, low_via);
-                cell.rect(VIA1, high_via);
-                cell.rect(METAL2.drawing, low_via.union(&high_via).grown(M2_ENDCAP));
+                let top = Point::new(strap.center().x, ring.top.center().y);
+                link_on_metal2(cell, strap.center(), top);
             } else {
                 source_strap = Some((net, strap));
             }
