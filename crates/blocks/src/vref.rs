@@ -3,7 +3,9 @@
 // ============================================================================
 
 use refcells_cell::{Cell, Point, PortUse};
-use refcells_sg13g2::{DeviceKind, GuardRing, Mirror, Mos, Pair, Pattern, PlacedPair, Row, RowDevice, Terminals, Tie};
+use refcells_sg13g2::{
+    CentroidArray, DeviceKind, GuardRing, Mirror, Mos, Offset, Pair, Pattern, Row, RowDevice, Terminals, Tie,
+};
 use refcells_units::Ratio;
 
 use crate::sizes::Sizes;
@@ -21,10 +23,11 @@ fn finish(mut cell: Cell) -> Cell {
 }
 
 /// PMOS mirror bank: M3, M4 and MS4 on G3; M6, M5, M10, M11 and M15 on G6.
-/// Each device is its stack of two units in series.
+/// Each device is its stack of two units, placed unit by unit in a common
+/// centroid over four rows, so that every device is centred.
 pub fn pmirror(sizes: &Sizes) -> Result<Cell> {
     use DeviceKind::LvPmos as P;
-    let row = Row {
+    let array = CentroidArray {
         devices: vec![
             placed(sizes.mos("M3", P)?, ["G3", "G3", "VDD", "VDD"]),
             placed(sizes.mos("M4", P)?, ["G7", "G3", "VDD", "VDD"]),
@@ -35,11 +38,12 @@ pub fn pmirror(sizes: &Sizes) -> Result<Cell> {
             placed(sizes.mos("M11", P)?, ["VB", "G6", "VDD", "VDD"]),
             placed(sizes.mos("M15", P)?, ["VC", "G6", "VDD", "VDD"]),
         ],
+        rows: 4,
         ring: GuardRing::new(Tie::Well, "VDD"),
     };
     let mut cell = Cell::new("vref_pmirror");
     let signal = PortUse::Signal;
-    row.draw(
+    let placed = array.draw(
         &mut cell,
         &[
             ("VDD", PortUse::Power),
@@ -53,6 +57,7 @@ pub fn pmirror(sizes: &Sizes) -> Result<Cell> {
             ("GS1", signal),
         ],
     )?;
+    note_offsets(&mut cell, &placed.offsets, "array");
     Ok(finish(cell))
 }
 
@@ -82,11 +87,11 @@ pub fn hvunit(sizes: &Sizes) -> Result<Cell> {
     Ok(finish(cell))
 }
 
-/// The pair's centroid offsets as lines for the build to print.
-fn note_offsets(cell: &mut Cell, placed: &PlacedPair) {
-    for offset in &placed.offsets {
+/// Centroid offsets as lines for the build to print.
+fn note_offsets(cell: &mut Cell, offsets: &[Offset], group: &str) {
+    for offset in offsets {
         cell.notes.push(format!(
-            "{}: {} centroid offset from the pair's centre x {:.3} um, y {:.3} um",
+            "{}: {} centroid offset from the {group}'s centre x {:.3} um, y {:.3} um",
             cell.name, offset.device, offset.x, offset.y
         ));
     }
@@ -106,7 +111,7 @@ pub fn loop_pair(sizes: &Sizes) -> Result<Cell> {
     let mut cell = Cell::new("vref_loop");
     let signal = PortUse::Signal;
     let placed = pair.draw(&mut cell, &[("D1", signal), ("G2", signal), ("VO", signal), ("VSS", PortUse::Ground)])?;
-    note_offsets(&mut cell, &placed);
+    note_offsets(&mut cell, &placed.offsets, "pair");
     Ok(finish(cell))
 }
 
@@ -132,7 +137,7 @@ pub fn cascode(sizes: &Sizes) -> Result<Cell> {
         ("VSS", PortUse::Ground),
     ];
     let placed = pair.draw(&mut cell, &ports)?;
-    note_offsets(&mut cell, &placed);
+    note_offsets(&mut cell, &placed.offsets, "pair");
     Ok(finish(cell))
 }
 
@@ -316,10 +321,11 @@ mod tests {
     }
 
     #[test]
-    fn pair_cells_keep_their_ports_apart() {
+    fn matched_cells_keep_their_ports_apart() {
         // every port on its own metal, and no diffusion shared between devices
         let sizes = sizes();
         let cells = [
+            (pmirror(&sizes).unwrap(), vec![("G3", "G6"), ("G7", "GS1"), ("G2", "D"), ("VB", "VC"), ("G7", "VDD")]),
             (loop_pair(&sizes).unwrap(), vec![("D1", "G2"), ("D1", "VO"), ("G2", "VO")]),
             (cascode(&sizes).unwrap(), vec![("G3", "G6"), ("G3", "D8"), ("D1", "G6"), ("D1", "D8")]),
         ];
@@ -337,7 +343,7 @@ mod tests {
     }
 
     #[test]
-    fn pair_cells_print_their_offsets() {
+    fn matched_cells_print_their_offsets() {
         let sizes = sizes();
         let looped = loop_pair(&sizes).unwrap();
         assert_eq!(looped.notes.len(), 2);
@@ -346,6 +352,9 @@ mod tests {
         assert!(notes[1].contains("M2 centroid offset from the pair's centre x 0.000 um, y -0.074 um"), "{notes:?}");
         let cascode = cascode(&sizes).unwrap();
         assert!(cascode.notes.iter().all(|note| note.ends_with("x 0.000 um, y 0.000 um")), "{:?}", cascode.notes);
+        let bank = pmirror(&sizes).unwrap();
+        assert_eq!(bank.notes.len(), 8);
+        assert!(bank.notes.iter().all(|note| note.ends_with("from the array's centre x 0.000 um, y 0.000 um")), "{:?}", bank.notes);
     }
 
     #[test]
@@ -357,6 +366,8 @@ mod tests {
         let looped = loop_pair(&sizes).unwrap();
         let m9: Vec<&str> = looped.devices.iter().map(|d| d.name.as_str()).filter(|n| n.starts_with("M9")).collect();
         assert_eq!(m9, ["M9_1", "M9_2", "M9_3"]);
-        assert_eq!(pmirror(&sizes).unwrap().devices.len(), 16);
+        let bank = pmirror(&sizes).unwrap();
+        let dummies = bank.devices.iter().filter(|d| d.name.starts_with('D')).count();
+        assert_eq!((bank.devices.len() - dummies, dummies), (16, 20));
     }
 }

@@ -6,6 +6,7 @@ use std::fmt;
 
 use refcells_cell::{Cell, Metal, PortUse, Rect};
 
+pub mod array;
 pub mod layers;
 pub mod mirror;
 pub mod mos;
@@ -14,6 +15,7 @@ pub mod ring;
 pub mod row;
 pub mod rules;
 
+pub use array::{CentroidArray, PlacedArray};
 pub use mirror::Mirror;
 pub use mos::{DeviceKind, Mos, PlacedStack, PlacedStrip, PlacedUnit, Terminals};
 pub use pair::{Offset, Pair, Pattern, PlacedPair};
@@ -35,6 +37,15 @@ pub type Result<T> = std::result::Result<T, Error>;
 
 pub(crate) fn fail<T>(message: impl Into<String>) -> Result<T> {
     Err(Error(message.into()))
+}
+
+/// One unit in a placement pattern: the index of its device and the nets of
+/// its left and right diffusion regions.
+#[derive(Debug, Clone, PartialEq)]
+pub(crate) struct Slot {
+    pub device: usize,
+    pub left: String,
+    pub right: String,
 }
 
 /// Declares each of `ports` and labels it on the metal that `piece` finds

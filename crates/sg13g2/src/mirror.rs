@@ -12,7 +12,7 @@ use crate::mos::{merge_implants, metal2_line, PlacedStrip};
 use crate::ring::{ring_hole, GuardRing, PlacedRing};
 use crate::row::RowDevice;
 use crate::rules::*;
-use crate::{fail, label_ports, Result};
+use crate::{fail, label_ports, Result, Slot};
 
 /// A diode-connected reference device and its outputs, each output's
 /// current in `ratio` to the reference's (M7:M8 = 1:4), every unit a
@@ -26,15 +26,6 @@ pub struct Mirror {
     pub reference: RowDevice,
     pub outputs: Vec<(RowDevice, Ratio)>,
     pub ring: GuardRing,
-}
-
-/// One unit in the pattern: its device (0 for the reference) and the nets
-/// of its left and right diffusion regions.
-#[derive(Debug, Clone, PartialEq)]
-struct Slot {
-    device: usize,
-    left: String,
-    right: String,
 }
 
 impl Mirror {

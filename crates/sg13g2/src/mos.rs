@@ -504,6 +504,25 @@ pub fn metal2_line(straps: &[Rect], y: Nm) -> (Vec<Rect>, Rect) {
     (vias, line)
 }
 
+/// The strap's column stretched over the height of `other`.
+pub(crate) fn column(strap: &Rect, other: &Rect) -> Rect {
+    Rect::new(strap.x0, strap.y0.min(other.y0), strap.x1, strap.y1.max(other.y1))
+}
+
+pub(crate) fn via_at(x: Nm, y: Nm) -> Rect {
+    let half = VIA1_SIZE.half();
+    Rect::new(x - half, y - half, x + half, y + half)
+}
+
+/// A straight Metal2 link with a Via1 at each end.
+pub(crate) fn link_on_metal2(cell: &mut Cell, from: Point, to: Point) {
+    let vias = [via_at(from.x, from.y), via_at(to.x, to.y)];
+    for via in vias {
+        cell.rect(VIA1, via);
+    }
+    cell.rect(METAL2.drawing, vias[0].union(&vias[1]).grown(M2_ENDCAP));
+}
+
 /// One pSD, ThickGateOx and NWell over every shape drawn since
 /// `first_shape`, so that no gap between units falls under a space rule.
 pub fn merge_implants(cell: &mut Cell, first_shape: usize) {

@@ -8,11 +8,11 @@ use refcells_cell::{Cell, Device, Point, PortUse, Rect};
 use refcells_units::{Multiplier, Nm};
 
 use crate::layers::*;
-use crate::mos::{merge_implants, metal2_line, snap_down, PlacedStack, PlacedStrip};
+use crate::mos::{column, link_on_metal2, merge_implants, metal2_line, snap_down, via_at, PlacedStack, PlacedStrip};
 use crate::ring::{ring_hole, GuardRing, PlacedRing};
 use crate::row::RowDevice;
 use crate::rules::*;
-use crate::{fail, label_ports, Result};
+use crate::{fail, label_ports, Result, Slot};
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 pub enum Pattern {
@@ -47,19 +47,31 @@ pub struct Offset {
     pub y: f64,
 }
 
+impl Offset {
+    /// Each device's mean point less the mean of every point, from points in
+    /// nanometres, one list for each name.
+    pub(crate) fn from_points<'a>(names: impl IntoIterator<Item = &'a str>, points: &[Vec<(f64, f64)>]) -> Vec<Offset> {
+        let mean = |points: &[(f64, f64)]| {
+            let count = points.len() as f64;
+            (points.iter().map(|p| p.0).sum::<f64>() / count, points.iter().map(|p| p.1).sum::<f64>() / count)
+        };
+        let all: Vec<(f64, f64)> = points.iter().flatten().copied().collect();
+        let centre = mean(&all);
+        names
+            .into_iter()
+            .zip(points)
+            .map(|(name, points)| {
+                let (x, y) = mean(points);
+                Offset { device: name.to_string(), x: (x - centre.0) / 1000.0, y: (y - centre.1) / 1000.0 }
+            })
+            .collect()
+    }
+}
+
 #[derive(Debug, Clone, PartialEq)]
 pub struct PlacedPair {
     pub ring: PlacedRing,
     pub offsets: Vec<Offset>,
-}
-
-/// One unit of a row: its device (0 for `a`) and the nets of its left and
-/// right diffusion regions.
-#[derive(Debug, Clone, PartialEq)]
-struct Slot {
-    device: usize,
-    left: String,
-    right: String,
 }
 
 /// One drawn strip: its row, its shapes, the net of each region and the
@@ -75,25 +87,6 @@ impl Drawn {
     fn dummy(&self) -> bool {
         self.devices.is_empty()
     }
-}
-
-/// The strap's column stretched over the height of `other`.
-fn column(strap: &Rect, other: &Rect) -> Rect {
-    Rect::new(strap.x0, strap.y0.min(other.y0), strap.x1, strap.y1.max(other.y1))
-}
-
-fn via_at(x: Nm, y: Nm) -> Rect {
-    let half = VIA1_SIZE.half();
-    Rect::new(x - half, y - half, x + half, y + half)
-}
-
-/// A straight Metal2 link with a Via1 at each end.
-fn link_on_metal2(cell: &mut Cell, from: Point, to: Point) {
-    let vias = [via_at(from.x, from.y), via_at(to.x, to.y)];
-    for via in vias {
-        cell.rect(VIA1, via);
-    }
-    cell.rect(METAL2.drawing, vias[0].union(&vias[1]).grown(M2_ENDCAP));
 }
 
 impl Pair {
@@ -480,20 +473,7 @@ impl Pair {
                 points[*device].push((x, y));
             }
         }
-        let mean = |points: &[(f64, f64)]| {
-            let count = points.len() as f64;
-            (points.iter().map(|p| p.0).sum::<f64>() / count, points.iter().map(|p| p.1).sum::<f64>() / count)
-        };
-        let all: Vec<(f64, f64)> = points.iter().flatten().copied().collect();
-        let centre = mean(&all);
-        self.devices()
-            .into_iter()
-            .zip(&points)
-            .map(|(device, points)| {
-                let (x, y) = mean(points);
-                Offset { device: device.mos.name.clone(), x: (x - centre.0) / 1000.0, y: (y - centre.1) / 1000.0 }
-            })
-            .collect()
+        Offset::from_points(self.devices().map(|device| device.mos.name.as_str()), &points)
     }
 }
 

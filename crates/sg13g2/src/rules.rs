@@ -13,6 +13,7 @@ pub const ACTIV_SPACE:         Nm = Nm(210);   // Act.b
 // GatPoly
 pub const GATE_ENDCAP:         Nm = Nm(180);   // Gat.c
 pub const GATE_TO_ACTIV:       Nm = Nm(70);    // Gat.d
+pub const GATE_SPACE:          Nm = Nm(220);   // Gat.b is 0.18
 
 // Cont
 pub const CONT_SIZE:           Nm = Nm(160);   // Cnt.a
