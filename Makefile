@@ -8,7 +8,7 @@ CARGO    ?= cargo
 PYTHON   ?= $(or $(PYTHON_EXE),python3)
 REFCELLS := target/debug/refcells
 
-.PHONY: all views char sizes test unit doctest doctest-fault lvs-klayout signoff review review-copies step-check clean
+.PHONY: all views char sizes test unit doctest doctest-fault lvs-klayout check-centroid signoff review review-copies step-check clean
 
 all: views
 
@@ -73,6 +73,21 @@ lvs-klayout: views
 	exit $$status
 
 # ----------------------------------------------------------------------------
+# Centroid check
+# ----------------------------------------------------------------------------
+
+# Every cell that the configuration names is read from build/gds and
+# build/spice, and the printed figures are kept in the run folder.
+CENTROID_CONFIG := design/vref/centroid.toml
+CENTROID_RUN    := build/centroid
+
+check-centroid: views
+	rm -rf $(CENTROID_RUN) && mkdir -p $(CENTROID_RUN)
+	@status=0; $(PYTHON) checks/centroid.py $(CENTROID_CONFIG) --gds build/gds \
+	    --spice build/spice > $(CENTROID_RUN)/centroid.out 2>&1 || status=$$?; \
+	cat $(CENTROID_RUN)/centroid.out; exit $$status
+
+# ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 
@@ -108,7 +123,7 @@ signoff: views sizes
 	echo; echo "Open items (signoff/pending):"; grep -v '^#' signoff/pending | grep -v '^$$'; \
 	exit $$status
 
-test: unit lvs-klayout signoff
+test: unit lvs-klayout check-centroid signoff
 
 # ----------------------------------------------------------------------------
 # Review runs, outside CI
