@@ -55,7 +55,7 @@ pub enum Views {
 pub const CELLS: [(&str, Builder, Views); 6] = [
     ("vref_pmirror", vref::pmirror, Views::Drawn),
     ("vref_nmirror", vref::nmirror, Views::Drawn),
-    ("vref_hvunit", vref::hvunit, Views::Drawn),
+    ("vref_load", vref::load, Views::Drawn),
     ("vref_loop", vref::loop_pair, Views::Drawn),
     ("vref_cascode", vref::cascode, Views::Drawn),
     ("vref", vref::reference, Views::Schematic),

@@ -2,12 +2,17 @@
 // vref.rs: drawn cells and netlist of the voltage reference
 // ============================================================================
 
-use refcells_cell::{Cell, Point, PortUse};
-use refcells_sg13g2::{DeviceKind, GuardRing, Mirror, Mos, Pair, Pattern, PlacedPair, Row, RowDevice, Terminals, Tie};
-use refcells_units::Ratio;
+use refcells_cell::{Cell, Point, PortUse, Rect};
+use refcells_sg13g2::layers::{METAL1, METAL2, VIA1};
+use refcells_sg13g2::rules::*;
+use refcells_sg13g2::{
+    DeviceKind, GuardRing, IsoWell, Mark, Mirror, Mos, Pair, Pattern, PlacedPair, PlacedStrip, Row, RowDevice,
+    Terminals, Tie,
+};
+use refcells_units::{Nm, Ratio, GRID};
 
 use crate::sizes::Sizes;
-use crate::Result;
+use crate::{fail, Result};
 
 fn placed(mos: Mos, nets: [&str; 4]) -> RowDevice {
     let [drain, gate, source, bulk] = nets.map(String::from);
@@ -70,18 +75,6 @@ pub fn nmirror(sizes: &Sizes) -> Result<Cell> {
     Ok(finish(cell))
 }
 
-/// M13's whole stack of thick-oxide units in a substrate ring.
-pub fn hvunit(sizes: &Sizes) -> Result<Cell> {
-    let row = Row {
-        devices: vec![placed(sizes.mos("M13", DeviceKind::HvNmos)?, ["D", "G", "S", "VSS"])],
-        ring: GuardRing::new(Tie::Substrate, "VSS"),
-    };
-    let mut cell = Cell::new("vref_hvunit");
-    let signal = PortUse::Signal;
-    row.draw(&mut cell, &[("D", signal), ("G", signal), ("S", signal), ("VSS", PortUse::Ground)])?;
-    Ok(finish(cell))
-}
-
 /// The pair's centroid offsets as lines for the build to print.
 fn note_offsets(cell: &mut Cell, placed: &PlacedPair) {
     for offset in &placed.offsets {
@@ -133,6 +126,159 @@ pub fn cascode(sizes: &Sizes) -> Result<Cell> {
     ];
     let placed = pair.draw(&mut cell, &ports)?;
     note_offsets(&mut cell, &placed);
+    Ok(finish(cell))
+}
+
+// ----------------------------------------------------------------------------
+// Active load
+// ----------------------------------------------------------------------------
+
+fn via_at(at: Point) -> Rect {
+    let half = VIA1_SIZE.half();
+    Rect::new(at.x - half, at.y - half, at.x + half, at.y + half)
+}
+
+/// Metal2 through `points` in turn, with a Via1 at both ends.
+fn metal2_path(cell: &mut Cell, points: &[Point]) -> Vec<Rect> {
+    let half = M2_WIDTH.half();
+    let mut pieces = Vec::new();
+    for pair in points.windows(2) {
+        let (from, to) = (pair[0], pair[1]);
+        let piece = Rect::new(from.x, from.y, to.x, to.y).grown(half);
+        cell.rect(METAL2.drawing, piece);
+        pieces.push(piece);
+    }
+    for end in [points[0], points[points.len() - 1]] {
+        cell.rect(VIA1, via_at(end));
+    }
+    pieces
+}
+
+/// Draws a strip of `gates` gates whose diffusion starts at `x` and ends
+/// at `top`.
+fn strip_under(cell: &mut Cell, mos: &Mos, gates: u32, x: Nm, top: Nm) -> PlacedStrip {
+    let mut scratch = Cell::new("strip");
+    let strip = mos.draw_strip(&mut scratch, Point::default(), gates);
+    let by = Point::new(x, top - strip.activ.y1);
+    for shape in scratch.shapes {
+        cell.rect(shape.layer, shape.rect.translated(by));
+    }
+    strip.translated(by)
+}
+
+/// A diode's drain strap joined up into its gate strip.
+fn diode(cell: &mut Cell, strip: &PlacedStrip, drain: Rect) {
+    let bar = strip.gate_strip;
+    cell.rect(METAL1.drawing, Rect::new(drain.x0, drain.y1, drain.x1, bar.y0));
+    cell.rect(METAL1.drawing, bar.union(&Rect::new(drain.x0, bar.y0, drain.x1, bar.y1)));
+}
+
+/// Centre of the gates of a strip, in nanometres.
+fn gate_centroid(strip: &PlacedStrip) -> (f64, f64) {
+    let straps = &strip.straps;
+    let gates = (straps.len() - 1) as f64;
+    let x = straps.windows(2).map(|pair| (pair[0].center().x.0 + pair[1].center().x.0) as f64 / 2.0).sum::<f64>();
+    (x / gates, (strip.activ.y0.0 + strip.activ.y1.0) as f64 / 2.0)
+}
+
+fn snap(value: Nm) -> Nm {
+    Nm(value.0 - value.0.rem_euclid(GRID.0))
+}
+
+/// M13's stack in an isolated well with its body on VB, M12 centred below
+/// it and M14's two units on both sides of M12, in a substrate ring.
+pub fn load(sizes: &Sizes) -> Result<Cell> {
+    use DeviceKind::{HvNmos as H, LvNmos as N};
+    let m13 = placed(sizes.mos("M13", H)?, ["VREF", "D", "VSS", "VB"]);
+    let m12 = placed(sizes.mos("M12", N)?, ["D", "D", "VREF", "VSS"]);
+    let m14 = placed(sizes.mos("M14", N)?, ["VB", "VB", "VSS", "VSS"]);
+    let units = |mos: &Mos| (mos.fingers.get(), mos.multiplier.get(), mos.series.get());
+    let (fingers, copies, _) = units(&m13.mos);
+    if fingers != 1 || copies != 1 || m13.mos.activ_length() > FOLD_LENGTH {
+        return fail("vref_load draws M13 as one stack of single-finger units in one row");
+    }
+    if units(&m12.mos) != (1, 1, 1) || units(&m14.mos) != (1, 1, 2) {
+        return fail("vref_load draws M12 as one unit and M14 as two units in series");
+    }
+
+    let mut cell = Cell::new("vref_load");
+    let mark = Mark::at(&cell);
+    let add = |cell: &mut Cell, device: &RowDevice| {
+        for netlisted in device.mos.devices(&device.terminals) {
+            cell.device(netlisted);
+        }
+    };
+
+    // M13 in its own well
+    add(&mut cell, &m13);
+    let m13_strip = m13.mos.draw_strip(&mut cell, Point::default(), m13.mos.series.get());
+    let iso = IsoWell::new("VB", "VDD").draw(&mut cell, mark)?;
+    add(&mut cell, &m12);
+    add(&mut cell, &m14);
+
+    // M12 centred under M13, a unit of M14 on each side
+    let top = (iso.nbulay.y0 - NBULAY_TO_NACTIV).min(iso.nwell.y0 - NWELL_TO_NACTIV);
+    let centre = Nm(gate_centroid(&m13_strip).0.round() as i64);
+    let (m12_length, m14_length) = (m12.mos.strip_length(1), m14.mos.strip_length(1));
+    let m12_x = snap(centre - m12_length.half());
+    let m12_strip = strip_under(&mut cell, &m12.mos, 1, m12_x, top);
+    let left = strip_under(&mut cell, &m14.mos, 1, m12_x - DEVICE_GAP - m14_length, top);
+    let right = strip_under(&mut cell, &m14.mos, 1, m12_x + m12_length + DEVICE_GAP, top);
+
+    // diodes and M14's inner node
+    diode(&mut cell, &m12_strip, m12_strip.straps[1]);
+    diode(&mut cell, &left, left.straps[0]);
+    let (from, to) = (left.straps[1], right.straps[0]);
+    let track_top = from.y0 - M1_SPACE;
+    let track = Rect::new(from.x0, track_top - RAIL_WIDTH, to.x1, track_top);
+    cell.rect(METAL1.drawing, track);
+    for strap in [from, to] {
+        cell.rect(METAL1.drawing, Rect::new(strap.x0, track.y0, strap.x1, strap.y0));
+    }
+
+    // Metal2 over the rings
+    let m13_gate = m13_strip.gate_strip.center();
+    let m12_gate = Point::new(m13_gate.x, m12_strip.gate_strip.center().y);
+    metal2_path(&mut cell, &[m13_gate, m12_gate]);
+    let drain = m13_strip.straps[0].center();
+    let source = m12_strip.straps[0].center();
+    let vref = metal2_path(&mut cell, &[drain, Point::new(source.x, drain.y), source]);
+    for unit in [&left, &right] {
+        let gate = unit.gate_strip.center();
+        let body = Point::new(gate.x, iso.body.bottom.center().y);
+        metal2_path(&mut cell, &[gate, body]);
+    }
+
+    // substrate ring and VSS
+    let ring = GuardRing::new(Tie::Substrate, "VSS");
+    let hole = ring.hole(&cell.shapes[mark.shapes..]);
+    let ring = ring.draw(&mut cell, hole);
+    let source = m13_strip.straps.last().expect("a strap").center();
+    metal2_path(&mut cell, &[source, Point::new(ring.right.center().x, source.y)]);
+    let strap = right.straps[1];
+    cell.rect(METAL1.drawing, Rect::new(strap.x0, ring.bottom.y1, strap.x1, strap.y0));
+
+    // ports
+    let ports = [
+        ("D", PortUse::Signal, METAL1, m13_strip.gate_strip),
+        ("VREF", PortUse::Signal, METAL2, vref[0]),
+        ("VB", PortUse::Signal, METAL1, iso.body.top),
+        ("VSS", PortUse::Ground, METAL1, ring.bottom),
+        ("VDD", PortUse::Power, METAL1, iso.well.top),
+    ];
+    for (name, usage, metal, rect) in ports {
+        cell.port(name, usage);
+        cell.label(name, metal, rect);
+    }
+
+    // M12 to M13 gate centroids
+    let (x13, y13) = gate_centroid(&m13_strip);
+    let (x12, y12) = gate_centroid(&m12_strip);
+    let (dx, dy) = ((x12 - x13) / 1000.0, (y12 - y13) / 1000.0);
+    cell.notes.push(format!(
+        "vref_load: M12 gate centroid from M13's x {dx:.3} um, y {dy:.3} um, distance {:.3} um",
+        dx.hypot(dy)
+    ));
     Ok(finish(cell))
 }
 
@@ -197,8 +343,8 @@ pub fn reference(sizes: &Sizes) -> Result<Cell> {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use refcells_cell::{Layer, Rect};
-    use refcells_sg13g2::layers::{ACTIV, CONT, GATPOLY, METAL1, METAL2, VIA1};
+    use refcells_cell::Layer;
+    use refcells_sg13g2::layers::{ACTIV, CONT, GATPOLY, METAL1, METAL2, NBULAY, NWELL, THICKGATEOX, VIA1};
 
     fn sizes() -> Sizes {
         let path = std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join("../..").join(crate::VREF_SIZES);
@@ -351,12 +497,93 @@ mod tests {
     #[test]
     fn stacks_are_drawn_whole() {
         let sizes = sizes();
-        let m13 = hvunit(&sizes).unwrap();
-        assert_eq!(m13.devices.len(), 9);
-        assert_eq!(m13.shapes.iter().filter(|s| s.layer == GATPOLY && s.rect.height().0 > 1000).count(), 9);
+        let load = load(&sizes).unwrap();
+        let m13: Vec<&str> = load.devices.iter().map(|d| d.name.as_str()).filter(|n| n.starts_with("M13")).collect();
+        assert_eq!(m13, (1..=9).map(|k| format!("M13_{k}")).collect::<Vec<_>>());
+        let oxide: Vec<Rect> = load.shapes.iter().filter(|s| s.layer == THICKGATEOX).map(|s| s.rect).collect();
+        let thick = |gate: &Rect| oxide.iter().any(|o| o.contains(gate));
+        let fingers = load.shapes.iter().filter(|s| s.layer == GATPOLY && s.rect.height().0 > 1000 && thick(&s.rect));
+        assert_eq!(fingers.count(), 9);
+        let m13_activ = load.shapes.iter().filter(|s| s.layer == ACTIV && thick(&s.rect)).count();
+        assert_eq!(m13_activ, 1);
         let looped = loop_pair(&sizes).unwrap();
         let m9: Vec<&str> = looped.devices.iter().map(|d| d.name.as_str()).filter(|n| n.starts_with("M9")).collect();
         assert_eq!(m9, ["M9_1", "M9_2", "M9_3"]);
         assert_eq!(pmirror(&sizes).unwrap().devices.len(), 16);
+    }
+
+    #[test]
+    fn load_keeps_its_ports_apart() {
+        let cell = load(&sizes()).unwrap();
+        let names: Vec<&str> = cell.ports.iter().map(|p| p.name.as_str()).collect();
+        assert_eq!(names, ["D", "VREF", "VB", "VSS", "VDD"]);
+        for (index, a) in names.iter().enumerate() {
+            for b in &names[index + 1..] {
+                assert!(apart(&cell, a, b, false), "{a} and {b} are joined");
+            }
+        }
+        for (a, b) in [("VB", "VSS"), ("VB", "VDD"), ("VSS", "VDD"), ("D", "VB")] {
+            assert!(apart(&cell, a, b, true), "{a} and {b} share diffusion");
+        }
+
+        // a Metal2 bridge from the VB riser of M14 to the VREF line must be seen
+        let (pieces, _) = metal_nets(&cell);
+        let vref = cell.labels.iter().find(|l| l.net == "VREF").unwrap().rect;
+        let riser = pieces
+            .iter()
+            .filter(|(layer, rect)| *layer == METAL2.drawing && rect.height() > rect.width() && rect.x1 < vref.x1)
+            .map(|(_, rect)| *rect)
+            .min_by_key(|rect| rect.x0)
+            .unwrap();
+        let mut shorted = cell.clone();
+        shorted.rect(METAL2.drawing, Rect::new(riser.x0, riser.y1 - refcells_units::Nm(10), riser.x1, vref.y1));
+        assert!(!apart(&shorted, "VB", "VREF", false));
+    }
+
+    #[test]
+    fn load_holds_m13_alone_in_its_well() {
+        let cell = load(&sizes()).unwrap();
+        let nbulay: Vec<Rect> = cell.shapes.iter().filter(|s| s.layer == NBULAY).map(|s| s.rect).collect();
+        assert_eq!(nbulay.len(), 1);
+        let nwell = cell.shapes.iter().filter(|s| s.layer == NWELL).map(|s| &s.rect);
+        let nwell = refcells_cell::bounding_box(nwell).unwrap();
+        let poly: Vec<Rect> = cell.shapes.iter().filter(|s| s.layer == GATPOLY).map(|s| s.rect).collect();
+        let hole = nwell.grown(-NWELL_RING_WIDTH);
+        let gap = |a: &Rect, b: &Rect| (b.x0 - a.x1).max(a.x0 - b.x1).max(b.y0 - a.y1).max(a.y0 - b.y1);
+        for activ in cell.shapes.iter().filter(|s| s.layer == ACTIV).map(|s| s.rect) {
+            let gated = poly.iter().any(|p| gap(p, &activ) < refcells_units::Nm::ZERO);
+            if hole.contains(&activ) {
+                assert!(nbulay[0].grown(-NBULAY_AROUND_ISO).contains(&activ), "{activ:?}");
+            } else if !nwell.contains(&activ) {
+                // NBL.e from M12 and M14, NBL.f from the substrate ring
+                let space = if gated { NBULAY_TO_NACTIV } else { NBULAY_TO_PACTIV };
+                assert!(gap(&nbulay[0], &activ) >= space, "{activ:?}");
+            }
+        }
+        let m12 = cell.devices.iter().find(|d| d.name == "M12").unwrap();
+        assert_eq!(m12.terminals, ["D", "D", "VREF", "VSS"].map(String::from));
+        assert!(cell.devices.iter().filter(|d| d.name.starts_with("M13")).all(|d| d.terminals[3] == "VB"));
+    }
+
+    #[test]
+    fn load_prints_the_m12_m13_distance() {
+        // M13 is 1 um wide, so its gates' centre is 0.5 um over its Activ's
+        // lower edge. Down from there: ThickGateOx 0.34 past the channel
+        // (TGO.c) and 0.27 to the body ring (TGO.b), the ring's 0.30, nBuLay
+        // 1.24 past it (nmosi.b), M12's Activ 1.00 below that (NBL.e), and
+        // half of M12's 0.4 um. M12 is centred, so x is 0.
+        // 0.5 + 0.34 + 0.27 + 0.30 + 1.24 + 1.00 + 0.20 = 3.85 um
+        let cell = load(&sizes()).unwrap();
+        assert_eq!(cell.notes, ["vref_load: M12 gate centroid from M13's x 0.000 um, y -3.850 um, distance 3.850 um"]);
+    }
+
+    #[test]
+    fn load_refuses_sizes_it_cannot_draw() {
+        let path = std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join("../..").join(crate::VREF_SIZES);
+        let text = std::fs::read_to_string(path).unwrap();
+        let start = text.find("[M12]").unwrap();
+        let split = text[..start].to_string() + &text[start..].replacen("units     = 1", "units     = 2", 1);
+        let error = load(&Sizes::parse(&split, "t").unwrap()).unwrap_err().to_string();
+        assert!(error.contains("M12 as one unit"), "{error}");
     }
 }

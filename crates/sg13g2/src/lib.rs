@@ -6,6 +6,7 @@ use std::fmt;
 
 use refcells_cell::{Cell, Metal, PortUse, Rect};
 
+pub mod iso;
 pub mod layers;
 pub mod mirror;
 pub mod mos;
@@ -14,6 +15,7 @@ pub mod ring;
 pub mod row;
 pub mod rules;
 
+pub use iso::{IsoWell, Mark, PlacedIsoWell};
 pub use mirror::Mirror;
 pub use mos::{DeviceKind, Mos, PlacedStack, PlacedStrip, PlacedUnit, Terminals};
 pub use pair::{Offset, Pair, Pattern, PlacedPair};

@@ -9,7 +9,7 @@ use refcells_units::{Nm, Ratio};
 
 use crate::layers::*;
 use crate::mos::{merge_implants, metal2_line, PlacedStrip};
-use crate::ring::{ring_hole, GuardRing, PlacedRing};
+use crate::ring::{GuardRing, PlacedRing};
 use crate::row::RowDevice;
 use crate::rules::*;
 use crate::{fail, label_ports, Result};
@@ -240,7 +240,7 @@ impl Mirror {
         merge_implants(cell, first_shape);
 
         // the ring, with the ring's sources and every dummy terminal on it
-        let ring = self.ring.draw(cell, ring_hole(&cell.shapes[first_shape..]));
+        let ring = self.ring.draw(cell, self.ring.hole(&cell.shapes[first_shape..]));
         let ring_straps = sources.get(ring_net).into_iter().flatten();
         for strap in ring_straps.chain(dummies.iter().flat_map(|dummy| dummy.straps.iter())) {
             cell.rect(METAL1.drawing, Rect::new(strap.x0, ring.bottom.y1, strap.x1, strap.y0));

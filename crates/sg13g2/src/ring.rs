@@ -15,6 +15,9 @@ pub enum Tie {
     Substrate,
     /// Activ without pSD, inside an NWell that the ring draws.
     Well,
+    /// Activ without pSD in an NWell ring of its own, whose hole is left
+    /// p-type for an isolated well.
+    WellRing,
 }
 
 #[derive(Debug, Clone, PartialEq, Eq)]
@@ -47,15 +50,39 @@ fn ring_clearance(layer: Layer) -> Option<Nm> {
     }
 }
 
-/// The hole of a ring that keeps its clearance from every shape given.
-pub fn ring_hole(shapes: &[Shape]) -> Rect {
-    let grown = shapes.iter().filter_map(|shape| ring_clearance(shape.layer).map(|by| shape.rect.grown(by)));
+// A substrate tie also keeps its space from an NWell (NW.f) and from nBuLay
+// (NBL.f) in its hole. A well tie shares the NWell of the devices.
+fn substrate_clearance(layer: Layer) -> Option<Nm> {
+    match layer {
+        l if l == NWELL => Some(NWELL_TO_PTIE),
+        l if l == NBULAY => Some(NBULAY_TO_PACTIV),
+        l => ring_clearance(l),
+    }
+}
+
+fn hole_around(shapes: &[Shape], clearance: impl Fn(Layer) -> Option<Nm>) -> Rect {
+    let grown = shapes.iter().filter_map(|shape| clearance(shape.layer).map(|by| shape.rect.grown(by)));
     grown.reduce(|hole, rect| hole.union(&rect)).expect("shapes inside a ring")
+}
+
+/// The hole of a ring that keeps its clearance from every device layer of
+/// the shapes given. Wells in the hole are left to `GuardRing::hole`.
+pub fn ring_hole(shapes: &[Shape]) -> Rect {
+    hole_around(shapes, ring_clearance)
 }
 
 impl GuardRing {
     pub fn new(tie: Tie, net: &str) -> GuardRing {
         GuardRing { tie, net: net.to_string() }
+    }
+
+    /// The hole of this ring around `shapes`. A substrate ring also clears
+    /// any NWell and nBuLay among them.
+    pub fn hole(&self, shapes: &[Shape]) -> Rect {
+        match self.tie {
+            Tie::Substrate => hole_around(shapes, substrate_clearance),
+            Tie::Well | Tie::WellRing => ring_hole(shapes),
+        }
     }
 
     /// Draws a closed ring whose hole is exactly `hole`.
@@ -91,19 +118,24 @@ impl GuardRing {
         }
 
         match self.tie {
-            Tie::Substrate => {
-                let out = outer.grown(PSD_AROUND_TIE);
-                let inn = hole.grown(-PSD_AROUND_TIE);
-                cell.rect(PSD, Rect::new(out.x0, out.y0, out.x1, inn.y0));
-                cell.rect(PSD, Rect::new(out.x0, inn.y1, out.x1, out.y1));
-                cell.rect(PSD, Rect::new(out.x0, inn.y0, inn.x0, inn.y1));
-                cell.rect(PSD, Rect::new(inn.x1, inn.y0, out.x1, inn.y1));
-            }
+            Tie::Substrate => frame(cell, PSD, outer.grown(PSD_AROUND_TIE), hole.grown(-PSD_AROUND_TIE)),
             Tie::Well => cell.rect(NWELL, outer.grown(NWELL_AROUND_NTIE)),
+            Tie::WellRing => {
+                let margin = (NWELL_RING_WIDTH - TIE_WIDTH).half();
+                frame(cell, NWELL, outer.grown(margin), hole.grown(-margin));
+            }
         }
 
         PlacedRing { bottom, top, left, right, outer }
     }
+}
+
+/// Four rectangles of `layer` between `outer` and `inner`.
+fn frame(cell: &mut Cell, layer: Layer, outer: Rect, inner: Rect) {
+    cell.rect(layer, Rect::new(outer.x0, outer.y0, outer.x1, inner.y0));
+    cell.rect(layer, Rect::new(outer.x0, inner.y1, outer.x1, outer.y1));
+    cell.rect(layer, Rect::new(outer.x0, inner.y0, inner.x0, inner.y1));
+    cell.rect(layer, Rect::new(inner.x1, inner.y0, outer.x1, inner.y1));
 }
 
 // ----------------------------------------------------------------------------

@@ -9,7 +9,7 @@ use refcells_units::Nm;
 
 use crate::layers::*;
 use crate::mos::{merge_implants, metal2_line, Mos, PlacedUnit, Terminals};
-use crate::ring::{ring_hole, GuardRing, PlacedRing};
+use crate::ring::{GuardRing, PlacedRing};
 use crate::rules::*;
 use crate::{fail, label_ports, Result};
 
@@ -181,7 +181,7 @@ impl Row {
             rails.insert(net, rail);
         }
 
-        let ring = self.ring.draw(cell, ring_hole(&cell.shapes[first_shape..]));
+        let ring = self.ring.draw(cell, self.ring.hole(&cell.shapes[first_shape..]));
 
         // sources on the ring's net go straight down to it
         if let Some(straps) = sources.get(&self.ring.net) {

@@ -41,6 +41,22 @@ pub const NWELL_AROUND_NTIE:   Nm = Nm(240);   // NW.e
 pub const TGO_AROUND_ACTIV:    Nm = Nm(270);   // TGO.a
 pub const TGO_AROUND_GATE:     Nm = Nm(340);   // TGO.c
 pub const TGO_TO_ACTIV:        Nm = Nm(270);   // TGO.b
+pub const NWELL_TO_NACTIV:     Nm = Nm(310);   // NW.d
+pub const NWELL_TO_HV_NACTIV:  Nm = Nm(620);   // NW.d1
+pub const NWELL_TO_PTIE:       Nm = Nm(240);   // NW.f
+
+// Isolated well
+pub const NBULAY_AROUND_ISO:   Nm = Nm(1240);  // nmosi.b
+pub const NWELL_TO_ISO_ACTIV:  Nm = Nm(390);   // nmosi.c
+pub const NWELL_NBULAY_WIDTH:  Nm = Nm(620);   // nmosi.d
+pub const NBULAY_WIDTH:        Nm = Nm(1000);  // NBL.a
+pub const NBULAY_TO_NACTIV:    Nm = Nm(1000);  // NBL.e
+pub const NBULAY_TO_PACTIV:    Nm = Nm(500);   // NBL.f
+pub const LATCHUP_TIE_REACH:   Nm = Nm(20_000); // LU.b
+
+// Magic's pwell, grown from diffusion outside NWell and closed over gaps
+pub const PWELL_GROWTH:        Nm = Nm(130);
+pub const PWELL_CLOSED_GAP:    Nm = Nm(840);
 
 // Drawn dimensions of the primitives
 pub const SD_STRAP_WIDTH:      Nm = Nm(260);
@@ -55,3 +71,4 @@ pub const DIFFUSION_BREAK:     Nm = Nm(300);   // Act.b is 0.21
 pub const PAD_WIDTH:           Nm = Nm(300);   // Cont with Cnt.c on both sides
 pub const STRAP_MIN_HEIGHT:    Nm = Nm(360);   // 0.26 um wide, so over M1.d of 0.09 um2
 pub const FOLD_LENGTH:         Nm = Nm(110_000);
+pub const NWELL_RING_WIDTH:    Nm = Nm(1000);  // over PWELL_CLOSED_GAP and the 0.85 of nmosi.b
