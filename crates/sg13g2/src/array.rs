@@ -10,7 +10,7 @@ use refcells_units::{Multiplier, Nm, GRID};
 use crate::layers::*;
 use crate::mos::{column, link_on_metal2, merge_implants, via_at, PlacedStrip};
 use crate::pair::Offset;
-use crate::ring::{ring_hole, GuardRing, PlacedRing};
+use crate::ring::{GuardRing, PlacedRing};
 use crate::row::RowDevice;
 use crate::rules::*;
 use crate::{fail, label_ports, Result, Slot};
@@ -570,7 +570,7 @@ impl CentroidArray {
         }
 
         // the ring, with the dummies and the ring-net tracks run out to its sides
-        let ring = self.ring.draw(cell, ring_hole(&cell.shapes[first_shape..]));
+        let ring = self.ring.draw(cell, self.ring.hole(&cell.shapes[first_shape..]));
         let to_sides = |cell: &mut Cell, piece: Rect| {
             cell.rect(METAL1.drawing, Rect::new(ring.left.x1, piece.y0, piece.x0, piece.y1));
             cell.rect(METAL1.drawing, Rect::new(piece.x1, piece.y0, ring.right.x0, piece.y1));

@@ -7,6 +7,7 @@ use std::fmt;
 use refcells_cell::{Cell, Metal, PortUse, Rect};
 
 pub mod array;
+pub mod iso;
 pub mod layers;
 pub mod mirror;
 pub mod mos;
@@ -16,6 +17,7 @@ pub mod row;
 pub mod rules;
 
 pub use array::{CentroidArray, PlacedArray};
+pub use iso::{IsoWell, Mark, PlacedIsoWell};
 pub use mirror::Mirror;
 pub use mos::{DeviceKind, Mos, PlacedStack, PlacedStrip, PlacedUnit, Terminals};
 pub use pair::{Offset, Pair, Pattern, PlacedPair};

@@ -9,7 +9,7 @@ use refcells_units::{Multiplier, Nm};
 
 use crate::layers::*;
 use crate::mos::{column, link_on_metal2, merge_implants, metal2_line, snap_down, via_at, PlacedStack, PlacedStrip};
-use crate::ring::{ring_hole, GuardRing, PlacedRing};
+use crate::ring::{GuardRing, PlacedRing};
 use crate::row::RowDevice;
 use crate::rules::*;
 use crate::{fail, label_ports, Result, Slot};
@@ -426,7 +426,7 @@ impl Pair {
         merge_implants(cell, first_shape);
 
         // the ring, with every ring-net strap dropped to its near side
-        let ring = self.ring.draw(cell, ring_hole(&cell.shapes[first_shape..]));
+        let ring = self.ring.draw(cell, self.ring.hole(&cell.shapes[first_shape..]));
         for (row, strap) in outward {
             let side = if row == 0 { ring.bottom } else { ring.top };
             cell.rect(METAL1.drawing, column(&strap, &side));
