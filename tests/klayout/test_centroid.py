@@ -8,12 +8,11 @@ import subprocess
 import sys
 import tempfile
 import unittest
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import klayout.db as db
 
-from cases import add_cases
+from cases import add_cases, run_all
 
 ROOT  = Path(__file__).resolve().parents[2]
 CHECK = ROOT / "checks" / "centroid.py"
@@ -275,13 +274,7 @@ class CentroidCheck(unittest.TestCase):
         folder = Path(cls.folder.name)
         commands = {name: build_case(folder / name, *case[:3]) for name, case in CASES.items()}
 
-        # Every run starts its own interpreter and KLayout, so the runs go in
-        # parallel.
-        def run(command):
-            return subprocess.run(command, capture_output=True, text=True, timeout=120)
-
-        with ThreadPoolExecutor(max_workers=8) as pool:
-            cls.results = dict(zip(commands, pool.map(run, commands.values())))
+        cls.results = run_all(commands, workers=8, seconds=120)
 
     @classmethod
     def tearDownClass(cls):

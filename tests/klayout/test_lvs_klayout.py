@@ -5,14 +5,12 @@
 
 import re
 import shutil
-import subprocess
 import sys
 import tempfile
 import unittest
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from cases import add_cases
+from cases import add_cases, run_all
 
 ROOT       = Path(__file__).resolve().parents[2]
 CHECK      = ROOT / "checks" / "lvs_klayout.py"
@@ -114,13 +112,8 @@ class LvsCheck(unittest.TestCase):
 
         commands = {name: inputs(name) for name in CASES}
 
-        # Each deck run takes a few seconds in KLayout, so the runs go in
-        # parallel.
-        def run(command):
-            return subprocess.run(command, capture_output=True, text=True, timeout=900)
-
-        with ThreadPoolExecutor(max_workers=4) as pool:
-            cls.results = dict(zip(commands, pool.map(run, commands.values())))
+        # Each deck run takes a few seconds in KLayout.
+        cls.results = run_all(commands, workers=4, seconds=900)
 
     @classmethod
     def tearDownClass(cls):

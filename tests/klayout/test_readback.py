@@ -3,16 +3,14 @@
 # test_readback.py: unit tests of the GDS read-back script
 # ============================================================================
 
-import subprocess
 import sys
 import tempfile
 import unittest
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import klayout.db as db
 
-from cases import add_cases
+from cases import add_cases, run_all
 
 HERE     = Path(__file__).resolve().parent
 READBACK = HERE / "gds_readback.py"
@@ -217,17 +215,11 @@ class ReadbackScript(unittest.TestCase):
                 return str(folder / "absent" / name)
             return str(folder / f"{name}.{kind}")
 
-        def run(case):
+        def command(case):
             inputs, _, _ = case
-            command = [sys.executable, str(READBACK)]
-            command += [resolve(argument) for argument in inputs] + [CELL]
-            return subprocess.run(command, capture_output=True, text=True,
-                                  timeout=60)
+            return [sys.executable, str(READBACK)] + [resolve(argument) for argument in inputs] + [CELL]
 
-        # Every script run starts its own interpreter and KLayout, so the
-        # runs go in parallel to keep the suite within a few seconds.
-        with ThreadPoolExecutor(max_workers=8) as pool:
-            cls.results = dict(zip(CASES, pool.map(run, CASES.values())))
+        cls.results = run_all({name: command(case) for name, case in CASES.items()}, workers=8, seconds=60)
 
     @classmethod
     def tearDownClass(cls):
