@@ -16,11 +16,12 @@ architecture, and rows L1, L2, L4, L5 and L6 from the review of the layout plan 
 Review of the layout plan). Their rules stand in the architecture and in the design
 descriptions of the two blocks.
 
-The typed values, the writers, the MOS, mirror, pair and guard-ring primitives, five group
-cells of the reference, the sizing and the reference's netlist with its benches are built.
-The cells are the PMOS mirror bank (``vref_pmirror``), the M7-M8 mirror (``vref_nmirror``),
-M13's stack (``vref_hvunit``), the loop's pair M1-M2 with M9 (``vref_loop``) and the cascodes
-MC1-MC8 with MB (``vref_cascode``), described in the reference description, Section 9. The sizing is the characterisation benches of ``benches/char/`` and
+The typed values, the writers, the MOS, mirror, pair, common-centroid array, guard-ring and
+isolated-well primitives, five group cells of the reference, the centroid check, the sizing
+and the reference's netlist with its benches are built. The cells are the PMOS mirror bank
+(``vref_pmirror``), the M7-M8 mirror (``vref_nmirror``), the loop's pair M1-M2 with M9
+(``vref_loop``), the cascodes MC1-MC8 with MB (``vref_cascode``) and the active load with M13
+in its isolated well (``vref_load``), described in the reference description, Section 9. The sizing is the characterisation benches of ``benches/char/`` and
 ``crates/sizing``, described in the reference's sizing document. The netlist is the ``vref``
 cell of ``crates/blocks``, and its benches are those of ``benches/vref/``, described in the
 reference description, Sections 6 to 8. The layout of the whole reference, the layout
@@ -28,11 +29,12 @@ faults, the crossings run and the whole level shifter come later, so every row t
 them is open. Row S1 was found while the sizing was built, and rows S2 and S3 while the
 netlist was simulated.
 
-Every run below that names commit 5e502e4, 64035d6, b6ff474, 9388a5e or f15add3 was made on
-2026-12-25 on the files of that commit. The first two differ in the ``startup`` bench, which
+Every run below that names commit 5e502e4, 64035d6, b6ff474, 9388a5e, f15add3 or 54748a8 was
+made on 2026-12-25 on the files of that commit. The first two differ in the ``startup`` bench, which
 64035d6 starts from 0 V on every node (row S4), and in the benches' tests. Commit b6ff474
 adds the slow-ramp and brown-out benches and their rows, 9388a5e the stacks, the mirror,
-the CDL view and the KLayout LVS, and f15add3 the pair and its two cells. ``signoff run`` means ``signoff run signoff/vref.toml`` as
+the CDL view and the KLayout LVS, f15add3 the pair and its two cells, and 54748a8 the
+common-centroid array, the isolated well, ``vref_load`` and the centroid check. ``signoff run`` means ``signoff run signoff/vref.toml`` as
 ``.ci/run`` calls it on a clean clone, and ``sim`` stands for ``signoff sim signoff/vref.toml``. The copies of
 ``make review-copies`` apply one patch of ``tests/faults/`` to a copy of the committed files,
 build its netlist and run one ``sim`` there.
@@ -415,7 +417,7 @@ section that holds it, the test or run that must cover it, and its status.
        bridge from an M8 source to the ring. In ``signoff run`` in ``.ci/run`` on a clean
        clone of commit 9388a5e, ``lvs`` matched ``vref_nmirror`` (12 devices, 4 ports), and
        ``make lvs-klayout`` matched it with the dummies left out on both sides (reference
-       description, Section 9.4).
+       description, Section 9.7).
      - closed
    * - L2
      - ``vref_pmirror`` as a ``CentroidArray`` of eight 2-unit stacks, each drawn as one
@@ -427,16 +429,19 @@ section that holds it, the test or run that must cover it, and its status.
      - ``Pair`` and ``CentroidArray`` place the series units of a stack one by one with the
        inner nodes strapped. An odd count prints its residual offset or is made even through
        the sizing. Architecture, Section 5 (Primitives).
-     - The pair's part: ``Pair`` interleaves M1 and M2 unit by unit in two mirrored rows, so
-       both share one x centroid. ``odd_pair_in_two_rows_is_off_by_one_22nd_of_the_row_pitch``
-       and ``odd_pair_in_one_row_is_off_by_one_22nd_of_a_break_pitch`` in ``crates/sg13g2``
-       hold the printed residuals of 11-unit stacks against the hand calculations, and
-       ``even_pairs_are_centred`` holds MC1 and MC8's pattern at zero in both patterns. In
-       ``.ci/run`` on a clean clone of commit f15add3, ``refcells build`` printed M1 at
-       x 0.000 um, y 0.074 um and M2 at y -0.074 um from the pair's centre, 0.148 um apart,
-       and MC1 and MC8 at zero (reference description, Section 9.2). The centroid check and
-       the array come with ``CentroidArray``.
-     - open, the array and the centroid check are not built yet
+     - ``Pair`` interleaves M1 and M2 unit by unit in two mirrored rows, so both share one x
+       centroid, and ``CentroidArray`` places each unit of ``vref_pmirror``'s stacks at the
+       point reflection of its partner, so every device of the bank is centred. The unit tests
+       of ``crates/sg13g2`` hold the residuals of 11-unit pairs and of an array of two 3-unit
+       stacks against hand calculations, and ``even_pairs_are_centred`` and
+       ``every_device_of_the_bank_is_centred`` hold even counts at zero.
+       ``checks/centroid.py`` reads every device's gate centroid from the built GDS and fails
+       one more than 0.1 um from its group's centre. Its tests fail a device 0.105 um off and
+       pass one 0.095 um off. In ``make check-centroid`` in ``.ci/run`` on a clean clone of
+       commit 54748a8 the eight stacks of ``vref_pmirror``, M7 and M8, and MC1 and MC8 lay at
+       0.0000 um, and M1 and M2 at y +0.0736 and -0.0736 um, which is 1/22 of the 1.62 um row
+       pitch (reference description, Sections 9.3 and 9.5).
+     - closed
    * - L6
      - Area with stacks drawn straight. MB (32 gates) is a 326 um strip, so ``vref_cascode``
        is about 1670 um2, the PMOS array about 1480 um2 and ``vref_loop`` about 860 um2,
@@ -447,11 +452,13 @@ section that holds it, the test or run that must cover it, and its status.
      - ``long_stack_folds_into_rows_joined_end_to_start`` in ``crates/sg13g2`` folds MB's
        32 units into four rows of eight, each under 110 um, and
        ``beside_stack_is_folded_to_the_pair_height`` folds a stack beside a pair to the
-       pair's height. In ``signoff run`` at commit f15add3 the drawn cells took 742.30 um2
-       (``vref_pmirror``, a plain row), 184.33 um2 (``vref_nmirror``), 140.69 um2
-       (``vref_hvunit``), 1078.34 um2 (``vref_loop``) and 1657.37 um2 (``vref_cascode``,
-       with MB in seven rows), 3803.03 um2 in all. The pair's Metal2 tracks take 6.24 um of
-       ``vref_cascode``'s 9.46 um height, so with MB folded that cell still came out close
-       to the estimate for a straight MB. M12, M14, the isolated well, the start-up devices and
-       the routing between the cells are not drawn yet.
-     - open, the array, the load and the whole block are not drawn yet
+       pair's height. In ``signoff run`` in ``.ci/run`` on a clean clone of commit 54748a8 the
+       drawn cells took 1693.05 um2 (``vref_pmirror``, the common-centroid array), 184.33 um2
+       (``vref_nmirror``), 1078.34 um2 (``vref_loop``), 1657.37 um2 (``vref_cascode``, with MB
+       in seven rows) and 400.19 um2 (``vref_load``), 5013.28 um2 in all. The group cells alone
+       are over the 5000 um2 stretch row before the start-up devices and the wiring between
+       the cells. The array's frame of 20 dummies and its track regions, about 7 um of its
+       25.06 um height, took the PMOS bank from the plain row's 742.30 um2 (commit f15add3) to
+       1693.05 um2, and the pair's Metal2 tracks take 6.24 um of ``vref_cascode``'s 9.46 um
+       height.
+     - open, the whole block is not drawn yet, and its group cells alone take 5013.28 um2

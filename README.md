@@ -19,21 +19,23 @@ descriptions are `doc/vref.md` and `doc/enshift.md`.
 
 The typed values, the one description and its four writers, the MOS device for
 sg13_lv_nmos, sg13_lv_pmos and sg13_hv_nmos with its stacks and narrow fingers, the mirror,
-the matched pair, the guard ring, the sizing of `vref` and its netlist are built. The netlist is the cell `vref`, a schematic with every device of the
-reference and no layout yet, and the benches of `benches/vref/` hold it to the
+the matched pair, the common-centroid array, the guard ring, the isolated NMOS well, the
+sizing of `vref` and its netlist are built. The netlist is the cell `vref`, a schematic with
+every device of the reference and no layout yet, and the benches of `benches/vref/` hold it to the
 specification at five corners and in a 40-sample Monte Carlo (`doc/vref.md`, Section 7).
 Two of them start the reference on a 100 ms supply ramp and after a brown-out, and it
 starts on both without a pull-up (`doc/vref.md`, Section 5).
-Five cells of `vref` are drawn. Each has SPICE, CDL, GDS and LEF views and is matched by the
-kit's KLayout LVS deck as well as by signoff.
+Five group cells of `vref` are drawn. Each has SPICE, CDL, GDS and LEF views and is matched
+by the kit's KLayout LVS deck as well as by signoff, and the project's centroid check holds
+every matched device to the centre of its group from the GDS.
 
 | Cell | Contents |
 |---|---|
-| `vref_pmirror` | PMOS mirror bank in a plain row: M3, M4 and MS4 on gate net G3, M6 (diode), M5, M10, M11 and M15 on G6, each its stack of two units, every source on VDD, one NWell in a well-tie ring |
+| `vref_pmirror` | `CentroidArray` of the PMOS mirror bank: M3, M4 and MS4 on gate net G3, M6 (diode), M5, M10, M11 and M15 on G6, each its stack of two units, placed unit by unit over four rows so that every device is centred, with a dummy row and column on each side, one NWell in a well-tie ring |
 | `vref_nmirror` | `Mirror` of M7 (diode, 2 units) and M8 (8 units), thick-oxide, 1:4, with M8's sources on VO, dummies at both ends, in a substrate-tie ring |
-| `vref_hvunit` | M13's stack of nine sg13_hv_nmos units, in a substrate-tie ring |
 | `vref_loop` | `Pair` of M1 and M2, eleven 0.15/10 um units each, cross-coupled unit by unit in two rows with dummies, and M9's stack folded on the right, in a substrate-tie ring |
 | `vref_cascode` | `Pair` of MC1 and MC8, four copies of two 0.4/10 um units each, cross-coupled copy by copy, and MB's 32-unit stack folded on the right, in a substrate-tie ring |
+| `vref_load` | M13's nine sg13_hv_nmos units in an `IsoWell` whose body is VB, with M12 centred below it and M14's two units on either side of M12, in a substrate-tie ring |
 | `vref` | The whole reference as a schematic: SPICE only |
 
 Their sizes are read from `design/vref/sizes.toml`, which `refcells size` generates from the
@@ -47,11 +49,13 @@ The two commands are given below. Both run from the project's root.
 | Command | What it does |
 |---|---|
 | `make` | Builds every view: `build/spice` for every cell, and `build/cdl`, `build/gds` and `build/lef` for every drawn cell, from `refcells build` |
-| `make test` | Characterises the devices, runs the unit tests (the sizing's against fresh ngspice runs among them), the doctests of `refcells-units` with their error codes checked, the KLayout read-back of the GDS views and the tests of the KLayout LVS check, `make lvs-klayout`, `refcells size`, and `signoff run signoff/vref.toml` whole, then prints `signoff/pending` |
+| `make test` | Characterises the devices, runs the unit tests (the sizing's against fresh ngspice runs among them), the doctests of `refcells-units` with their error codes checked, the KLayout read-back of the GDS views and the tests of the KLayout LVS check and the centroid check, `make lvs-klayout`, `make check-centroid`, `refcells size`, and `signoff run signoff/vref.toml` whole, then prints `signoff/pending` |
 | `make lvs-klayout` | Runs the kit's KLayout LVS deck on every drawn cell, each in `build/lvs-klayout/CELL/`, and fails unless every one matches |
+| `make check-centroid` | Runs `checks/centroid.py` on every cell that `design/vref/centroid.toml` names, in `build/centroid/`, and fails when a matched device lies more than 0.1 um from its group's centre or past its own limit |
 
 `refcells build [--sizes FILE] [--out DIR] [CELL ...]` builds the named cells, or all of
-them, and prints each matched pair's centroid offsets. An unknown cell or sizes that cannot
+them, and prints each matched group's centroid offsets and the M12 to M13 distance of
+`vref_load`, as the description places them. An unknown cell or sizes that cannot
 be read stop it with a message before any file is written.
 
 `make char` runs the decks of `benches/char/` for every device kind and process corner, each
@@ -76,7 +80,7 @@ The project needs the tools below on the machine.
 |---|---|
 | Rust (cargo) | The workspace and `refcells` |
 | `signoff` | Sign-off of the cells: the kit's DRC, LVS by Magic and netgen, RC extraction, the LEF abstracts against their layouts, the specification rows and the lock |
-| Python with KLayout's `klayout.db` | The read-back test of the GDS views and the kit's KLayout LVS deck |
+| Python with KLayout's `klayout.db` | The read-back test of the GDS views, the centroid check and the kit's KLayout LVS deck |
 | `patch` | Applies the deliberate test bugs of `tests/faults/` to a copy |
 | ngspice | The characterisation decks, the benches that `signoff` runs, the tests against fresh runs and the review runs of `benches/review/` |
 | IHP SG13G2 under `$PDK_ROOT` | The kit that `signoff` checks against, and its KLayout LVS deck (`libs.tech/klayout/tech/lvs/run_lvs.py`) |
@@ -97,7 +101,7 @@ The crates of the workspace are listed below.
 |---|---|
 | `crates/units` | `Nm`, `Width`, `Length`, `Fingers`, `Multiplier`, `Series`, `Ratio` |
 | `crates/cell` | The cell description and its SPICE, CDL, GDS and LEF writers |
-| `crates/sg13g2` | Layer map, rule values, `Mos`, `Mirror`, `Pair`, `GuardRing` and the row placer |
+| `crates/sg13g2` | Layer map, rule values, `Mos`, `Mirror`, `Pair`, `CentroidArray`, `GuardRing`, `IsoWell` and the row placer |
 | `crates/sizing` | Characterisation tables, subthreshold and EKV fits, Eqs. (11), (14) and (17), the loop and the dVREF/dT = 0 solver, the budgets |
 | `crates/blocks` | The cells of the blocks, the reference's netlist and the sizes they read |
 | `crates/refcells` | The `refcells` command |
@@ -125,7 +129,17 @@ builds a MOS device only from an `M` line.
 on the deck's own verdict in its log. The deck purges every device whose terminals are all
 on one net from the layout netlist and not from the schematic, so the check hands it the CDL
 with the dummies' lines commented out and prints how many it left out. Neither this deck nor
-signoff's `lvs` compares the dummies, and `signoff/pending` holds that as a `tool:` row.
+signoff's `lvs` compares the dummies, and `signoff/pending` holds that as a `tool:` row. The
+deck also drops VDD from `vref_load`, whose NWell ring is the only shape on that net, so there
+it compares four ports and VDD is compared by signoff's `lvs` alone.
+
+`checks/centroid.py` reads each cell's GDS, extracts every unit device with KLayout, groups the
+units of one stack or one set of copies through their unlabelled inner nets, and names each
+group from the cell's SPICE view by its gate and end nets. It prints each device's gate
+centroid, weighted by gate area, less the centre of its group, and exits 1 when one lies
+more than 0.1 um off (or past its own limit in `design/vref/centroid.toml`) and 2 when it
+cannot run. A net between two devices inside a cell must be a labelled port, or the check
+takes it for a stack's inner node and stops.
 
 ## 5 Limits of the primitives
 
@@ -136,8 +150,14 @@ and one finger width, refuses nets that would need crossing wires, draws each st
 on one diffusion, and refuses parallel copies of a stack. `Mirror` takes single-finger units
 without a stack. `Pair` takes two devices of one kind, size, series count and number of
 copies on one gate net, with single-finger units, and one stack of that kind on the same gate
-beside them. A pair with two gate nets is refused. The netlist of `vref` and the drawn cells write each stack as unit devices
-joined in series (`XM13_1` to `XM13_9`).
+beside them. A pair with two gate nets is refused. `CentroidArray` takes devices of one kind
+and unit size with single-finger units, either a stack or parallel copies, on an even number
+of rows that the units fill. It refuses a gate net that lies in two pieces between one pair
+of rows, or that no single column can join across the pairs of rows. `IsoWell` takes NMOS
+devices whose bulk is its body net and no NWell, nBuLay or pSD inside, and refuses a hole
+wider than LU.b allows or diffusion that Magic's pwell would not join to the body ring. The
+netlist of `vref` and the drawn cells write each stack as unit devices joined in series
+(`XM13_1` to `XM13_9`).
 
 The locked limits files `signoff/vref.limits.toml` and `signoff/enshift.limits.toml` are
 unchanged copies, made with `rsync -rl --exclude pending ../shared/lock/ .`.

@@ -288,20 +288,20 @@ The layout is drawn as group cells, each in its own guard ring, from the primiti
 `crates/sg13g2`. The cells below are drawn so far. Each one's SPICE, CDL, GDS and LEF views come
 from one description, and each passes signoff's `drc`, `lvs`, `pex` and `lef` and the kit's
 KLayout LVS deck (`make lvs-klayout`). The areas are signoff's `area_um2` from `signoff run`
-in `.ci/run` on a clean clone of commit f15add3.
+in `.ci/run` on a clean clone of commit 54748a8.
 
-| Cell           | Devices                                                                           | Primitive | Ring           | area_um2 |
-|----------------|-----------------------------------------------------------------------------------|-----------|----------------|----------|
-| `vref_pmirror` | M3, M4, MS4, M6, M5, M10, M11, M15, two 2/10 um units each                        | row       | well tie, VDD  | 742.30   |
-| `vref_nmirror` | M7 (2 units) and M8 (8 units) of 1/4 um, 1:4, D1 and D2                           | `Mirror`  | substrate, VSS | 184.33   |
-| `vref_hvunit`  | M13, nine 1/4 um thick-oxide units in series                                      | row       | substrate, VSS | 140.69   |
-| `vref_loop`    | M1 and M2, eleven 0.15/10 um units each, D1 to D4, and M9's three units           | `Pair`    | substrate, VSS | 1078.34  |
-| `vref_cascode` | MC1 and MC8, four copies of two 0.4/10 um units each, D1 to D4, and MB's 32 units | `Pair`    | substrate, VSS | 1657.37  |
+| Cell           | Devices                                                                           | Primitive       | Ring           | area_um2 |
+|----------------|-----------------------------------------------------------------------------------|-----------------|----------------|----------|
+| `vref_pmirror` | M3, M4, MS4, M6, M5, M10, M11, M15, two 2/10 um units each, D1 to D20             | `CentroidArray` | well tie, VDD  | 1693.05  |
+| `vref_nmirror` | M7 (2 units) and M8 (8 units) of 1/4 um, 1:4, D1 and D2                           | `Mirror`        | substrate, VSS | 184.33   |
+| `vref_loop`    | M1 and M2, eleven 0.15/10 um units each, D1 to D4, and M9's three units           | `Pair`          | substrate, VSS | 1078.34  |
+| `vref_cascode` | MC1 and MC8, four copies of two 0.4/10 um units each, D1 to D4, and MB's 32 units | `Pair`          | substrate, VSS | 1657.37  |
+| `vref_load`    | M13, nine 1/4 um thick-oxide units, M12 (0.4/10 um) and M14 (two 0.4/10 um units) | `IsoWell`, `Mos` | substrate, VSS | 400.19   |
 
-`vref_pmirror` stays a plain row until the common-centroid array replaces it, and
-`vref_hvunit` holds M13's stack so that signoff judges a drawn thick-oxide stack before the
-load cell takes it in. M9 sits at the right of `vref_loop`, the side where `vref_nmirror` is to
-be placed, so that VO stays short.
+The five cells take 5013.28 um2 together, which is over the 5000 um2 of the `area` stretch row
+before the start-up devices and the wiring between the cells are drawn (review row L6). M9
+sits at the right of `vref_loop`, the side where `vref_nmirror` is to be placed, so that VO
+stays short.
 
 ### 9.1 Mirror
 
@@ -360,7 +360,113 @@ across a break apart from the centre, 0.502 um each way. The unit tests of `crat
 hold both residuals against these hand calculations and hold even pairs at zero in both
 patterns.
 
-### 9.3 Stacks and narrow fingers
+### 9.3 Common-centroid array
+
+`vref_pmirror` is a `CentroidArray` of the eight PMOS stacks, placed unit by unit on four rows
+of four. Each unit in the lower two rows has its partner, the other unit of the same stack,
+at the point reflection through the array's centre, so every device's gate centroid lies at
+the centre. The lower rows hold each stack's drain unit and the upper rows its source unit,
+whose source is on VDD. The lower half is filled in a snake, the devices of G3 first, so that
+each gate net's units stay together. The table below gives the placement, row 0 at the
+bottom and column 0 at the left.
+
+| Row | Column 0 | Column 1 | Column 2 | Column 3 |
+|-----|----------|----------|----------|----------|
+| 3   | M6       | MS4      | M4       | M3       |
+| 2   | M5       | M10      | M11      | M15      |
+| 1   | M15      | M11      | M10      | M5       |
+| 0   | M3       | M4       | MS4      | M6       |
+
+Units of the lower rows have their drain on the left and those of the upper rows on the
+right, so each pair is turned by half a turn, as the placement is. Rows 0 and 1, and rows 2
+and 3, face each other with their gate strips, and the strips of one gate net along a row
+form a Metal1 rail. G6's rails are bridged across the channel where both rows carry it
+(column 3 between rows 0 and 1, column 0 between rows 2 and 3). G3 and G6 are each joined
+between the two channels by one Metal2 trunk that runs over the middle of a gate, G3 over
+column 1 and G6 over column 0. A row of six dummies lies below row 0 and above row 3, with its
+diffusion facing the core row, and each core row has a dummy at both ends, so the cell has
+the dummies D1 to D20 with every terminal on VDD.
+
+Each strap of a core row reaches a Metal1 track on the row's outer side through a Metal2
+stub, crossing the dummy row where there is one. A net in more than one track region, such
+as a stack's inner node, is joined by a Metal2 trunk over a gate, in the column where its
+tracks come out shortest and the fewest trunks run. The drains of M3 and M6 rise into their
+rails, the sources of row 3 drop in Metal1 into the dummy row, and those of row 2 reach a VDD
+track that runs out to the ring's sides. The drains of M4, MS4, M5, M10, M11 and M15 are the
+cell's ports, each on a short track. The inner node's wiring is longest for the stacks at the
+corners and shortest for those near the centre, because it joins two units on opposite sides
+of the centre. The cell is 67.56 by 25.06 um, of which the dummy frame takes two rows and
+two columns and the track regions about 7 um of the height.
+
+### 9.4 Isolated well and load
+
+`vref_load` holds M13 in an `IsoWell` whose body is VB, with M12 and M14 beside it in the
+substrate-tie ring on VSS. The well is drawn from the inside out as follows. M13's nine units
+lie in one row 39.72 um long. A pSD tie ring on VB surrounds them, 0.27 um outside the
+ThickGateOx (TGO.b). An NWell ring 1.0 um wide carries an N+ tie on VDD and keeps 0.39 um from
+the body ring's Activ (nmosi.c). nBuLay reaches 1.24 um beyond the body ring's Activ
+(nmosi.b) and ends 0.15 um inside the NWell's outer edge, so the NWell and nBuLay overlap by
+0.85 um around the well (nmosi.d asks for 0.62 um). Both junctions are reverse biased, since
+the NWell ring and nBuLay are on VDD. The kit's KLayout deck takes the NWell's hole over nBuLay
+as `iso_pwell`. Magic grows its pwell 0.13 um from each diffusion and closes gaps up to
+0.84 um, and the NWell ring is wider than that, so it extracts the inner p-well as a node of
+its own. Signoff's `lvs` finds M13's bulk on VB and the bulks of M12 and M14 on VSS.
+
+M12 sits centred below M13, outside the well, and M14's two units sit on either side of M12,
+with M14's inner node joined under M12 in Metal1. M12's and M14's Activ lie 1.00 um from
+nBuLay (NBL.e) and the outer ring 0.50 um (NBL.f). D runs in Metal2 from M13's gate strip
+straight down to M12's gate, VREF in Metal2 from M13's drain along the row and down to M12's
+source, M14's gates rise in Metal2 to the body ring, and M13's source reaches the outer ring
+in Metal2. The cell is 45.58 by 8.78 um.
+
+M12 and M13 set VREF between them and cannot share a well, so M12's gate centre lies as close
+to M13's as the wells allow, straight below it. The table below gives the distance from M13's
+gate centre down to M12's, step by step, which `refcells build` prints as 3.850 um.
+
+| Step                                          | um   |
+|-----------------------------------------------|------|
+| Half of M13's 1 um width                      | 0.50 |
+| ThickGateOx past the channel (TGO.c)          | 0.34 |
+| ThickGateOx to the body ring (TGO.b)          | 0.27 |
+| Body ring                                     | 0.30 |
+| nBuLay past the body ring (nmosi.b)           | 1.24 |
+| M12's Activ below nBuLay (NBL.e)              | 1.00 |
+| Half of M12's 0.4 um width                    | 0.20 |
+| Total                                         | 3.85 |
+
+### 9.5 Centroid check
+
+`checks/centroid.py` judges the matched groups from the built GDS. It extracts every unit
+device with KLayout, groups the units of a stack or of a set of copies through their
+unlabelled inner nets, leaves out the dummies, and names each group from the cell's SPICE
+view by its gate and end nets. Each device's gate centroid, weighted by gate area, is taken
+less the centre of all the units of its group. A device more than 0.1 um off fails, unless
+`design/vref/centroid.toml` gives it a residual of its own. No cell needs one, since M1 and
+M2 lie inside 0.1 um. The same file holds the M12 to M13 distance of `vref_load` under 4.0 um,
+which keeps M12 below M13's well. `make check-centroid` runs the check on every cell that
+the file names. The table below gives what it printed in `.ci/run` on a clean clone of
+commit 54748a8.
+
+| Cell           | Devices                                 | x (um)   | y (um)   | Limit (um) |
+|----------------|-----------------------------------------|----------|----------|------------|
+| `vref_pmirror` | M3, M4, M5, M6, M10, M11, M15, MS4 each | 0.0000   | 0.0000   | 0.1        |
+| `vref_nmirror` | M7, M8 each                             | 0.0000   | 0.0000   | 0.1        |
+| `vref_loop`    | M1                                      | 0.0000   | +0.0736  | 0.1        |
+| `vref_loop`    | M2                                      | 0.0000   | -0.0736  | 0.1        |
+| `vref_cascode` | MC1, MC8 each                           | 0.0000   | 0.0000   | 0.1        |
+| `vref_load`    | M13 from M12                            | 0.0000   | +3.8500  | 4.0        |
+
+The GDS gives M1's offset as 1/22 of the 1.62 um row pitch (0.0736 um, Section 9.2) and the
+M12 to M13 distance as the 3.85 um of Section 9.4, both as the description prints them. The
+check's tests in `tests/klayout/test_centroid.py` build their own layouts. A device 0.105 um
+off fails and one 0.095 um off passes, a residual of 0.2 um passes 0.195 um and fails
+0.205 um, and the worst of two unequal offsets is reported in both orders. A two-device
+layout 10 um apart by hand reads 10.0000 um, and `vref_loop`'s M1 from the built GDS is held
+to 1.62 um / 22. A missing or garbled GDS, SPICE view or configuration, a cell missing from the
+GDS, a cell without gates and a configured device that is absent or found twice each stop the
+check with exit status 2.
+
+### 9.6 Stacks and narrow fingers
 
 A stack is drawn on one diffusion from its drain to its source, and each inner node between
 two units is contacted and strapped in Metal1. Below 0.30 um a finger cannot hold a contact
@@ -372,16 +478,18 @@ by a Metal1 spine on the left. Beside a pair, a stack is folded into as many row
 pair's height holds. MB's 32 units of 0.4/10 um fold into seven rows of five and four units
 in `vref_cascode`, and M9's three units into three rows of one in `vref_loop`.
 
-### 9.4 KLayout LVS
+### 9.7 KLayout LVS
 
 The CDL view is the SPICE view with each kit device on an `M` line (`MM8_1`, `MD1`), because
 the kit's reader builds a MOS device only from an `M` line. `make lvs-klayout` runs the kit's
 `run_lvs.py` with `--run_mode=deep` on every drawn cell in its own folder under
-`build/lvs-klayout/`. In `.ci/run` on a clean clone of commit f15add3 every cell matched, in
-3.8 to 4.9 s each. The deck purges every device whose terminals are all on one net from the
+`build/lvs-klayout/`. In `.ci/run` on a clean clone of commit 54748a8 every cell matched, in
+3.2 to 3.8 s each. The deck purges every device whose terminals are all on one net from the
 layout netlist and not from the schematic, so the check comments the dummies' lines out of
 the CDL that it hands the deck. Neither this deck nor signoff's `lvs` compares the dummies,
-which is a `tool:` row of `signoff/pending`. The check's tests give the deck a CDL with one
+which is a `tool:` row of `signoff/pending`. In `vref_load` no device sits on VDD, whose only
+shape is the NWell ring with its tie, so the deck drops that net and compares four ports. VDD
+is compared there by signoff's `lvs` alone, which matched 12 devices and 5 ports. The check's tests give the deck a CDL with one
 device 10 % wider and one with a device's gate and drain swapped, and both fail to match. A
 missing CDL or GDS, a deck that exits with an error, and a log without the deck's verdict
 fail the check.
