@@ -4,12 +4,13 @@
 
 use refcells_cell::{Cell, Point, PortUse, Rect};
 use refcells_sg13g2::layers::{METAL1, METAL2, VIA1};
+use refcells_sg13g2::mos::{join_diode, snap_down, via_at};
 use refcells_sg13g2::rules::*;
 use refcells_sg13g2::{
     CentroidArray, DeviceKind, GuardRing, IsoWell, Mark, Mirror, Mos, Offset, Pair, Pattern, PlacedStrip,
     RowDevice, Terminals, Tie,
 };
-use refcells_units::{Nm, Ratio, GRID};
+use refcells_units::{Nm, Ratio};
 
 use crate::sizes::Sizes;
 use crate::{fail, Result};
@@ -136,11 +137,6 @@ pub fn cascode(sizes: &Sizes) -> Result<Cell> {
 // Active load
 // ----------------------------------------------------------------------------
 
-fn via_at(at: Point) -> Rect {
-    let half = VIA1_SIZE.half();
-    Rect::new(at.x - half, at.y - half, at.x + half, at.y + half)
-}
-
 /// Metal2 through `points` in turn, with a Via1 at both ends.
 fn metal2_path(cell: &mut Cell, points: &[Point]) -> Vec<Rect> {
     let half = M2_WIDTH.half();
@@ -152,7 +148,7 @@ fn metal2_path(cell: &mut Cell, points: &[Point]) -> Vec<Rect> {
         pieces.push(piece);
     }
     for end in [points[0], points[points.len() - 1]] {
-        cell.rect(VIA1, via_at(end));
+        cell.rect(VIA1, via_at(end.x, end.y));
     }
     pieces
 }
@@ -169,23 +165,12 @@ fn strip_under(cell: &mut Cell, mos: &Mos, gates: u32, x: Nm, top: Nm) -> Placed
     strip.translated(by)
 }
 
-/// A diode's drain strap joined up into its gate strip.
-fn diode(cell: &mut Cell, strip: &PlacedStrip, drain: Rect) {
-    let bar = strip.gate_strip;
-    cell.rect(METAL1.drawing, Rect::new(drain.x0, drain.y1, drain.x1, bar.y0));
-    cell.rect(METAL1.drawing, bar.union(&Rect::new(drain.x0, bar.y0, drain.x1, bar.y1)));
-}
-
 /// Centre of the gates of a strip, in nanometres.
 fn gate_centroid(strip: &PlacedStrip) -> (f64, f64) {
     let straps = &strip.straps;
     let gates = (straps.len() - 1) as f64;
     let x = straps.windows(2).map(|pair| (pair[0].center().x.0 + pair[1].center().x.0) as f64 / 2.0).sum::<f64>();
     (x / gates, (strip.activ.y0.0 + strip.activ.y1.0) as f64 / 2.0)
-}
-
-fn snap(value: Nm) -> Nm {
-    Nm(value.0 - value.0.rem_euclid(GRID.0))
 }
 
 /// M13's stack in an isolated well with its body on VB, M12 centred below
@@ -223,14 +208,14 @@ pub fn load(sizes: &Sizes) -> Result<Cell> {
     let top = (iso.nbulay.y0 - NBULAY_TO_NACTIV).min(iso.nwell.y0 - NWELL_TO_NACTIV);
     let centre = Nm(gate_centroid(&m13_strip).0.round() as i64);
     let (m12_length, m14_length) = (m12.mos.strip_length(1), m14.mos.strip_length(1));
-    let m12_x = snap(centre - m12_length.half());
+    let m12_x = snap_down(centre - m12_length.half());
     let m12_strip = strip_under(&mut cell, &m12.mos, 1, m12_x, top);
     let left = strip_under(&mut cell, &m14.mos, 1, m12_x - DEVICE_GAP - m14_length, top);
     let right = strip_under(&mut cell, &m14.mos, 1, m12_x + m12_length + DEVICE_GAP, top);
 
     // diodes and M14's inner node
-    diode(&mut cell, &m12_strip, m12_strip.straps[1]);
-    diode(&mut cell, &left, left.straps[0]);
+    join_diode(&mut cell, m12_strip.gate_strip, m12_strip.straps[1]);
+    join_diode(&mut cell, left.gate_strip, left.straps[0]);
     let (from, to) = (left.straps[1], right.straps[0]);
     let track_top = from.y0 - M1_SPACE;
     let track = Rect::new(from.x0, track_top - RAIL_WIDTH, to.x1, track_top);

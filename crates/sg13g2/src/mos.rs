@@ -509,7 +509,8 @@ pub(crate) fn column(strap: &Rect, other: &Rect) -> Rect {
     Rect::new(strap.x0, strap.y0.min(other.y0), strap.x1, strap.y1.max(other.y1))
 }
 
-pub(crate) fn via_at(x: Nm, y: Nm) -> Rect {
+/// A Via1 centred on (`x`, `y`).
+pub fn via_at(x: Nm, y: Nm) -> Rect {
     let half = VIA1_SIZE.half();
     Rect::new(x - half, y - half, x + half, y + half)
 }
@@ -521,6 +522,12 @@ pub(crate) fn link_on_metal2(cell: &mut Cell, from: Point, to: Point) {
         cell.rect(VIA1, via);
     }
     cell.rect(METAL2.drawing, vias[0].union(&vias[1]).grown(M2_ENDCAP));
+}
+
+/// A diode's drain strap joined into its gate strip in Metal1.
+pub fn join_diode(cell: &mut Cell, gate_strip: Rect, drain: Rect) {
+    cell.rect(METAL1.drawing, Rect::new(drain.x0, drain.y1, drain.x1, gate_strip.y0));
+    cell.rect(METAL1.drawing, gate_strip.union(&Rect::new(drain.x0, gate_strip.y0, drain.x1, gate_strip.y1)));
 }
 
 /// One pSD, ThickGateOx and NWell over every shape drawn since
@@ -535,7 +542,8 @@ pub fn merge_implants(cell: &mut Cell, first_shape: usize) {
     }
 }
 
-pub(crate) fn snap_down(value: Nm) -> Nm {
+/// `value` rounded down to the grid.
+pub fn snap_down(value: Nm) -> Nm {
     Nm(value.0 - value.0.rem_euclid(refcells_units::GRID.0))
 }
 

@@ -8,7 +8,7 @@ use refcells_cell::{Cell, Point, PortUse, Rect};
 use refcells_units::Nm;
 
 use crate::layers::*;
-use crate::mos::{merge_implants, metal2_line, Mos, PlacedUnit, Terminals};
+use crate::mos::{join_diode, merge_implants, metal2_line, Mos, PlacedUnit, Terminals};
 use crate::ring::{GuardRing, PlacedRing};
 use crate::rules::*;
 use crate::{fail, label_ports, Result};
@@ -127,10 +127,8 @@ impl Row {
             if terminals.drain != terminals.gate {
                 continue;
             }
-            let strip = unit.placed.gate_strip;
             for strap in &unit.placed.drain_straps {
-                cell.rect(METAL1.drawing, Rect::new(strap.x0, strap.y1, strap.x1, strip.y0));
-                cell.rect(METAL1.drawing, strip.union(&Rect::new(strap.x0, strip.y0, strap.x1, strip.y1)));
+                join_diode(cell, unit.placed.gate_strip, *strap);
             }
         }
 
