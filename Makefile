@@ -8,7 +8,7 @@ CARGO    ?= cargo
 PYTHON   ?= $(or $(PYTHON_EXE),python3)
 REFCELLS := target/debug/refcells
 
-.PHONY: all views char sizes test unit doctest doctest-fault lvs-klayout check-centroid signoff review review-copies step-check clean
+.PHONY: all views fault-views char sizes test unit doctest doctest-fault lvs-klayout check-centroid signoff review review-copies step-check clean
 
 all: views
 
@@ -21,6 +21,19 @@ views:
 	$(CARGO) build --locked --bin refcells
 	rm -rf build/cdl
 	$(REFCELLS) build
+
+# A layout fault patches the Rust description, so its copy is compiled in a
+# target folder of its own, seeded from the checkout's compiled crates. That
+# keeps the compile to the project's own crates and leaves the checkout's
+# binary alone.
+FAULT_TARGET := target/fault
+
+fault-views:
+	rm -rf $(FAULT_TARGET) && mkdir -p $(FAULT_TARGET)/debug
+	cp -r target/debug/deps target/debug/build target/debug/.fingerprint $(FAULT_TARGET)/debug/
+	CARGO_TARGET_DIR=$(CURDIR)/$(FAULT_TARGET) CARGO_INCREMENTAL=0 $(CARGO) build --locked --offline -q --bin refcells
+	rm -rf build/cdl
+	$(FAULT_TARGET)/debug/refcells build
 
 # ----------------------------------------------------------------------------
 # Characterisation and sizing

@@ -40,12 +40,13 @@ pub(crate) fn fail<T>(message: impl Into<String>) -> Result<T> {
     Err(Error(message.into()))
 }
 
-type Builder = fn(&Sizes) -> Result<Cell>;
+/// A builder returns the cell with every cell below it, the cell last.
+type Builder = fn(&Sizes) -> Result<Vec<Cell>>;
 
 /// The views that a cell has.
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 pub enum Views {
-    /// SPICE, GDS and LEF.
+    /// SPICE, CDL, GDS and LEF.
     Drawn,
     /// SPICE alone, until the layout is drawn.
     Schematic,
@@ -53,12 +54,12 @@ pub enum Views {
 
 /// Every cell that `refcells build` knows.
 pub const CELLS: [(&str, Builder, Views); 6] = [
-    ("vref_pmirror", vref::pmirror, Views::Drawn),
-    ("vref_nmirror", vref::nmirror, Views::Drawn),
-    ("vref_load", vref::load, Views::Drawn),
-    ("vref_loop", vref::loop_pair, Views::Drawn),
-    ("vref_cascode", vref::cascode, Views::Drawn),
-    ("vref", vref::reference, Views::Schematic),
+    ("vref_pmirror", |sizes| Ok(vec![vref::pmirror(sizes)?]), Views::Drawn),
+    ("vref_nmirror", |sizes| Ok(vec![vref::nmirror(sizes)?]), Views::Drawn),
+    ("vref_load", |sizes| Ok(vec![vref::load(sizes)?]), Views::Drawn),
+    ("vref_loop", |sizes| Ok(vec![vref::loop_pair(sizes)?]), Views::Drawn),
+    ("vref_cascode", |sizes| Ok(vec![vref::cascode(sizes)?]), Views::Drawn),
+    ("vref", vref::reference, Views::Drawn),
 ];
 
 pub const VREF_SIZES: &str = "design/vref/sizes.toml";

@@ -2,13 +2,13 @@
 // vref.rs: drawn cells and netlist of the voltage reference
 // ============================================================================
 
-use refcells_cell::{Cell, Point, PortUse, Rect};
-use refcells_sg13g2::layers::{METAL1, METAL2, VIA1};
+use refcells_cell::{Cell, Instance, Point, PortUse, Rect};
+use refcells_sg13g2::layers::{METAL1, METAL2, METAL3, VIA1};
 use refcells_sg13g2::mos::{join_diode, snap_down, via_at};
 use refcells_sg13g2::rules::*;
 use refcells_sg13g2::{
-    CentroidArray, DeviceKind, GuardRing, IsoWell, Mark, Mirror, Mos, Offset, Pair, Pattern, PlacedStrip,
-    RowDevice, Terminals, Tie,
+    CentroidArray, DeviceKind, GuardRing, IsoWell, Mark, Mirror, Mos, Offset, Pair, Pattern, PlacedStrip, Router,
+    Row, RowDevice, Terminals, Tie,
 };
 use refcells_units::{Nm, Ratio};
 
@@ -309,19 +309,190 @@ pub const NETLIST: [(&str, DeviceKind, [&str; 4]); 23] = {
     ]
 };
 
-/// The reference as a schematic: every device of `NETLIST`, ports VDD, VSS
-/// and VREF. Its layout is not drawn yet.
-pub fn reference(sizes: &Sizes) -> Result<Cell> {
-    let mut cell = Cell::new("vref");
-    cell.port("VDD", PortUse::Power);
-    cell.port("VSS", PortUse::Ground);
-    cell.port("VREF", PortUse::Signal);
-    for (name, kind, nets) in NETLIST {
-        for device in sizes.schematic(name, kind, nets)? {
-            cell.device(device);
+/// The device `name` of `NETLIST` with its nets and sizes.
+fn netlisted(sizes: &Sizes, name: &str) -> Result<RowDevice> {
+    let Some((_, kind, nets)) = NETLIST.iter().find(|(known, _, _)| *known == name) else {
+        return fail(format!("{name} is not a device of the reference"));
+    };
+    Ok(placed(sizes.mos(name, *kind)?, *nets))
+}
+
+/// Start-up devices in a row of their own ring, with a port on each net
+/// that they reach.
+fn start_row(sizes: &Sizes, name: &str, devices: &[&str], tie: Tie, ring: &str) -> Result<Cell> {
+    let devices = devices.iter().map(|device| netlisted(sizes, device)).collect::<Result<Vec<_>>>()?;
+    let mut nets: Vec<String> = Vec::new();
+    for device in &devices {
+        let terminals = &device.terminals;
+        for net in [&terminals.drain, &terminals.gate, &terminals.source] {
+            if !nets.contains(net) && net != ring {
+                nets.push(net.clone());
+            }
         }
     }
-    Ok(cell)
+    nets.push(ring.to_string());
+    let usage = |net: &str| match net {
+        "VDD" => PortUse::Power,
+        "VSS" => PortUse::Ground,
+        _ => PortUse::Signal,
+    };
+    let ports: Vec<(&str, PortUse)> = nets.iter().map(|net| (net.as_str(), usage(net))).collect();
+    let row = Row { devices, ring: GuardRing::new(tie, ring) };
+    let mut cell = Cell::new(name);
+    row.draw(&mut cell, &ports)?;
+    Ok(finish(cell))
+}
+
+/// A placed group cell: where it lies in the reference.
+struct Placed {
+    cell: Cell,
+    origin: Point,
+    size: Point,
+}
+
+impl Placed {
+    fn new(cell: Cell) -> Placed {
+        let bbox = refcells_cell::bounding_box(cell.shapes.iter().map(|s| &s.rect)).expect("drawn cell");
+        Placed { cell, origin: Point::default(), size: Point::new(bbox.x1, bbox.y1) }
+    }
+
+    fn at(mut self, x: Nm, y: Nm) -> Placed {
+        self.origin = Point::new(x, y);
+        self
+    }
+
+    fn right(&self) -> Nm {
+        self.origin.x + self.size.x
+    }
+
+    fn top(&self) -> Nm {
+        self.origin.y + self.size.y
+    }
+
+    /// The centre of the port `net`'s label, in the reference.
+    fn port(&self, net: &str) -> Result<Point> {
+        let Some(label) = self.cell.labels.iter().find(|l| l.net == net) else {
+            return fail(format!("{} has no port {net}", self.cell.name));
+        };
+        let at = label.rect.center();
+        Ok(Point::new(self.origin.x + at.x, self.origin.y + at.y))
+    }
+}
+
+// Space between neighbouring rings, and the channels between the rows,
+// from the tracks that the routing takes.
+const CELL_GAP: Nm = Nm(1000);
+const BOTTOM_CHANNEL: Nm = Nm(2400);
+const LOWER_CHANNEL: Nm = Nm(5400);
+const UPPER_CHANNEL: Nm = Nm(3000);
+
+// Routing order: first the nets whose pins in the PMOS array are short
+// tracks, each with one column to leave by, then the rest.
+const ROUTE_ORDER: [&str; 15] =
+    ["D", "VB", "G2", "VC", "G7", "GS1", "G3", "G6", "VSS", "VDD", "VREF", "D1", "D8", "VO", "GS3"];
+
+/// Nets of the reference that the benches' nodesets and probes reach.
+const NAMED_NETS: [&str; 5] = ["G7", "G2", "VO", "D", "VB"];
+
+/// The reference: the five group cells and the start-up rows placed as
+/// instances and joined in Metal3 and Metal4. The PMOS array sits at the
+/// lower left with the load, the start-up rows and the NMOS mirror beside
+/// it, over a channel for the nets that leave the array downwards; the loop
+/// pair and the cascodes lie above, each over a channel. The
+/// NMOS mirror sits under the right end of the loop pair, where M9 is, to
+/// keep VO short.
+pub fn reference(sizes: &Sizes) -> Result<Vec<Cell>> {
+    use Tie::{Substrate, Well};
+    let start_p = start_row(sizes, "vref_start_p", &["MS2"], Well, "VDD")?;
+    let start_n = start_row(sizes, "vref_start_n", &["MS1", "MS5"], Substrate, "VSS")?;
+    let start_hv = start_row(sizes, "vref_start_hv", &["MS3"], Substrate, "VSS")?;
+
+    // lower row
+    let base = BOTTOM_CHANNEL;
+    let bank = Placed::new(pmirror(sizes)?).at(Nm::ZERO, base);
+    let start_p = Placed::new(start_p).at(bank.right() + CELL_GAP, base);
+    let start_n = Placed::new(start_n).at(start_p.right() + CELL_GAP, base);
+    let start_hv = Placed::new(start_hv).at(start_n.right() + CELL_GAP, base);
+    let starts = start_p.top().max(start_n.top()).max(start_hv.top());
+    let load = Placed::new(load(sizes)?).at(bank.right() + CELL_GAP, starts + CELL_GAP);
+
+    // loop pair over the lower channel, the NMOS mirror under its right end
+    let looped = Placed::new(loop_pair(sizes)?);
+    let mirror = Placed::new(nmirror(sizes)?);
+    let lower = bank.top().max(load.top() + CELL_GAP + mirror.size.y);
+    let looped = looped.at(Nm::ZERO, lower + LOWER_CHANNEL);
+    let (x, y) = (looped.right() - mirror.size.x, lower - mirror.size.y);
+    let mirror = mirror.at(x, y);
+    let vo = looped.port("VO")?;
+    let reach = mirror.cell.labels.iter().find(|l| l.net == "VO").map(|l| l.rect.translated(mirror.origin));
+    if !reach.is_some_and(|rect| rect.x0 <= vo.x && vo.x <= rect.x1) {
+        return fail("the NMOS mirror's VO line does not reach under M9's drain");
+    }
+
+    // cascodes over the upper channel
+    let cascodes = Placed::new(cascode(sizes)?).at(Nm::ZERO, looped.top() + UPPER_CHANNEL);
+
+    let channels = [(Nm::ZERO, base), (lower, looped.origin.y), (looped.top(), cascodes.origin.y)];
+    let groups = [bank, start_p, start_n, start_hv, load, mirror, looped, cascodes];
+    let mut router = Router::new(&channels, Nm::ZERO);
+    let mut cell = Cell::new("vref");
+    for group in &groups {
+        let name = format!("X{}", group.cell.name.trim_start_matches("vref_").to_uppercase());
+        let nets: Vec<String> = group.cell.ports.iter().map(|p| p.name.clone()).collect();
+        router.add_instance(&name, &group.cell, group.origin, &nets)?;
+        cell.instance(Instance {
+            name,
+            cell: group.cell.name.clone(),
+            connections: nets,
+            multiplier: refcells_units::Multiplier::ONE,
+            origin: group.origin,
+            pitch: Point::default(),
+        });
+    }
+
+    // wiring, ports at the left edge and the named nets on their trunks
+    let ports = [("VDD", PortUse::Power), ("VSS", PortUse::Ground), ("VREF", PortUse::Signal)];
+    for (name, usage) in ports {
+        cell.port(name, usage);
+    }
+    let nets = router.nets();
+    if let Some(net) = nets.keys().find(|net| nets[*net] > 1 && !ROUTE_ORDER.contains(&net.as_str())) {
+        return fail(format!("net {net} joins cells but has no place in the routing order"));
+    }
+    let mut routed = Vec::new();
+    for net in ROUTE_ORDER {
+        let port = ports.iter().any(|(name, _)| *name == net);
+        if let Some(wiring) = router.route(net, port)? {
+            routed.push(wiring);
+        }
+    }
+    router.draw(&mut cell);
+    for wiring in &routed {
+        if let Some(stub) = wiring.port {
+            cell.label(&wiring.net, METAL2, stub);
+        } else if NAMED_NETS.contains(&wiring.net.as_str()) {
+            cell.name_net(&wiring.net, METAL3, wiring.trunk);
+        }
+        cell.notes.push(format!("vref: {} wired over {:.1} um in Metal3 and Metal4", wiring.net, wiring.length.um()));
+    }
+    for net in NAMED_NETS {
+        if !routed.iter().any(|wiring| wiring.net == net) {
+            return fail(format!("net {net} is to be named in the reference but joins no cells"));
+        }
+    }
+
+    // lower left corner at the origin
+    let mut library = refcells_cell::Library::new();
+    for group in &groups {
+        library.add(group.cell.clone()).map_err(|error| crate::Error(error.0))?;
+    }
+    library.add(cell.clone()).map_err(|error| crate::Error(error.0))?;
+    let bbox = library.bounding_box("vref").map_err(|error| crate::Error(error.0))?;
+    cell.translate(Point::new(-bbox.x0, -bbox.y0));
+
+    let mut cells: Vec<Cell> = groups.into_iter().map(|group| group.cell).collect();
+    cells.push(cell);
+    Ok(cells)
 }
 
 // ----------------------------------------------------------------------------
@@ -569,6 +740,72 @@ mod tests {
         // 0.5 + 0.34 + 0.27 + 0.30 + 1.24 + 1.00 + 0.20 = 3.85 um
         let cell = load(&sizes()).unwrap();
         assert_eq!(cell.notes, ["vref_load: M12 gate centroid from M13's x 0.000 um, y -3.850 um, distance 3.850 um"]);
+    }
+
+    /// Every device below `name`, with its nets as the level above names
+    /// them, leaving out dummies, whose terminals are all on one net.
+    fn flat_devices(cells: &[Cell], name: &str, nets: &dyn Fn(&str) -> String, out: &mut Vec<(String, String, Vec<String>, Nm, Nm)>) {
+        let cell = cells.iter().find(|c| c.name == name).expect("cell");
+        for device in &cell.devices {
+            let terminals: Vec<String> = device.terminals.iter().map(|net| nets(net)).collect();
+            if terminals.iter().all(|net| *net == terminals[0]) {
+                continue;
+            }
+            out.push((device.name.clone(), device.model.clone(), terminals, device.total_width(), device.length.nm()));
+        }
+        for instance in &cell.instances {
+            let sub = cells.iter().find(|c| c.name == instance.cell).expect("subcell");
+            let map = |net: &str| match sub.ports.iter().position(|p| p.name == net) {
+                Some(index) => nets(&instance.connections[index]),
+                None => net.to_string(),
+            };
+            flat_devices(cells, &instance.cell, &map, out);
+        }
+    }
+
+    #[test]
+    fn reference_holds_every_device_of_the_netlist() {
+        let sizes = sizes();
+        let cells = reference(&sizes).unwrap();
+        assert_eq!(cells.last().unwrap().name, "vref");
+        let mut drawn = Vec::new();
+        flat_devices(&cells, "vref", &|net: &str| net.to_string(), &mut drawn);
+        let mut netlisted = Vec::new();
+        for (name, kind, nets) in NETLIST {
+            for device in sizes.schematic(name, kind, nets).unwrap() {
+                let terminals = device.terminals.to_vec();
+                netlisted.push((device.name.clone(), device.model.clone(), terminals, device.total_width(), device.length.nm()));
+            }
+        }
+        drawn.sort();
+        netlisted.sort();
+        assert_eq!(drawn.len(), netlisted.len());
+        for (drawn, netlisted) in drawn.iter().zip(&netlisted) {
+            assert_eq!(drawn, netlisted);
+        }
+    }
+
+    #[test]
+    fn reference_labels_ports_at_its_edge_and_names_the_nodeset_nets() {
+        let cells = reference(&sizes()).unwrap();
+        let top = cells.last().unwrap();
+        let ports: Vec<&str> = top.ports.iter().map(|p| p.name.as_str()).collect();
+        assert_eq!(ports, ["VDD", "VSS", "VREF"]);
+        for label in &top.labels {
+            assert_eq!((label.metal, label.rect.x0), (METAL2, Nm::ZERO), "{}", label.net);
+        }
+        let mut named: Vec<&str> = top.names.iter().map(|n| n.net.as_str()).collect();
+        named.sort();
+        assert_eq!(named, ["D", "G2", "G7", "VB", "VO"]);
+        assert!(top.names.iter().all(|name| name.metal == METAL3));
+    }
+
+    #[test]
+    fn mirror_sits_under_m9_to_keep_vo_short() {
+        let cells = reference(&sizes()).unwrap();
+        let note = cells.last().unwrap().notes.iter().find(|n| n.starts_with("vref: VO wired over")).expect("a VO note");
+        let length: f64 = note.split_whitespace().nth(4).unwrap().parse().unwrap();
+        assert!(length < 25.0, "{note}");
     }
 
     #[test]

@@ -68,6 +68,17 @@ pub fn library(cells: &Library, top: &str) -> Result<GdsLibrary> {
             }));
         }
 
+        // inner net names: the text alone
+        for name in &cell.names {
+            strukt.elems.push(GdsElement::GdsTextElem(GdsTextElem {
+                string: name.net.clone(),
+                layer: name.metal.text.number,
+                texttype: name.metal.text.datatype,
+                xy: point(name.rect.center())?,
+                ..Default::default()
+            }));
+        }
+
         for instance in &cell.instances {
             for origin in instance.origins() {
                 strukt.elems.push(GdsElement::GdsStructRef(GdsStructRef {
@@ -127,6 +138,25 @@ mod tests {
             })
             .collect();
         assert_eq!(texts, ["A", "VSS"]);
+    }
+
+    #[test]
+    fn inner_net_name_is_a_text_without_a_pin() {
+        let mut library = two_level();
+        let mut top = library.get("top").unwrap().clone();
+        top.name = "named".into();
+        top.name_net("N1", crate::tests::METAL1, crate::tests::rect_um(0.0, 4.0, 2.0, 4.5));
+        library.add(top).unwrap();
+        let read = GdsLibrary::from_bytes(write(&library, "named").unwrap()).unwrap();
+        let named = read.structs.iter().find(|s| s.name == "named").unwrap();
+        let text = named.elems.iter().find_map(|elem| match elem {
+            GdsElement::GdsTextElem(text) if text.string == "N1" => Some(text),
+            _ => None,
+        });
+        let text = text.expect("a text N1");
+        assert_eq!((text.layer, text.texttype, text.xy.x, text.xy.y), (8, 25, 1000, 4250));
+        let pins = named.elems.iter().filter(|elem| matches!(elem, GdsElement::GdsBoundary(b) if b.datatype == 2)).count();
+        assert_eq!(pins, 2, "one pin shape for each port label, none for N1");
     }
 
     #[test]

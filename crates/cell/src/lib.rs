@@ -224,6 +224,8 @@ pub struct Cell {
     pub instances: Vec<Instance>,
     pub shapes: Vec<Shape>,
     pub labels: Vec<Label>,
+    /// Inner nets named by a text over their metal, without a pin shape.
+    pub names: Vec<Label>,
     /// Lines that the build prints for the cell, such as a pair's offsets.
     pub notes: Vec<String>,
 }
@@ -253,6 +255,16 @@ impl Cell {
         self.labels.push(Label { net: net.to_string(), metal, rect });
     }
 
+    /// Names the inner net `net` by a text on a piece of its metal, so that
+    /// the extracted netlist keeps the name.
+    pub fn name_net(&mut self, net: &str, metal: Metal, rect: Rect) {
+        let shape = Shape { layer: metal.drawing, rect };
+        if !self.shapes.contains(&shape) {
+            self.rect(metal.drawing, rect);
+        }
+        self.names.push(Label { net: net.to_string(), metal, rect });
+    }
+
     pub fn device(&mut self, device: Device) {
         self.devices.push(device);
     }
@@ -265,7 +277,7 @@ impl Cell {
         for shape in &mut self.shapes {
             shape.rect = shape.rect.translated(by);
         }
-        for label in &mut self.labels {
+        for label in self.labels.iter_mut().chain(self.names.iter_mut()) {
             label.rect = label.rect.translated(by);
         }
         for instance in &mut self.instances {
@@ -300,6 +312,11 @@ impl Cell {
         for label in &self.labels {
             if !self.ports.iter().any(|port| port.name == label.net) {
                 return fail(format!("{}: label {} names no port", self.name, label.net));
+            }
+        }
+        for name in &self.names {
+            if self.ports.iter().any(|port| port.name == name.net) {
+                return fail(format!("{}: inner net name {} is a port", self.name, name.net));
             }
         }
         Ok(())
@@ -500,6 +517,14 @@ pub(crate) mod tests {
         let mut cell = Cell::new("stray");
         cell.label("X", METAL1, rect_um(0.0, 0.0, 1.0, 1.0));
         assert!(cell.validate().is_err());
+    }
+
+    #[test]
+    fn inner_net_named_like_a_port_fails() {
+        let mut cell = Cell::new("named");
+        cell.port("A", PortUse::Signal);
+        cell.name_net("A", METAL1, rect_um(0.0, 0.0, 1.0, 1.0));
+        assert!(cell.validate().unwrap_err().0.contains("inner net name A"));
     }
 
     #[test]

@@ -48,12 +48,14 @@ fn views(options: &BuildOptions) -> Result<Vec<(PathBuf, Vec<u8>)>, String> {
     let mut files = Vec::new();
     for name in &options.cells {
         let (_, builder, views) = CELLS.iter().find(|(known, _, _)| known == name).expect("checked");
-        let cell = builder(&sizes).map_err(|error| format!("{name}: {error}"))?;
-        for note in &cell.notes {
+        let cells = builder(&sizes).map_err(|error| format!("{name}: {error}"))?;
+        for note in cells.last().map(|top| top.notes.as_slice()).unwrap_or_default() {
             println!("{note}");
         }
         let mut library = Library::new();
-        library.add(cell).map_err(|error| error.to_string())?;
+        for cell in cells {
+            library.add(cell).map_err(|error| error.to_string())?;
+        }
 
         let text = spice::write(&library, name).map_err(|error| error.to_string())?;
         files.push((options.out.join("spice").join(format!("{name}.spice")), text.into_bytes()));

@@ -7,7 +7,7 @@ use std::path::{Path, PathBuf};
 use std::process::{Command, Output};
 
 use refcells_blocks::{Sizes, Views, CELLS};
-use refcells_cell::Library;
+use refcells_cell::{Library, Point};
 
 fn root() -> PathBuf {
     Path::new(env!("CARGO_MANIFEST_DIR")).join("../..").canonicalize().unwrap()
@@ -98,23 +98,36 @@ fn unknown_option_fails() {
 // ----------------------------------------------------------------------------
 
 /// What the GDS must hold, from the description alone: every drawn shape,
-/// and for each label a pin shape and a text at its centre.
+/// for each label a pin shape and a text at its centre, and for each named
+/// inner net a text alone, in the cell and every cell below it.
 fn expected(library: &Library, name: &str) -> String {
-    let cell = library.get(name).unwrap();
     let bbox = library.bounding_box(name).unwrap();
     let mut text = format!("bbox {} {} {} {}\n", bbox.x0.0, bbox.y0.0, bbox.x1.0, bbox.y1.0);
     for shape in library.flat_shapes(name).unwrap() {
         let (layer, rect) = (shape.layer, shape.rect);
         writeln!(text, "shape {} {} {} {} {} {}", layer.number, layer.datatype, rect.x0.0, rect.y0.0, rect.x1.0, rect.y1.0).unwrap();
     }
-    for label in &cell.labels {
-        let (pin, rect) = (label.metal.pin, label.rect);
-        writeln!(text, "shape {} {} {} {} {} {}", pin.number, pin.datatype, rect.x0.0, rect.y0.0, rect.x1.0, rect.y1.0).unwrap();
-        let at = rect.center();
-        let layer = label.metal.text;
+    labels(library, name, Point::default(), &mut text);
+    text
+}
+
+fn labels(library: &Library, name: &str, offset: Point, text: &mut String) {
+    let cell = library.get(name).unwrap();
+    let texts = cell.labels.iter().map(|label| (label, true)).chain(cell.names.iter().map(|name| (name, false)));
+    for (label, pin) in texts {
+        let rect = label.rect.translated(offset);
+        if pin {
+            let layer = label.metal.pin;
+            writeln!(text, "shape {} {} {} {} {} {}", layer.number, layer.datatype, rect.x0.0, rect.y0.0, rect.x1.0, rect.y1.0).unwrap();
+        }
+        let (at, layer) = (rect.center(), label.metal.text);
         writeln!(text, "label {} {} {} {} {}", label.net, layer.number, layer.datatype, at.x.0, at.y.0).unwrap();
     }
-    text
+    for instance in &cell.instances {
+        for origin in instance.origins() {
+            labels(library, &instance.cell, Point::new(offset.x + origin.x, offset.y + origin.y), text);
+        }
+    }
 }
 
 fn python(script: &str, args: &[&Path], name: &str) -> Output {
@@ -136,7 +149,9 @@ fn gds_reads_back() {
 
     for (name, builder, _) in CELLS.into_iter().filter(|(_, _, views)| *views == Views::Drawn) {
         let mut library = Library::new();
-        library.add(builder(&sizes).unwrap()).unwrap();
+        for cell in builder(&sizes).unwrap() {
+            library.add(cell).unwrap();
+        }
         let table = folder.join(format!("{name}.expected"));
         std::fs::write(&table, expected(&library, name)).unwrap();
         let gds = folder.join("views/gds").join(format!("{name}.gds"));

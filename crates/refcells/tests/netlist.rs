@@ -110,14 +110,14 @@ fn deck(room: &Point) -> String {
     }
     deck += "\n";
     deck += ".control\nset num_threads=1\noption reltol=1e-4\noptran 1 1 1 1u 1m 0\n";
-    deck += "save all @n.xdut.xm6_1.nsg13_lv_pmos[ids]\n";
+    deck += "save all @n.xdut.xpmirror.xm6_1.nsg13_lv_pmos[ids]\n";
     for (index, (step, celsius)) in [(1, 27), (-1, -40), (1, 125)].iter().enumerate() {
         deck += &format!(
             "dc temp 26 {celsius} {step}\nlet last = length(v(vref)) - 1\n\
              let vref = v(vref)[last]\necho \"vref{index} = $&vref\"\n"
         );
         if *celsius == 27 {
-            deck += "let i8 = @n.xdut.xm6_1.nsg13_lv_pmos[ids][last]\necho \"i8 = $&i8\"\n";
+            deck += "let i8 = @n.xdut.xpmirror.xm6_1.nsg13_lv_pmos[ids][last]\necho \"i8 = $&i8\"\n";
             deck += "let vo = v(xdut.vo)[last]\necho \"vo = $&vo\"\n";
         }
     }
@@ -131,7 +131,9 @@ fn sizing_predicts_the_netlist_at_tt() {
 
     let sizes = Sizes::read(&root().join(VREF_SIZES)).unwrap();
     let mut library = Library::new();
-    library.add(vref::reference(&sizes).unwrap()).unwrap();
+    for cell in vref::reference(&sizes).unwrap() {
+        library.add(cell).unwrap();
+    }
     let folder = std::env::temp_dir().join(format!("refcells-netlist-{}", std::process::id()));
     std::fs::create_dir_all(&folder).unwrap();
     std::fs::write(folder.join("vref.spice"), spice::write(&library, "vref").unwrap()).unwrap();

@@ -13,6 +13,7 @@ pub mod mirror;
 pub mod mos;
 pub mod pair;
 pub mod ring;
+pub mod route;
 pub mod row;
 pub mod rules;
 
@@ -22,6 +23,7 @@ pub use mirror::Mirror;
 pub use mos::{DeviceKind, Mos, PlacedStack, PlacedStrip, PlacedUnit, Terminals};
 pub use pair::{Offset, Pair, Pattern, PlacedPair};
 pub use ring::{GuardRing, PlacedRing, Tie};
+pub use route::{Routed, Router};
 pub use row::{Row, RowDevice};
 
 #[derive(Debug, Clone, PartialEq)]

@@ -83,7 +83,8 @@ impl Row {
             if terminals.source != self.ring.net && gates.contains(&&terminals.source) {
                 return fail(format!("{}: source net {} is a gate net of the row", device.mos.name, terminals.source));
             }
-            if self.devices.iter().any(|other| other.terminals.drain == terminals.source) {
+            let capacitor = terminals.drain == self.ring.net && terminals.source == self.ring.net;
+            if !capacitor && self.devices.iter().any(|other| other.terminals.drain == terminals.source) {
                 return fail(format!("{}: source net {} is a drain net of the row", device.mos.name, terminals.source));
             }
         }
@@ -132,11 +133,11 @@ impl Row {
             }
         }
 
-        // drains of one net linked in Metal2
+        // drains of one net linked in Metal2, those on the ring's net go down to it
         let mut drains: BTreeMap<&String, Vec<Rect>> = BTreeMap::new();
         for unit in &units {
             let terminals = &unit.device.terminals;
-            if terminals.drain != terminals.gate {
+            if terminals.drain != terminals.gate && terminals.drain != self.ring.net {
                 drains.entry(&terminals.drain).or_default().extend(unit.placed.drain_straps.iter().copied());
             }
         }
@@ -181,9 +182,13 @@ impl Row {
 
         let ring = self.ring.draw(cell, self.ring.hole(&cell.shapes[first_shape..]));
 
-        // sources on the ring's net go straight down to it
-        if let Some(straps) = sources.get(&self.ring.net) {
-            for strap in straps {
+        // sources and drains on the ring's net go straight down to it
+        let mut to_ring = sources.get(&self.ring.net).cloned().unwrap_or_default();
+        for unit in units.iter().filter(|u| u.device.terminals.drain == self.ring.net) {
+            to_ring.extend(unit.placed.drain_straps.iter().copied());
+        }
+        if !to_ring.is_empty() {
+            for strap in &to_ring {
                 if let Some((net, _)) = rails.iter().find(|(_, rail)| overlaps_x(rail, strap)) {
                     return fail(format!("a source strap of {} would cross the rail of {net}", self.ring.net));
                 }
@@ -289,6 +294,27 @@ mod tests {
         };
         let error = row.draw(&mut Cell::new("bad"), &PORTS).unwrap_err().to_string();
         assert!(error.contains("would cross the rail of VO"), "{error}");
+    }
+
+    #[test]
+    fn capacitor_has_drain_and_source_on_the_ring() {
+        let row = Row {
+            devices: vec![device("MS2", 2, "VSS", "G", "VSS")],
+            ring: GuardRing::new(Tie::Substrate, "VSS"),
+        };
+        let mut cell = Cell::new("capacitor");
+        let ring = row.draw(&mut cell, &[("G", PortUse::Signal), ("VSS", PortUse::Ground)]).unwrap();
+        assert_eq!(cell.shapes.iter().filter(|s| s.layer == VIA1).count(), 0);
+
+        // every strap of both units reaches the ring's bottom side in Metal1
+        let strap_tops: Vec<Rect> = cell
+            .shapes
+            .iter()
+            .filter(|s| s.layer == METAL1.drawing && s.rect.y0 == ring.bottom.y1)
+            .map(|s| s.rect)
+            .filter(|rect| rect.x0 > ring.left.x1 && rect.x1 < ring.right.x0)
+            .collect();
+        assert_eq!(strap_tops.len(), 4, "{strap_tops:?}");
     }
 
     #[test]

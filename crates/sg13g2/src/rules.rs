@@ -31,6 +31,15 @@ pub const V1_ENDCAP:           Nm = Nm(50);    // V1.c1
 pub const M2_ENDCAP:           Nm = Nm(50);    // M2.c1
 pub const M2_WIDTH:            Nm = Nm(300);   // M2.a is 0.20
 pub const M2_SPACE:            Nm = Nm(220);   // M2.b is 0.21
+pub const VIA1_SPACE:          Nm = Nm(220);   // V1.b
+
+// Metal3, Metal4, Via2 and Via3 of the routing between cells
+pub const VIA_SIZE:            Nm = Nm(190);   // V2.a, V3.a
+pub const VIA_ENCLOSURE:       Nm = Nm(50);    // V1.c1, V2.c1, V3.c1 at the ends
+pub const VIA_SIDE_ENCLOSURE:  Nm = Nm(10);    // V1.c; V2.c and V3.c are 0.005
+pub const ROUTE_WIDTH:         Nm = Nm(300);   // M3.a, M4.a are 0.20
+pub const ROUTE_SPACE:         Nm = Nm(300);   // M3.b, M4.b are 0.21
+pub const ROUTE_PAD:           Nm = Nm(400);   // M2.d, M3.d are 0.144 um2
 
 // Implants and wells
 pub const PSD_AROUND_PACTIV:   Nm = Nm(180);   // pSD.c

@@ -20,14 +20,14 @@ descriptions are `doc/vref.md` and `doc/enshift.md`.
 The typed values, the one description and its four writers, the MOS device for
 sg13_lv_nmos, sg13_lv_pmos and sg13_hv_nmos with its stacks and narrow fingers, the mirror,
 the matched pair, the common-centroid array, the guard ring, the isolated NMOS well, the
-sizing of `vref` and its netlist are built. The netlist is the cell `vref`, a schematic with
-every device of the reference and no layout yet, and the benches of `benches/vref/` hold it to the
-specification at five corners and in a 40-sample Monte Carlo (`doc/vref.md`, Section 7).
-Two of them start the reference on a 100 ms supply ramp and after a brown-out, and it
-starts on both without a pull-up (`doc/vref.md`, Section 5).
-Five group cells of `vref` are drawn. Each has SPICE, CDL, GDS and LEF views and is matched
-by the kit's KLayout LVS deck as well as by signoff, and the project's centroid check holds
-every matched device to the centre of its group from the GDS.
+router between placed cells, the sizing of `vref` and its layout are built. The cell `vref`
+holds five group cells and three start-up rows as instances, joined in Metal3 and Metal4, and
+the benches of `benches/vref/` hold its extracted netlist to the specification at five
+corners and in a 40-sample Monte Carlo (`doc/vref.md`, Section 7). Two of them start the
+reference on a 100 ms supply ramp and after a brown-out, and it starts on both without a
+pull-up (`doc/vref.md`, Section 5). Every drawn cell has SPICE, CDL, GDS and LEF views and is
+matched by the kit's KLayout LVS deck as well as by signoff, and the project's centroid check
+holds every matched device to the centre of its group from the GDS.
 
 | Cell | Contents |
 |---|---|
@@ -36,7 +36,8 @@ every matched device to the centre of its group from the GDS.
 | `vref_loop` | `Pair` of M1 and M2, eleven 0.15/10 um units each, cross-coupled unit by unit in two rows with dummies, and M9's stack folded on the right, in a substrate-tie ring |
 | `vref_cascode` | `Pair` of MC1 and MC8, four copies of two 0.4/10 um units each, cross-coupled copy by copy, and MB's 32-unit stack folded on the right, in a substrate-tie ring |
 | `vref_load` | M13's nine sg13_hv_nmos units in an `IsoWell` whose body is VB, with M12 centred below it and M14's two units on either side of M12, in a substrate-tie ring |
-| `vref` | The whole reference as a schematic: SPICE only |
+| `vref_start_p`, `vref_start_n`, `vref_start_hv` | Start-up rows of `vref`, each in its own ring: MS2 as a MOS capacitor in a well-tie ring, MS1 and MS5 in a substrate-tie ring, and MS3 in a substrate-tie ring. They are built as instances of `vref` and have no views of their own |
+| `vref` | The whole reference: the group cells and the start-up rows placed as instances, each in its own ring, joined by Metal3 trunks and Metal4 drops, with VDD, VSS and VREF on Metal2 at the left edge and G7, G2, VO, D and VB named on their Metal3 trunks |
 
 Their sizes are read from `design/vref/sizes.toml`, which `refcells size` generates from the
 characterisation of the kit's devices (`doc/sizing.md`). Everything that is not built or not
@@ -48,14 +49,14 @@ The two commands are given below. Both run from the project's root.
 
 | Command | What it does |
 |---|---|
-| `make` | Builds every view: `build/spice` for every cell, and `build/cdl`, `build/gds` and `build/lef` for every drawn cell, from `refcells build` |
+| `make` | Builds every view of every cell in `build/spice`, `build/cdl`, `build/gds` and `build/lef`, from `refcells build` |
 | `make test` | Characterises the devices, runs the unit tests (the sizing's against fresh ngspice runs among them), the doctests of `refcells-units` with their error codes checked, the KLayout read-back of the GDS views and the tests of the KLayout LVS check and the centroid check, `make lvs-klayout`, `make check-centroid`, `refcells size`, and `signoff run signoff/vref.toml` whole, then prints `signoff/pending` |
 | `make lvs-klayout` | Runs the kit's KLayout LVS deck on every drawn cell, each in `build/lvs-klayout/CELL/`, and fails unless every one matches |
 | `make check-centroid` | Runs `checks/centroid.py` on every cell that `design/vref/centroid.toml` names, in `build/centroid/`, and fails when a matched device lies more than 0.1 um from its group's centre or past its own limit |
 
 `refcells build [--sizes FILE] [--out DIR] [CELL ...]` builds the named cells, or all of
-them, and prints each matched group's centroid offsets and the M12 to M13 distance of
-`vref_load`, as the description places them. An unknown cell or sizes that cannot
+them, and prints each matched group's centroid offsets, the M12 to M13 distance of
+`vref_load` and the wiring length of each net of `vref`, as the description places them. An unknown cell or sizes that cannot
 be read stop it with a message before any file is written.
 
 `make char` runs the decks of `benches/char/` for every device kind and process corner, each
@@ -64,6 +65,10 @@ then runs `refcells size [--char DIR] [--out FILE]`, which fits the tables and w
 `build/sizing/vref.sizes.toml` with its report `build/sizing/vref.report.md`. Signoff's
 `rebuilt` check holds `design/vref/sizes.toml` equal to it, so after a change to the decks,
 the fits or the kit the new file is copied over the committed one.
+
+`make fault-views` is the build of the layout faults of `signoff/vref.toml`. In the patched
+copy that signoff makes, it compiles `refcells` in `target/fault`, seeded from the compiled
+crates of `target/debug`, and builds every view with that binary.
 
 `make review` runs the decks of `benches/review/` outside CI, each in its own folder under
 `build/review/`, and prints their figures. `make step-check` runs the slow-ramp and
@@ -101,7 +106,7 @@ The crates of the workspace are listed below.
 |---|---|
 | `crates/units` | `Nm`, `Width`, `Length`, `Fingers`, `Multiplier`, `Series`, `Ratio` |
 | `crates/cell` | The cell description and its SPICE, CDL, GDS and LEF writers |
-| `crates/sg13g2` | Layer map, rule values, `Mos`, `Mirror`, `Pair`, `CentroidArray`, `GuardRing`, `IsoWell` and the row placer |
+| `crates/sg13g2` | Layer map, rule values, `Mos`, `Mirror`, `Pair`, `CentroidArray`, `GuardRing`, `IsoWell`, the row placer and the `Router` |
 | `crates/sizing` | Characterisation tables, subthreshold and EKV fits, Eqs. (11), (14) and (17), the loop and the dVREF/dT = 0 solver, the budgets |
 | `crates/blocks` | The cells of the blocks, the reference's netlist and the sizes they read |
 | `crates/refcells` | The `refcells` command |
@@ -157,7 +162,17 @@ of rows, or that no single column can join across the pairs of rows. `IsoWell` t
 devices whose bulk is its body net and no NWell, nBuLay or pSD inside, and refuses a hole
 wider than LU.b allows or diffusion that Magic's pwell would not join to the body ring. The
 netlist of `vref` and the drawn cells write each stack as unit devices joined in series
-(`XM13_1` to `XM13_9`).
+(`XM13_1` to `XM13_9`). A row takes a MOS capacitor whose drain and source are both on its
+ring's net.
+
+The `Router` joins the ports of placed cells that have no instances of their own. Each net
+gets one Metal3 trunk on a track of a channel between the rows and one Metal4 drop to each
+pin, which lands by a via stack on Metal2 of the port's net or, through a Metal2 pad, on its
+Metal1. It takes the first track, in order of the drops' total length, on which every pin
+can be reached without coming within the space rules of the cells' own Metal1 to Metal2 or
+of wiring already drawn, and leaves clear the one column of a pin that can be left in no
+other. A net that no track can join stops the build with its pins named, and the routing
+order in the cell's description then decides which net gives way.
 
 The locked limits files `signoff/vref.limits.toml` and `signoff/enshift.limits.toml` are
 unchanged copies, made with `rsync -rl --exclude pending ../shared/lock/ .`.
