@@ -43,23 +43,14 @@ pub(crate) fn fail<T>(message: impl Into<String>) -> Result<T> {
 /// A builder returns the cell with every cell below it, the cell last.
 type Builder = fn(&Sizes) -> Result<Vec<Cell>>;
 
-/// The views that a cell has.
-#[derive(Debug, Clone, Copy, PartialEq, Eq)]
-pub enum Views {
-    /// SPICE, CDL, GDS and LEF.
-    Drawn,
-    /// SPICE alone, until the layout is drawn.
-    Schematic,
-}
-
 /// Every cell that `refcells build` knows.
-pub const CELLS: [(&str, Builder, Views); 6] = [
-    ("vref_pmirror", |sizes| Ok(vec![vref::pmirror(sizes)?]), Views::Drawn),
-    ("vref_nmirror", |sizes| Ok(vec![vref::nmirror(sizes)?]), Views::Drawn),
-    ("vref_load", |sizes| Ok(vec![vref::load(sizes)?]), Views::Drawn),
-    ("vref_loop", |sizes| Ok(vec![vref::loop_pair(sizes)?]), Views::Drawn),
-    ("vref_cascode", |sizes| Ok(vec![vref::cascode(sizes)?]), Views::Drawn),
-    ("vref", vref::reference, Views::Drawn),
+pub const CELLS: [(&str, Builder); 6] = [
+    ("vref_pmirror", |sizes| Ok(vec![vref::pmirror(sizes)?])),
+    ("vref_nmirror", |sizes| Ok(vec![vref::nmirror(sizes)?])),
+    ("vref_load", |sizes| Ok(vec![vref::load(sizes)?])),
+    ("vref_loop", |sizes| Ok(vec![vref::loop_pair(sizes)?])),
+    ("vref_cascode", |sizes| Ok(vec![vref::cascode(sizes)?])),
+    ("vref", vref::reference),
 ];
 
 pub const VREF_SIZES: &str = "design/vref/sizes.toml";

@@ -5,7 +5,7 @@
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
-use refcells_blocks::{Sizes, Views, CELLS, VREF_SIZES};
+use refcells_blocks::{Sizes, CELLS, VREF_SIZES};
 use refcells_cell::{cdl, gds, lef, spice, Library};
 use refcells_sg13g2::layers::ROUTING;
 use refcells_sizing::sizes;
@@ -30,7 +30,7 @@ fn parse(args: &[String]) -> Result<BuildOptions, String> {
             cell => options.cells.push(cell.to_string()),
         }
     }
-    let known: Vec<&str> = CELLS.iter().map(|(name, _, _)| *name).collect();
+    let known: Vec<&str> = CELLS.iter().map(|(name, _)| *name).collect();
     for cell in &options.cells {
         if !known.contains(&cell.as_str()) {
             return Err(format!("unknown cell '{cell}'; cells are {}", known.join(", ")));
@@ -47,7 +47,7 @@ fn views(options: &BuildOptions) -> Result<Vec<(PathBuf, Vec<u8>)>, String> {
     let sizes = Sizes::read(&options.sizes).map_err(|error| error.to_string())?;
     let mut files = Vec::new();
     for name in &options.cells {
-        let (_, builder, views) = CELLS.iter().find(|(known, _, _)| known == name).expect("checked");
+        let (_, builder) = CELLS.iter().find(|(known, _)| known == name).expect("checked");
         let cells = builder(&sizes).map_err(|error| format!("{name}: {error}"))?;
         for note in cells.last().map(|top| top.notes.as_slice()).unwrap_or_default() {
             println!("{note}");
@@ -59,9 +59,6 @@ fn views(options: &BuildOptions) -> Result<Vec<(PathBuf, Vec<u8>)>, String> {
 
         let text = spice::write(&library, name).map_err(|error| error.to_string())?;
         files.push((options.out.join("spice").join(format!("{name}.spice")), text.into_bytes()));
-        if *views == Views::Schematic {
-            continue;
-        }
         let bytes = gds::write(&library, name).map_err(|error| error.to_string())?;
         files.push((options.out.join("gds").join(format!("{name}.gds")), bytes));
         let text = lef::write(&library, name, &ROUTING).map_err(|error| error.to_string())?;

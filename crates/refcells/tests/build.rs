@@ -6,7 +6,7 @@ use std::fmt::Write;
 use std::path::{Path, PathBuf};
 use std::process::{Command, Output};
 
-use refcells_blocks::{Sizes, Views, CELLS};
+use refcells_blocks::{Sizes, CELLS};
 use refcells_cell::{Library, Point};
 
 fn root() -> PathBuf {
@@ -38,14 +38,14 @@ fn stderr(output: &Output) -> String {
 // ----------------------------------------------------------------------------
 
 #[test]
-fn drawn_cells_get_four_views_and_schematics_one() {
+fn every_cell_gets_four_views() {
     let folder = scratch("good");
     let output = refcells(&["build", "--sizes", &sizes_path(), "--out", "views"], &folder);
     assert!(output.status.success(), "{}", stderr(&output));
-    for (name, _, views) in CELLS {
+    for (name, _) in CELLS {
         for (kind, ext) in [("spice", "spice"), ("gds", "gds"), ("lef", "lef"), ("cdl", "cdl")] {
             let written = folder.join("views").join(kind).join(format!("{name}.{ext}")).is_file();
-            assert_eq!(written, kind == "spice" || views == Views::Drawn, "{name}.{ext}");
+            assert!(written, "{name}.{ext}");
         }
     }
 }
@@ -147,7 +147,7 @@ fn gds_reads_back() {
     assert!(output.status.success(), "{}", stderr(&output));
     let sizes = Sizes::read(Path::new(&sizes_path())).unwrap();
 
-    for (name, builder, _) in CELLS.into_iter().filter(|(_, _, views)| *views == Views::Drawn) {
+    for (name, builder) in CELLS {
         let mut library = Library::new();
         for cell in builder(&sizes).unwrap() {
             library.add(cell).unwrap();

@@ -8,13 +8,14 @@ use refcells_cell::{Cell, Layer, Point, Rect};
 use refcells_units::{Nm, GRID};
 
 use crate::layers::*;
+use crate::mos::snap_down;
 use crate::rules::*;
 use crate::{fail, Result};
 
 /// Nets are joined above the cells they connect: a horizontal Metal3 trunk
 /// in a channel between rows, and from it a vertical Metal4 drop to each pin,
 /// where a via stack lands on the pin's Metal2, or on its Metal1 through a
-/// Metal2 pad. Every shape keeps its space from the cells' own Metal1 to
+/// Metal2 pad. Every shape keeps its space from the cells' own Via1 and
 /// Metal2 and from the other nets' wiring.
 #[derive(Debug, Clone, Default)]
 pub struct Router {
@@ -75,10 +76,6 @@ fn square(at: Point, side: Nm) -> Rect {
     Rect::new(at.x - half, at.y - half, at.x + half, at.y + half)
 }
 
-fn snap(value: Nm) -> Nm {
-    Nm(value.0 - value.0.rem_euclid(GRID.0))
-}
-
 fn root(parent: &mut [usize], mut node: usize) -> usize {
     while parent[node] != node {
         parent[node] = parent[parent[node]];
@@ -106,7 +103,7 @@ impl Router {
         let margin = ROUTE_SPACE + ROUTE_WIDTH.half();
         let mut tracks = Vec::new();
         for &(y0, y1) in channels {
-            let mut y = snap(y0 + margin);
+            let mut y = snap_down(y0 + margin);
             while y + margin <= y1 {
                 tracks.push(y);
                 y = y + pitch;
@@ -216,8 +213,8 @@ impl Router {
         wires
     }
 
-    /// Via positions on the pin's landings, nearest to `target` first, Metal2
-    /// before Metal1.
+    /// Via positions on the pin's landings, nearest to `target` first, with a
+    /// Metal1 landing counted 2 um farther for its extra via and pad.
     fn candidates(pin: &Pin, target: Point) -> Vec<(Layer, Point)> {
         // the via's ends take the endcap enclosure, its sides the plain one
         let inset = VIA_SIZE.half() + VIA_ENCLOSURE;
@@ -232,7 +229,7 @@ impl Router {
                 let count = if to < first { 0 } else { (to - first).0 / STEP.0 + 1 };
                 (0..count).map(move |k| first + STEP * k)
             };
-            let (middle_x, middle_y) = (snap(rect.center().x), snap(rect.center().y));
+            let (middle_x, middle_y) = (snap_down(rect.center().x), snap_down(rect.center().y));
             if x1 - x0 >= y1 - y0 {
                 points.extend(along(x0, x1).map(|x| (layer, Point::new(x, middle_y))));
             } else {
