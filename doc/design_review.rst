@@ -12,29 +12,34 @@ Design review
 Rows R1 to R12 are the findings of the design review of the architecture (Section 2,
 Findings), held before design work began. Each of them changed the architecture, and the row
 gives the section that carries the fix. Rows C1 and C2 come from a second reading of the
-architecture, and rows L1, L2, L4, L5 and L6 from the review of the layout plan (Section 5,
-Review of the layout plan). Their rules stand in the architecture and in the design
-descriptions of the two blocks.
+architecture, and rows L1 to L6 from the review of the layout plan (Section 5, Review of the
+layout plan). Their rules stand in the architecture and in the design descriptions of the
+two blocks.
 
 The typed values, the writers, the MOS, mirror, pair, common-centroid array, guard-ring and
-isolated-well primitives, five group cells of the reference, the centroid check, the sizing
-and the reference's netlist with its benches are built. The cells are the PMOS mirror bank
-(``vref_pmirror``), the M7-M8 mirror (``vref_nmirror``), the loop's pair M1-M2 with M9
-(``vref_loop``), the cascodes MC1-MC8 with MB (``vref_cascode``) and the active load with M13
-in its isolated well (``vref_load``), described in the reference description, Section 9. The sizing is the characterisation benches of ``benches/char/`` and
-``crates/sizing``, described in the reference's sizing document. The netlist is the ``vref``
-cell of ``crates/blocks``, and its benches are those of ``benches/vref/``, described in the
-reference description, Sections 6 to 8. The layout of the whole reference, the layout
-faults, the crossings run and the whole level shifter come later, so every row that needs
-them is open. Row S1 was found while the sizing was built, and rows S2 and S3 while the
-netlist was simulated.
+isolated-well primitives, the router between placed cells, the centroid check, the sizing
+and the reference's layout with its benches are built. The reference is the ``vref`` cell of
+``crates/blocks``. It places the PMOS mirror bank (``vref_pmirror``), the M7-M8 mirror
+(``vref_nmirror``), the loop's pair M1-M2 with M9 (``vref_loop``), the cascodes MC1-MC8 with
+MB (``vref_cascode``), the active load with M13 in its isolated well (``vref_load``) and three
+start-up rows as instances and routes between them, as the reference description gives in
+Section 9. The sizing is the characterisation benches of ``benches/char/`` and
+``crates/sizing``, described in the reference's sizing document. The benches are those of
+``benches/vref/``, described in the reference description, Sections 6 to 8, and signoff runs
+them on the extracted block. The crossings run and the whole level shifter come later, so
+every row that needs them is open. Row S1 was found while the sizing was built, rows S2 and
+S3 while the netlist was simulated, and row S5 on the extracted block.
 
-Every run below that names commit 5e502e4, 64035d6, b6ff474, 9388a5e, f15add3 or 54748a8 was
-made on 2026-12-25 on the files of that commit. The first two differ in the ``startup`` bench, which
-64035d6 starts from 0 V on every node (row S4), and in the benches' tests. Commit b6ff474
-adds the slow-ramp and brown-out benches and their rows, 9388a5e the stacks, the mirror,
-the CDL view and the KLayout LVS, f15add3 the pair and its two cells, and 54748a8 the
-common-centroid array, the isolated well, ``vref_load`` and the centroid check. ``signoff run`` means ``signoff run signoff/vref.toml`` as
+Every run below that names commit 5e502e4, 64035d6, b6ff474, 9388a5e, f15add3, 54748a8,
+b5e2e9c or 886e040 was made on 2026-12-25 on the files of that commit. The first two differ
+in the ``startup`` bench, which 64035d6 starts from 0 V on every node (row S4), and in the
+benches' tests. Commit b6ff474 adds the slow-ramp and brown-out benches and their rows,
+9388a5e the stacks, the mirror, the CDL view and the KLayout LVS, f15add3 the pair and its
+two cells, and 54748a8 the common-centroid array, the isolated well, ``vref_load`` and the
+centroid check. Commit b5e2e9c lays out the whole reference, judges every row on its
+extracted netlist and adds the faults ``startup_opened`` and ``metal_space_cut``, and
+886e040 takes the truncation error at its estimate in every transient (row S5).
+``signoff run`` means ``signoff run signoff/vref.toml`` as
 ``.ci/run`` calls it on a clean clone, and ``sim`` stands for ``signoff sim signoff/vref.toml``. The copies of
 ``make review-copies`` apply one patch of ``tests/faults/`` to a copy of the committed files,
 build its netlist and run one ``sim`` there.
@@ -92,8 +97,10 @@ section that holds it, the test or run that must cover it, and its status.
        --samples 0`` printed ``settle_us`` 68.5 and ``vref_end_mv`` 321.89. In ``signoff
        run`` the ``startup`` row holds on the schematic at every corner, worst 68.7 us at ss,
        -40 C, 1.2 V, and ``startup_mc`` in 40 samples at -40 C, 0.9 V, worst 90.4 us. The
-       ``startup_opened`` fault and the crossings run come with the layout.
-     - open, the layout and its fault are not built yet
+       ``startup_opened`` fault and the crossings run come with the layout. In ``signoff run``
+       at commit 886e040 ``startup`` held on the extracted block, worst 73.3 us at ss, -40 C,
+       1.2 V, ``startup_mc`` 90.8 us, and ``startup_opened`` was caught (row R2).
+     - open, the crossings run is not built yet
    * - R2
      - ``startup`` at -40 C, 0.9 V with the start-up branch cut. VREF sits about 30 mV from
        its working value and drifts less than 0.5 mV in 400 us. A band around the end-of-run
@@ -106,9 +113,12 @@ section that holds it, the test or run that must cover it, and its status.
        which cuts the drain of MS3 from the gate of M6, ran the ``sim`` of R1 on the copy. It
        printed ``settle_us`` 400, with VREF at 83.9 mV at the end of the run against
        321.89 mV. At 5e502e4, whose ``startup`` began at the nodeset (row S4), the same copy
-       ended at 300.05 mV, 7 % low, and also printed 400. The ``startup_opened`` fault in the
-       layout is planted once the layout exists.
-     - open, the layout fault is not planted yet
+       ended at 300.05 mV, 7 % low, and also printed 400. At commit 886e040 the
+       ``startup_opened`` fault (``tests/faults/startup_opened.patch``, MS3's drain on a net
+       of its own in the layout description, built by ``make fault-views``) was caught in
+       ``signoff run`` by ``spec:startup`` on the extracted block, with ``settle_us`` from
+       206.96 to 400 at all 30 points (reference description, Section 9.9).
+     - closed
    * - R3
      - ``dc``, ``line``, ``tc`` and ``psrr`` from a plain operating point. MS2 is a
        capacitor, so the zero-current state is also a DC solution. A rough port read 9.7 nA
@@ -124,8 +134,8 @@ section that holds it, the test or run that must cover it, and its status.
        14.7 nA with VREF at 314 to 340 mV, so ``supply_current`` passed and ``bias_alive``
        failed at all five corners. In ``signoff run`` at commit 64035d6, ``dc.vref_mv`` and
        the end of ``startup`` (``vref_end_mv``) at 27 C and 1.2 V agree within 0.002 mV at
-       every corner, for example 342.291 and 342.292 mV at tt. The crossings run comes with
-       the layout.
+       every corner, for example 342.291 and 342.292 mV at tt. The crossings run is not
+       built yet.
      - open, the crossings run is not built yet
    * - R4
      - ``line`` at tt and fs, 27 C and 125 C. The drains of M1 and M8 follow VDD, and the
@@ -142,8 +152,10 @@ section that holds it, the test or run that must cover it, and its status.
        3.24 % from 0.9 V to 1.2 V at ff, 125 C. ``benches/review/vref_cold.sp`` at ss, -40 C,
        0.9 V gave the least PMOS source-drain voltage as 245 mV (M10), the cascoded drains at
        209 mV (M1) and 208 mV (M8), and 248 mV across each cascode. The cascodes became deeper
-       for this row (row S2).
-     - met on the schematic; open until the layout
+       for this row (row S2). After extraction, in ``signoff run`` at commit 886e040,
+       ``line_regulation`` was 0.95 to 1.83 mV/V, worst at ff, 125 C, and 1.44 mV/V at worst
+       in 40 samples (reference description, Section 7).
+     - closed
    * - R5
      - ``line`` and ``tc`` at ff, 125 C. MS3 is nominally off but leaks 17 nA (tt) to about
        50 nA (ff) at W/L = 0.15/0.13. The leakage adds to I1, follows VDD through DIBL and
@@ -155,8 +167,8 @@ section that holds it, the test or run that must cover it, and its status.
      - Commit 5e502e4. ``make review`` ran ``benches/review/vref_hot.sp`` at ff, 125 C,
        1.2 V. MS3, one thick unit of 1/4 um, carries 23.1 pA with its gate at 51.3 mV, 0.14 %
        of the 17.1 nA of M6's gate net. By hand, the unit's 8.5 pA at V_GS = 0 (sizing
-       report) times exp(51.3 mV / (1.551 x 34.3 mV)) gives 22.3 pA. The crossings run comes
-       after the layout.
+       report) times exp(51.3 mV / (1.551 x 34.3 mV)) gives 22.3 pA. The crossings run is not
+       built yet.
      - met on the schematic; open until the crossings run
    * - R6
      - ``tc`` at tt with sizes from Eq. (17) as published. The body coefficient of the thick
@@ -175,8 +187,9 @@ section that holds it, the test or run that must cover it, and its status.
        125 C on the core with ideal mirrors. ``sizing_predicts_the_netlist_at_tt`` in
        ``crates/refcells/tests/netlist.rs`` holds the same on the netlist: VREF within 1.5 mV
        at -40, 27 and 125 C (342.29 against 343.76 mV at 27 C). ``tc_box`` holds on the
-       schematic, worst 46.6 ppm/C at fs, 0.9 V.
-     - met on the schematic; open until the layout
+       schematic, worst 46.6 ppm/C at fs, 0.9 V, and on the extracted block in ``signoff
+       run`` at commit 886e040, worst 46.4 ppm/C at fs, 0.9 V.
+     - closed
    * - R7
      - Sizing at tt, 27 C to a VREF target of 0.25 to 0.45 V. The zero-TC VREF is about
        0.17 to 0.29 V, and forcing 0.25 V or more costs 575 to 990 ppm/C in the worst
@@ -221,8 +234,10 @@ section that holds it, the test or run that must cover it, and its status.
        tt, a ratio of 1.04, not the paper's 2.07. The ``triode_w_doubled`` fault
        (``tests/faults/triode_w_doubled.patch``, W9 from 0.15 to 0.3 um, built by
        ``target/debug/refcells build``) was caught by ``spec:supply_current/schematic`` with
-       860 to 1089 nA at all five corners.
-     - met on the schematic; open until the layout
+       860 to 1089 nA at all five corners. At commit 886e040 ``supply_current`` on the
+       extracted block was 151.3 nA at ff, and the same fault was caught by
+       ``spec:supply_current`` with 858.84 to 1087.55 nA at all five corners.
+     - closed
    * - R10
      - ``enshift`` in standby with the output stage of the core on the virtual rails and the
        keeper on the real rails. The conducting output device ties VDDV to VDDH (OUT high) or
@@ -295,10 +310,10 @@ section that holds it, the test or run that must cover it, and its status.
        Section 5). ``benches/review/startup_leak.sp`` gives MS1-sized leakage of a thin NMOS
        of W/L = 0.5/1 um as 2.4 pA at -40 C, 131 pA at 27 C and 6.3 nA at 125 C, against the
        12 pA kick. The start at 27 and 125 C rests on leakage, so the rows are run again
-       after extraction.
-     - met on the schematic; open until the layout (pending as
-       ``vref:spec:startup_slow_ramp``, ``vref:spec:startup_slow_mc`` and
-       ``vref:spec:startup_brownout``)
+       after extraction. In ``signoff run`` at commit 886e040, on the extracted block,
+       ``startup_slow_ramp`` read 0 us at all 30 points, ``startup_slow_mc`` 0 us in all
+       40 samples and ``startup_brownout`` 55.9 to 72.5 us, worst at ss, -40 C, 1.2 V.
+     - closed
    * - C2
      - Power-up in standby. IN comes from the always-on 0.6 V domain and is valid before
        VDDH rises. With IN low and VDDH ramped from 0 V with STBY high, the clocked output
@@ -340,8 +355,9 @@ section that holds it, the test or run that must cover it, and its status.
      - Every PMOS mirror is two units in series, the cascodes are four parallel pairs of
        units in series, and MB is 32 units long. These are fixed choices of the sizing. The
        attempts and their figures are in the reference description, Section 8.
-     - ``line_regulation`` in ``signoff run`` at commit 5e502e4 (row R4).
-     - met on the schematic; open until the layout
+     - ``line_regulation`` in ``signoff run`` at commit 5e502e4 on the schematic and at
+       commit 886e040 on the extracted block (row R4).
+     - closed
    * - S3
      - ``dc``, ``line`` and ``tc`` at -40 C from the nodeset. Newton, gmin and source
        stepping fail at ss, and ngspice's transient operating point ends with VREF 23 mV high
@@ -372,6 +388,25 @@ section that holds it, the test or run that must cover it, and its status.
        400 for 88 us, within 0.5 us of the hand calculation. R1 and R2 were run again at
        64035d6.
      - closed
+   * - S5
+     - ``line`` on the extracted block in Monte Carlo, sample 27 at tt, 27 C. With ngspice's
+       default Sparse 1.3 pivoting, single sweep points of VREF jumped by 3.5 mV (0.91 V, or
+       0.96 and 0.97 V with ``reltol`` at 1e-5) while their neighbours lay on a smooth curve,
+       and ``line_regulation_mc`` read 24.3 mV/V. In ``signoff run`` at commit b5e2e9c,
+       ``startup`` in sample 15 at -40 C, 0.9 V then stopped on a too small time step at a node
+       of G6's wiring beside MS3's drain, as MS3 pulled G6 down.
+     - Fails ``line_regulation_mc`` and ``startup_mc`` with a healthy circuit
+     - Every run uses a pivot ratio of 0.1 and the truncation error at its estimate
+       (``pivrel=0.1`` and ``trtol=1`` in ``[spice]`` of ``signoff/vref.toml``). KLU gave the
+       same sweep, but stopped a start-up run on a too small time step and runs no noise
+       analysis. Reference description, Section 7.
+     - Scratch runs, not kept: sample 27's line deck gave 1.14 mV/V with ``pivrel=0.1`` and
+       with KLU, and 24.3 mV/V with ``abstol``, ``itl2``, ``vntol``, ``pivtol`` or ``gmin``
+       changed instead. Sample 15's start-up deck settled in 75.1 us with ``trtol=1``, and
+       still stopped with ``itl4=100`` or ``maxord=2``. The other 69 start-up and 30
+       brown-out decks moved by at most 0.08 and 0.77 us. ``signoff run`` at commit 886e040
+       gave every row a value (reference description, Section 7).
+     - closed
    * - L4
      - CI time with the new start-up rows: 30 slow-ramp points, 40 Monte Carlo samples and
        30 brown-out points on each netlist. A 100 ms ramp took 12.1 s at a 10 us step and
@@ -384,9 +419,12 @@ section that holds it, the test or run that must cover it, and its status.
        at ss, -40 C, 1.2 V with 0.5 us and 0.25 us, 68.055 and 68.087 us. A slow-ramp run
        took about 12 s, and ``signoff run`` spent 21 CPU minutes in all (reference
        description, Section 5.1). On a 10 ms ramp at -40 C a 10 us step stopped ngspice at
-       D1, while 100 ms ramps did not. ``.ci/run`` times are in the closing note of the
-       issue.
-     - met on the schematic; open until the extracted block is timed
+       D1, while 100 ms ramps did not. On the extracted block a slow-ramp run took 31.5 s at
+       ss, -40 C, 0.9 V (a scratch run, not kept). ``.ci/run`` on a clean clone of commit
+       886e040, held to two cores of the machine with ``taskset -c 0,1``, passed in 2114.6 s,
+       of which ``spec`` took 1787 s and ``faults`` 173 s. The same run of commit 3fd5f2d,
+       before the layout of the whole reference, took 579.3 s.
+     - closed
    * - L5
      - ``startup_brownout`` from the nodeset's operating point at sf, -40 C, 0.9 V. Newton,
        gmin and source stepping fail and ngspice falls back on its transient operating
@@ -442,6 +480,18 @@ section that holds it, the test or run that must cover it, and its status.
        0.0000 um, and M1 and M2 at y +0.0736 and -0.0736 um, which is 1/22 of the 1.62 um row
        pitch (reference description, Sections 9.3 and 9.5).
      - closed
+   * - L3
+     - ``metal_space_cut`` as two straps moved 20 nm closer than drawn. The primitives draw
+       Metal1 at 0.22 um against M1.b of 0.18 um, so the patched gap of 0.20 um passes DRC
+       and the fault is not caught.
+     - Fault not caught
+     - The patch draws two Metal1 shapes of different nets 0.16 um apart, 20 nm under M1.b.
+       Architecture, Section 9 (Sign-off configuration).
+     - At commit 886e040 the ``metal_space_cut`` fault (``tests/faults/metal_space_cut.patch``,
+       a Metal1 tab of VSS on ``vref_load``'s substrate ring 0.16 um from its VDD well ring,
+       built by ``make fault-views``) was caught in ``signoff run`` by ``drc``, with M1.b in
+       ``vref_load`` and in ``vref`` (reference description, Section 9.9).
+     - closed
    * - L6
      - Area with stacks drawn straight. MB (32 gates) is a 326 um strip, so ``vref_cascode``
        is about 1670 um2, the PMOS array about 1480 um2 and ``vref_loop`` about 860 um2,
@@ -455,10 +505,13 @@ section that holds it, the test or run that must cover it, and its status.
        pair's height. In ``signoff run`` in ``.ci/run`` on a clean clone of commit 54748a8 the
        drawn cells took 1693.05 um2 (``vref_pmirror``, the common-centroid array), 184.33 um2
        (``vref_nmirror``), 1078.34 um2 (``vref_loop``), 1657.37 um2 (``vref_cascode``, with MB
-       in seven rows) and 400.19 um2 (``vref_load``), 5013.28 um2 in all. The group cells alone
-       are over the 5000 um2 stretch row before the start-up devices and the wiring between
-       the cells. The array's frame of 20 dummies and its track regions, about 7 um of its
-       25.06 um height, took the PMOS bank from the plain row's 742.30 um2 (commit f15add3) to
-       1693.05 um2, and the pair's Metal2 tracks take 6.24 um of ``vref_cascode``'s 9.46 um
-       height.
-     - open, the whole block is not drawn yet, and its group cells alone take 5013.28 um2
+       in seven rows) and 400.19 um2 (``vref_load``), 5013.28 um2 in all. The array's frame of
+       20 dummies and its track regions, about 7 um of its 25.06 um height, took the PMOS
+       bank from the plain row's 742.30 um2 (commit f15add3) to 1693.05 um2, and the pair's
+       Metal2 tracks take 6.24 um of ``vref_cascode``'s 9.46 um height. In ``signoff run`` in
+       ``.ci/run`` on a clean clone of commit 886e040 the whole block took 9114.20 um2
+       (175.29 by 52.00 um), with the group cells' areas unchanged: the width is
+       ``vref_cascode``'s, and the height the PMOS array, the loop pair and the cascodes
+       with 10.5 um of routing channels (reference description, Section 9.8).
+     - open, the stretch row is missed by 4114 um2, and the group cells alone take
+       5013.28 um2

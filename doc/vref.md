@@ -12,10 +12,12 @@ Subthreshold Voltage Reference for Wide Temperature Range", Sections 3.1 to 3.3)
 generator sets a bias current I8 that does not depend on VDD, and an active load turns I8 into
 VREF, the difference of the gate-source voltages of two NMOS devices of unequal threshold.
 
-The block exists as a schematic, the `vref` cell of `crates/blocks`, which `refcells build`
-writes to `build/spice/vref.spice`. Its sizes come from the characterisation of SG13G2's
-devices and are described in `doc/sizing.md`. Its layout is not drawn yet. Five group cells
-are drawn (Section 9).
+The block is the `vref` cell of `crates/blocks`, whose one description `refcells build`
+writes as SPICE, CDL, GDS and LEF views under `build/`. Its sizes come from the
+characterisation of SG13G2's devices and are described in `doc/sizing.md`. The layout holds
+five group cells and three start-up rows as instances, each in its own guard ring, joined in
+Metal3 and Metal4 (Section 9), and every row of the specification is judged on its extracted
+netlist (Section 7).
 
 ## 2 Ports
 
@@ -142,7 +144,8 @@ netlist of commit b6ff474.
 At -40 C, where MS1 leaks least, the kick fires. At 27 C and 125 C it does not, and the
 supply current still reaches 20 nA early in the ramp, so the loop grows out of its own
 leakage. The start at those temperatures rests on leakage, which the layout's junctions
-change, so these rows must be run again after extraction.
+change, so these rows are run again on the extracted block, where they hold as well
+(Section 7).
 
 ### 5.1 Time step
 
@@ -213,42 +216,71 @@ of M9 tied to VSS the supply current falls to 1.6 to 14.7 nA while VREF stays be
 340 mV, which passes `supply_current` and fails `bias_alive` at every corner
 (`doc/design_review.rst`, row R3).
 
-## 7 Figures on the schematic
+## 7 Figures on the schematic and after extraction
 
 The table below gives each row of the specification and each project row at its worst
-corner, from `signoff run signoff/vref.toml` in `.ci/run` on a clean clone of commit
-64035d6, and for the three rows of Section 5 of commit b6ff474, which changed nothing else.
-Every row holds on the schematic. Each still stands open on the pending list, because the
-layout of the whole reference is not drawn.
+corner, first on the schematic and then on the extracted layout. The schematic column comes
+from `signoff run signoff/vref.toml` in `.ci/run` on a clean clone of commit 64035d6, and for
+the three rows of Section 5 of commit b6ff474, which changed nothing else. The extracted
+column comes from `signoff run signoff/vref.toml` in `.ci/run` on a clean clone of commit
+886e040, where signoff extracts `vref` with Magic (`parasitics = "rc"`) and runs every bench
+on that netlist. Every row holds on both.
 
-| Row                    | Limit             | Worst        | Where                   |
-|------------------------|-------------------|--------------|-------------------------|
-| `supply_current`       | at most 500 nA    | 151.2 nA     | ff, 27 C, 1.2 V         |
-| `line_regulation`      | at most 2 mV/V    | 1.89 mV/V    | ff, 125 C               |
-| `tc_box`               | at most 400 ppm/C | 46.6 ppm/C   | fs, 0.9 V               |
-| `psrr_100hz`           | at most -40 dB    | -51.5 dB     | ss, -40 C, 0.9 V        |
-| `startup`              | at most 100 us    | 68.7 us      | ss, -40 C, 1.2 V        |
-| `vref_spread`          | at most 3 %       | 1.21 %       | 40 samples, tt, 27 C    |
-| `supply_current_mc`    | at most 500 nA    | 204.6 nA     | sample 10               |
-| `line_regulation_mc`   | at most 2 mV/V    | 1.40 mV/V    | sample 10               |
-| `tc_box_mc`            | at most 400 ppm/C | 138.6 ppm/C  | sample 38               |
-| `psrr_100hz_mc`        | at most -40 dB    | -53.8 dB     | sample 10, 0.9 V        |
-| `startup_mc`           | at most 100 us    | 90.4 us      | sample 38, -40 C, 0.9 V |
-| `startup_slow_ramp`    | at most 100 us    | 0 us         | every corner            |
-| `startup_slow_mc`      | at most 100 us    | 0 us         | every sample            |
-| `startup_brownout`     | at most 100 us    | 68.1 us      | ss, -40 C, 1.2 V        |
-| `bias_alive`           | at least 20 nA    | 138.7 nA     | ss, 27 C, 1.2 V         |
-| `bias_alive_line`      | at least 20 nA    | 114.2 nA     | ss, -40 C               |
-| `bias_alive_tc`        | at least 20 nA    | 114.5 nA     | ss, 0.9 V               |
-| `bias_alive_mc`        | at least 20 nA    | 88.8 nA      | sample 38               |
-| `bias_alive_line_mc`   | at least 20 nA    | 83.5 nA      | sample 38               |
-| `bias_alive_tc_mc`     | at least 20 nA    | 61.9 nA      | sample 38               |
-| `tc_box_tt` (stretch)  | at most 100 ppm/C | 40.5 ppm/C   | tt, 1.2 V               |
-| `min_supply` (stretch) | at most 0.7 V     | 0.70 V       | ss, 27 C                |
-| `noise_10hz` (stretch) | none              | 4.72 uV/rtHz | the greatest of five    |
+| Row                    | Limit             | Schematic, 64035d6 | Where                   | Extracted, 886e040 | Where                   |
+|------------------------|-------------------|--------------------|-------------------------|--------------------|-------------------------|
+| `supply_current`       | at most 500 nA    | 151.2 nA           | ff, 27 C, 1.2 V         | 151.3 nA           | ff, 27 C, 1.2 V         |
+| `line_regulation`      | at most 2 mV/V    | 1.89 mV/V          | ff, 125 C               | 1.83 mV/V          | ff, 125 C               |
+| `tc_box`               | at most 400 ppm/C | 46.6 ppm/C         | fs, 0.9 V               | 46.4 ppm/C         | fs, 0.9 V               |
+| `psrr_100hz`           | at most -40 dB    | -51.5 dB           | ss, -40 C, 0.9 V        | -51.5 dB           | ss, -40 C, 0.9 V        |
+| `startup`              | at most 100 us    | 68.7 us            | ss, -40 C, 1.2 V        | 73.3 us            | ss, -40 C, 1.2 V        |
+| `vref_spread`          | at most 3 %       | 1.21 %             | 40 samples, tt, 27 C    | 0.93 %             | 40 samples, tt, 27 C    |
+| `supply_current_mc`    | at most 500 nA    | 204.6 nA           | sample 10               | 208.5 nA           | sample 11               |
+| `line_regulation_mc`   | at most 2 mV/V    | 1.40 mV/V          | sample 10               | 1.44 mV/V          | sample 11               |
+| `tc_box_mc`            | at most 400 ppm/C | 138.6 ppm/C        | sample 38               | 108.4 ppm/C        | sample 13               |
+| `psrr_100hz_mc`        | at most -40 dB    | -53.8 dB           | sample 10, 0.9 V        | -53.6 dB           | sample 11, 0.9 V        |
+| `startup_mc`           | at most 100 us    | 90.4 us            | sample 38, -40 C, 0.9 V | 90.8 us            | sample 13, -40 C, 0.9 V |
+| `startup_slow_ramp`    | at most 100 us    | 0 us               | every corner            | 0 us               | every corner            |
+| `startup_slow_mc`      | at most 100 us    | 0 us               | every sample            | 0 us               | every sample            |
+| `startup_brownout`     | at most 100 us    | 68.1 us            | ss, -40 C, 1.2 V        | 72.5 us            | ss, -40 C, 1.2 V        |
+| `bias_alive`           | at least 20 nA    | 138.7 nA           | ss, 27 C, 1.2 V         | 138.7 nA           | ss, 27 C, 1.2 V         |
+| `bias_alive_line`      | at least 20 nA    | 114.2 nA           | ss, -40 C               | 114.5 nA           | ss, -40 C               |
+| `bias_alive_tc`        | at least 20 nA    | 114.5 nA           | ss, 0.9 V               | 114.5 nA           | ss, 0.9 V               |
+| `bias_alive_mc`        | at least 20 nA    | 88.8 nA            | sample 38               | 99.2 nA            | sample 13               |
+| `bias_alive_line_mc`   | at least 20 nA    | 83.5 nA            | sample 38               | 93.7 nA            | sample 13               |
+| `bias_alive_tc_mc`     | at least 20 nA    | 61.9 nA            | sample 38               | 73.6 nA            | sample 13               |
+| `tc_box_tt` (stretch)  | at most 100 ppm/C | 40.5 ppm/C         | tt, 1.2 V               | 40.5 ppm/C         | tt, 1.2 V               |
+| `min_supply` (stretch) | at most 0.7 V     | 0.70 V             | ss, 27 C                | 0.70 V             | ss, 27 C                |
+| `noise_10hz` (stretch) | none              | 4.72 uV/rtHz       | the greatest of five    | 4.72 uV/rtHz       | the greatest of five    |
+| `area` (stretch)       | at most 5000 um2  |                    |                         | 9114.2 um2         | bounding box of `vref`  |
 
-VREF is 342.3 mV at tt, 27 C and 1.2 V, and the supply current 144.7 nA. The start-up
-margin is the thinnest: 90.4 us against 100 us in the Monte Carlo at -40 C and 0.9 V.
+The supply current and the bias rows moved by at most 0.3 % between the two netlists, and
+`tc_box` by 0.2 ppm/C. Line regulation, the row with the least margin on the schematic,
+fell from 1.89 to 1.83 mV/V at ff, 125 C. The extracted devices carry their drawn drain and
+source areas (0.68 pm2 on each side of a 2 um PMOS unit), where the schematic takes the kit's
+defaults, and Section 8 traces what is left of the line regulation at ff, 125 C to the
+leakage of those PMOS drains. The shift was not traced further. The start-up rows grew by 4.6 us (`startup`) and
+4.4 us (`startup_brownout`) at ss, -40 C, 1.2 V. That shift is the wiring's capacitance: the
+extracted deck of that point at commit b5e2e9c, which settled in 73.3 us, settles in 68.3 us
+with its 1064 wiring capacitors taken out (a scratch run, not kept). Signoff gives `vref` 686.2 fF of
+wiring. Of the signal nets G6 carries the most, 145 fF, then G3 (104 fF) and VC (102 fF),
+each a gate net that runs from the PMOS array to the cascodes or the start-up rows. PSRR at
+its worst point is unchanged to 0.1 dB.
+
+The Monte Carlo samples are not the same draws on both netlists. Sample 10 gives 204.6 nA on
+the schematic and 158.9 nA on the extracted netlist, which lists the devices in another
+order. The Monte Carlo rows are therefore compared by their worst values, not sample by
+sample, and `vref_spread` is a 40-sample estimate on each.
+
+Two settings of `[spice]` in `signoff/vref.toml` come from the extracted block. Sparse 1.3,
+ngspice's default solver, let single points of one line sweep jump by 3.5 mV (Monte Carlo
+sample 27, 24.3 mV/V), while every point on either side lay on a smooth curve. A pivot ratio
+of 0.1 (`pivrel=0.1`) gives 1.14 mV/V for that sample. KLU gave the same 1.14 mV/V, but
+stopped a start-up run on a too small time step and does not run a noise analysis. Then one
+start-up run of the Monte Carlo at -40 C, 0.9 V (sample 15) stopped on a too small time step
+as MS3 pulled G6 down, at a node of G6's wiring beside MS3's drain. With the truncation error
+taken at its estimate (`trtol=1` for the default 7) it settles in 75.1 us. In scratch runs of
+all 70 start-up decks and 30 brown-out decks of that netlist, not kept, the other figures
+moved by at most 0.08 us and 0.77 us, and each transient took 15 to 20 % longer.
 
 ## 8 Changes found on the netlist
 
@@ -279,29 +311,34 @@ tt, so the load was kept.
 
 At ff, 125 C the remaining shift comes from the reverse leakage of the PMOS drains. The drain
 of M4 feeds M7 with 129 pA more at 0.9 V and 194 pA more at 1.2 V than M4's channel carries,
-0.45 % of I7. These junctions take their size from the kit's pre-layout defaults, so the
-figure will move with the extracted layout.
+0.45 % of I7. These junctions take their size from the kit's pre-layout defaults on the
+schematic and from the drawn diffusion on the extracted block, where the row reads
+1.83 mV/V (Section 7).
 
 ## 9 Drawn cells
 
 The layout is drawn as group cells, each in its own guard ring, from the primitives of
-`crates/sg13g2`. The cells below are drawn so far. Each one's SPICE, CDL, GDS and LEF views come
-from one description, and each passes signoff's `drc`, `lvs`, `pex` and `lef` and the kit's
-KLayout LVS deck (`make lvs-klayout`). The areas are signoff's `area_um2` from `signoff run`
-in `.ci/run` on a clean clone of commit 54748a8.
+`crates/sg13g2`, and the `vref` cell places them as instances and routes between them. Each
+cell's SPICE, CDL, GDS and LEF views come from one description, and each passes signoff's
+`drc`, `lvs`, `pex` and `lef` and the kit's KLayout LVS deck (`make lvs-klayout`). The table
+below lists the cells with signoff's `area_um2` from `signoff run` in `.ci/run` on a clean
+clone of commit 886e040, which gave the group cells the same areas as commit 54748a8.
 
-| Cell           | Devices                                                                           | Primitive       | Ring           | area_um2 |
-|----------------|-----------------------------------------------------------------------------------|-----------------|----------------|----------|
-| `vref_pmirror` | M3, M4, MS4, M6, M5, M10, M11, M15, two 2/10 um units each, D1 to D20             | `CentroidArray` | well tie, VDD  | 1693.05  |
-| `vref_nmirror` | M7 (2 units) and M8 (8 units) of 1/4 um, 1:4, D1 and D2                           | `Mirror`        | substrate, VSS | 184.33   |
-| `vref_loop`    | M1 and M2, eleven 0.15/10 um units each, D1 to D4, and M9's three units           | `Pair`          | substrate, VSS | 1078.34  |
-| `vref_cascode` | MC1 and MC8, four copies of two 0.4/10 um units each, D1 to D4, and MB's 32 units | `Pair`          | substrate, VSS | 1657.37  |
-| `vref_load`    | M13, nine 1/4 um thick-oxide units, M12 (0.4/10 um) and M14 (two 0.4/10 um units) | `IsoWell`, `Mos` | substrate, VSS | 400.19   |
+| Cell            | Devices                                                                           | Primitive        | Ring                 | area_um2 |
+|-----------------|-----------------------------------------------------------------------------------|------------------|----------------------|----------|
+| `vref_pmirror`  | M3, M4, MS4, M6, M5, M10, M11, M15, two 2/10 um units each, D1 to D20             | `CentroidArray`  | well tie, VDD        | 1693.05  |
+| `vref_nmirror`  | M7 (2 units) and M8 (8 units) of 1/4 um, 1:4, D1 and D2                           | `Mirror`         | substrate, VSS       | 184.33   |
+| `vref_loop`     | M1 and M2, eleven 0.15/10 um units each, D1 to D4, and M9's three units           | `Pair`           | substrate, VSS       | 1078.34  |
+| `vref_cascode`  | MC1 and MC8, four copies of two 0.4/10 um units each, D1 to D4, and MB's 32 units | `Pair`           | substrate, VSS       | 1657.37  |
+| `vref_load`     | M13, nine 1/4 um thick-oxide units, M12 (0.4/10 um) and M14 (two 0.4/10 um units) | `IsoWell`, `Mos` | substrate, VSS       | 400.19   |
+| `vref_start_p`  | MS2, four 2/10 um units as a MOS capacitor                                        | `Row`            | well tie, VDD        |          |
+| `vref_start_n`  | MS1 (0.4/10 um) and MS5 (two 0.4/10 um units)                                     | `Row`            | substrate, VSS       |          |
+| `vref_start_hv` | MS3 (1/4 um, thick oxide)                                                         | `Row`            | substrate, VSS       |          |
+| `vref`          | the cells above as instances, routed in Metal3 and Metal4                         | `Router`         | each instance's own  | 9114.20  |
 
-The five cells take 5013.28 um2 together, which is over the 5000 um2 of the `area` stretch row
-before the start-up devices and the wiring between the cells are drawn (review row L6). M9
-sits at the right of `vref_loop`, the side where `vref_nmirror` is to be placed, so that VO
-stays short.
+The start-up rows are built only as instances of `vref` and are signed off as part of it.
+The five group cells take 5013.28 um2 together, and the whole block 9114.20 um2 (175.29 by
+52.00 um), against the 5000 um2 of the `area` stretch row (review row L6, Section 9.8).
 
 ### 9.1 Mirror
 
@@ -484,7 +521,8 @@ The CDL view is the SPICE view with each kit device on an `M` line (`MM8_1`, `MD
 the kit's reader builds a MOS device only from an `M` line. `make lvs-klayout` runs the kit's
 `run_lvs.py` with `--run_mode=deep` on every drawn cell in its own folder under
 `build/lvs-klayout/`. In `.ci/run` on a clean clone of commit 54748a8 every cell matched, in
-3.2 to 3.8 s each. The deck purges every device whose terminals are all on one net from the
+3.2 to 3.8 s each. In `.ci/run` on a clean clone of commit 886e040 `vref` matched too, with
+30 devices whose terminals are all on one net compared on neither side. The deck purges every device whose terminals are all on one net from the
 layout netlist and not from the schematic, so the check comments the dummies' lines out of
 the CDL that it hands the deck. Neither this deck nor signoff's `lvs` compares the dummies,
 which is a `tool:` row of `signoff/pending`. In `vref_load` no device sits on VDD, whose only
@@ -493,3 +531,79 @@ is compared there by signoff's `lvs` alone, which matched 12 devices and 5 ports
 device 10 % wider and one with a device's gate and drain swapped, and both fail to match. A
 missing CDL or GDS, a deck that exits with an error, and a log without the deck's verdict
 fail the check.
+
+### 9.8 The reference
+
+`vref` places the group cells and the start-up rows as instances, each keeping its own ring,
+and joins them in Metal3 and Metal4, which no group cell uses. The PMOS array sits at the
+lower left. Beside it lie the three start-up rows along the bottom, the load above them and
+the NMOS mirror at the top, under the right end of `vref_loop`, where M9 sits, so that VO is
+19.3 um of wiring. The loop pair and the cascodes lie above, each over a routing channel.
+The table below gives the placement from the built GDS, in um from the cell's lower left
+corner.
+
+| Instance    | Cell            | x      | y      | Width  | Height |
+|-------------|-----------------|--------|--------|--------|--------|
+| `XPMIRROR`  | `vref_pmirror`  | 0.00   | 2.10   | 67.56  | 25.06  |
+| `XSTART_P`  | `vref_start_p`  | 68.56  | 2.10   | 46.50  | 4.25   |
+| `XSTART_N`  | `vref_start_n`  | 116.06 | 2.10   | 33.94  | 2.27   |
+| `XSTART_HV` | `vref_start_hv` | 151.00 | 2.10   | 6.46   | 3.08   |
+| `XLOAD`     | `vref_load`     | 68.56  | 7.35   | 45.58  | 8.78   |
+| `XNMIRROR`  | `vref_nmirror`  | 96.25  | 24.00  | 58.24  | 3.17   |
+| `XLOOP`     | `vref_loop`     | 0.00   | 32.56  | 154.49 | 6.98   |
+| `XCASCODE`  | `vref_cascode`  | 0.00   | 42.54  | 175.29 | 9.46   |
+
+Each net that joins two cells has one Metal3 trunk on a track of a channel, on a 0.6 um
+pitch, and one Metal4 drop from the trunk to each of its pins. At a pin a via stack lands on
+the port's Metal2, or on its Metal1 through a Metal2 pad that keeps 0.22 um from every
+Metal2 of the cell. The channels are 2.1 um below the lower row, 5.4 um above it and 3.0 um
+above the loop pair, and hold 3, 8 and 4 tracks. The drains of M10, M11, M5 and M15 leave
+the PMOS array on short tracks in one column each, and the drains of M4 and MS4 lie in the
+same columns lower down, so those nets are routed first and take the bottom channel for G7
+and GS1. VDD, VSS and VREF are the cell's ports, labelled on Metal2 stubs at its left edge,
+each at the end of its trunk. G7, G2, VO, D and VB are named on their trunks in the top cell,
+where the benches' `.nodeset` and `.ic` reach them on the extracted netlist (`v(xdut.g7)`),
+and VREF is named by its port. The table below gives each net's wiring in Metal3 and Metal4
+as `refcells build` prints it.
+
+| Net | um    | Net  | um    | Net | um    |
+|-----|-------|------|-------|-----|-------|
+| VSS | 238.8 | GS1  | 89.3  | D8  | 53.6  |
+| G6  | 159.6 | D    | 66.6  | GS3 | 48.8  |
+| VDD | 118.5 | VC   | 57.4  | D1  | 45.7  |
+| G7  | 107.6 | VB   | 77.5  | G2  | 36.5  |
+| VREF| 98.7  | G3   | 27.1  | VO  | 19.3  |
+
+The picture below shows the layout, with the Metal3 trunks in cyan and the Metal4 drops in
+purple. `doc/render_layout.py` makes it from the built GDS and writes that into the PNG:
+`klayout -zz -r doc/render_layout.py -rd gds=build/gds/vref.gds -rd png=doc/vref_layout.png
+-rd width=1400 -rd height=420`.
+
+![Layout of vref](vref_layout.png)
+
+The block is 175.29 by 52.00 um, 9114.20 um2, and misses the 5000 um2 of the `area` stretch
+row (review row L6). The width is that of `vref_cascode`, and the height is the PMOS array's
+25.06 um, the loop pair's 6.98 um and the cascodes' 9.46 um with 10.5 um of channels. The
+group cells alone take 5013.28 um2, so no placement of these cells reaches the stretch row.
+The right part of the lower row is less than half filled, because nothing of the upper rows
+fits there.
+
+### 9.9 Faults
+
+The faults below are `[[fault]]` entries of `signoff/vref.toml`, each a patch of
+`tests/faults/` that signoff applies to a copy of the project. The two layout faults patch
+the Rust description, so their build is `make fault-views`, which compiles the copy's
+`refcells` in `target/fault`, seeded from the checkout's compiled crates, and builds every
+view with it. The table below gives what each fault does and what caught it in `signoff run`
+in `.ci/run` on a clean clone of commit 886e040.
+
+| Fault              | Patch                                                                                              | Caught by                                                       |
+|--------------------|----------------------------------------------------------------------------------------------------|-----------------------------------------------------------------|
+| `triode_w_doubled` | W9 doubled in `design/vref/sizes.toml`                                                            | `spec:supply_current`, 1087.55 nA at sf, every corner over 500 nA |
+| `startup_opened`   | MS3's drain moved onto a net of its own, so no wire joins it to G6 and both views lose the connection | `spec:startup`, every one of the 30 points from 206.96 to 400 us |
+| `metal_space_cut`  | a Metal1 tab of VSS on `vref_load`'s substrate ring 0.16 um from its VDD well ring                 | `drc`, M1.b in `vref_load` and in `vref`                         |
+
+The primitives draw Metal1 0.22 um apart, so the tab is drawn 0.16 um from the other net,
+20 nm under M1.b, and not moved 20 nm closer than drawn, which would still pass (review row
+L3). With `startup_opened` LVS still matches, since the schematic loses the wire with the
+layout, and the reference starts from leakage alone, 207 us after the ramp at best.
