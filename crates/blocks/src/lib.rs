@@ -28,6 +28,12 @@ impl From<refcells_units::UnitError> for Error {
     }
 }
 
+impl From<refcells_cell::CellError> for Error {
+    fn from(error: refcells_cell::CellError) -> Error {
+        Error(error.0)
+    }
+}
+
 impl From<refcells_sg13g2::Error> for Error {
     fn from(error: refcells_sg13g2::Error) -> Error {
         Error(error.0)

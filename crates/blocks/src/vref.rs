@@ -482,12 +482,9 @@ pub fn reference(sizes: &Sizes) -> Result<Vec<Cell>> {
     }
 
     // lower left corner at the origin
-    let mut library = refcells_cell::Library::new();
-    for group in &groups {
-        library.add(group.cell.clone()).map_err(|error| crate::Error(error.0))?;
-    }
-    library.add(cell.clone()).map_err(|error| crate::Error(error.0))?;
-    let bbox = library.bounding_box("vref").map_err(|error| crate::Error(error.0))?;
+    let outlines: Vec<Rect> = groups.iter().map(|g| Rect::new(g.origin.x, g.origin.y, g.right(), g.top())).collect();
+    let bbox = refcells_cell::bounding_box(outlines.iter().chain(cell.shapes.iter().map(|s| &s.rect)));
+    let bbox = bbox.expect("placed cells");
     cell.translate(Point::new(-bbox.x0, -bbox.y0));
 
     let mut cells: Vec<Cell> = groups.into_iter().map(|group| group.cell).collect();

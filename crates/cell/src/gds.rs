@@ -8,7 +8,7 @@ use gds21::{
 };
 use refcells_units::Nm;
 
-use crate::{CellError, Layer, Library, Point, Rect, Result};
+use crate::{CellError, Label, Layer, Library, Point, Rect, Result};
 
 /// Database unit 1 nm, user unit 1 um.
 pub const UNITS: (f64, f64) = (1e-3, 1e-9);
@@ -42,6 +42,17 @@ fn boundary(layer: Layer, rect: &Rect) -> Result<GdsElement> {
     }))
 }
 
+/// The net's name at the centre of its labelled metal, on the metal's text layer.
+fn text(label: &Label) -> Result<GdsElement> {
+    Ok(GdsElement::GdsTextElem(GdsTextElem {
+        string: label.net.clone(),
+        layer: label.metal.text.number,
+        texttype: label.metal.text.datatype,
+        xy: point(label.rect.center())?,
+        ..Default::default()
+    }))
+}
+
 /// The library of `top` and every cell below it.
 pub fn library(cells: &Library, top: &str) -> Result<GdsLibrary> {
     let mut library = GdsLibrary::new("refcells");
@@ -56,27 +67,13 @@ pub fn library(cells: &Library, top: &str) -> Result<GdsLibrary> {
             strukt.elems.push(boundary(shape.layer, &shape.rect)?);
         }
 
-        // port shape and its text, over the drawn metal
+        // port shape and its text over the drawn metal, inner net names as text alone
         for label in &cell.labels {
             strukt.elems.push(boundary(label.metal.pin, &label.rect)?);
-            strukt.elems.push(GdsElement::GdsTextElem(GdsTextElem {
-                string: label.net.clone(),
-                layer: label.metal.text.number,
-                texttype: label.metal.text.datatype,
-                xy: point(label.rect.center())?,
-                ..Default::default()
-            }));
+            strukt.elems.push(text(label)?);
         }
-
-        // inner net names: the text alone
         for name in &cell.names {
-            strukt.elems.push(GdsElement::GdsTextElem(GdsTextElem {
-                string: name.net.clone(),
-                layer: name.metal.text.number,
-                texttype: name.metal.text.datatype,
-                xy: point(name.rect.center())?,
-                ..Default::default()
-            }));
+            strukt.elems.push(text(name)?);
         }
 
         for instance in &cell.instances {

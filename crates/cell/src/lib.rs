@@ -248,21 +248,23 @@ impl Cell {
     /// Labels a piece of metal as a port of net `net`, drawing it if it is
     /// not drawn already.
     pub fn label(&mut self, net: &str, metal: Metal, rect: Rect) {
-        let shape = Shape { layer: metal.drawing, rect };
-        if !self.shapes.contains(&shape) {
-            self.rect(metal.drawing, rect);
-        }
-        self.labels.push(Label { net: net.to_string(), metal, rect });
+        let label = self.drawn_label(net, metal, rect);
+        self.labels.push(label);
     }
 
     /// Names the inner net `net` by a text on a piece of its metal, so that
     /// the extracted netlist keeps the name.
     pub fn name_net(&mut self, net: &str, metal: Metal, rect: Rect) {
-        let shape = Shape { layer: metal.drawing, rect };
-        if !self.shapes.contains(&shape) {
+        let name = self.drawn_label(net, metal, rect);
+        self.names.push(name);
+    }
+
+    /// A label of `net` on `rect`, drawn in `metal` if it is not drawn yet.
+    fn drawn_label(&mut self, net: &str, metal: Metal, rect: Rect) -> Label {
+        if !self.shapes.contains(&Shape { layer: metal.drawing, rect }) {
             self.rect(metal.drawing, rect);
         }
-        self.names.push(Label { net: net.to_string(), metal, rect });
+        Label { net: net.to_string(), metal, rect }
     }
 
     pub fn device(&mut self, device: Device) {

@@ -19,33 +19,21 @@ pub const NWELL:       Layer = layer("NWell", 31, 0);
 pub const NBULAY:      Layer = layer("nBuLay", 32, 0);
 pub const THICKGATEOX: Layer = layer("ThickGateOx", 44, 0);
 
-pub const METAL1: Metal = Metal {
-    drawing:  layer("Metal1", 8, 0),
-    pin:      layer("Metal1.pin", 8, 2),
-    text:     layer("Metal1.text", 8, 25),
-    lef_name: "Metal1",
-};
+/// A routing metal drawn on `number`/0, with its pin shapes on datatype 2
+/// and its text on datatype 25.
+const fn metal(names: [&'static str; 3], number: i16) -> Metal {
+    Metal {
+        drawing:  layer(names[0], number, 0),
+        pin:      layer(names[1], number, 2),
+        text:     layer(names[2], number, 25),
+        lef_name: names[0],
+    }
+}
 
-pub const METAL2: Metal = Metal {
-    drawing:  layer("Metal2", 10, 0),
-    pin:      layer("Metal2.pin", 10, 2),
-    text:     layer("Metal2.text", 10, 25),
-    lef_name: "Metal2",
-};
-
-pub const METAL3: Metal = Metal {
-    drawing:  layer("Metal3", 30, 0),
-    pin:      layer("Metal3.pin", 30, 2),
-    text:     layer("Metal3.text", 30, 25),
-    lef_name: "Metal3",
-};
-
-pub const METAL4: Metal = Metal {
-    drawing:  layer("Metal4", 50, 0),
-    pin:      layer("Metal4.pin", 50, 2),
-    text:     layer("Metal4.text", 50, 25),
-    lef_name: "Metal4",
-};
+pub const METAL1: Metal = metal(["Metal1", "Metal1.pin", "Metal1.text"], 8);
+pub const METAL2: Metal = metal(["Metal2", "Metal2.pin", "Metal2.text"], 10);
+pub const METAL3: Metal = metal(["Metal3", "Metal3.pin", "Metal3.text"], 30);
+pub const METAL4: Metal = metal(["Metal4", "Metal4.pin", "Metal4.text"], 50);
 
 /// Routing metals that a LEF abstract lists.
 pub const ROUTING: [Metal; 4] = [METAL1, METAL2, METAL3, METAL4];

@@ -4,11 +4,11 @@
 
 use std::collections::BTreeMap;
 
-use refcells_cell::{Cell, Layer, Point, Rect};
+use refcells_cell::{Cell, Layer, Point, Rect, Shape};
 use refcells_units::{Nm, GRID};
 
 use crate::layers::*;
-use crate::mos::snap_down;
+use crate::mos::{snap_down, via_at};
 use crate::rules::*;
 use crate::{fail, Result};
 
@@ -19,19 +19,12 @@ use crate::{fail, Result};
 /// Metal2 and from the other nets' wiring.
 #[derive(Debug, Clone, Default)]
 pub struct Router {
-    fixed: Vec<Fixed>,
+    fixed: Vec<Shape>,
     pins: Vec<Pin>,
     tracks: Vec<Nm>,
     wires: Vec<Wire>,
     routed: Vec<String>,
     edge: Nm,
-}
-
-/// A shape of a placed cell.
-#[derive(Debug, Clone)]
-struct Fixed {
-    layer: Layer,
-    rect: Rect,
 }
 
 /// Where a net can be reached: the Metal1 and Metal2 of the piece that
@@ -112,10 +105,6 @@ impl Router {
         Router { tracks, edge, ..Router::default() }
     }
 
-    pub fn tracks(&self) -> usize {
-        self.tracks.len()
-    }
-
     /// Adds the shapes of `cell` placed at `origin`, and a pin for each of
     /// its ports on the net that `connections` gives in port order.
     pub fn add_instance(&mut self, name: &str, cell: &Cell, origin: Point, connections: &[String]) -> Result<()> {
@@ -126,11 +115,11 @@ impl Router {
             return fail(format!("{name}: {} nets for the {} ports of {}", connections.len(), cell.ports.len(), cell.name));
         }
         let layers = [METAL1.drawing, VIA1, METAL2.drawing, VIA2, METAL3.drawing, VIA3, METAL4.drawing];
-        let shapes: Vec<Fixed> = cell
+        let shapes: Vec<Shape> = cell
             .shapes
             .iter()
             .filter(|s| layers.contains(&s.layer))
-            .map(|s| Fixed { layer: s.layer, rect: s.rect.translated(origin) })
+            .map(|s| Shape { layer: s.layer, rect: s.rect.translated(origin) })
             .collect();
 
         // pieces of Metal1, Via1 and Metal2 joined where they touch
@@ -199,7 +188,7 @@ impl Router {
         let wire = |layer: Layer, rect: Rect| Wire { layer, rect, net: net.to_string() };
         let mut wires = Vec::new();
         if layer == METAL1.drawing {
-            wires.push(wire(VIA1, square(at, VIA1_SIZE)));
+            wires.push(wire(VIA1, via_at(at.x, at.y)));
             wires.push(wire(METAL2.drawing, square(at, ROUTE_PAD)));
         }
         let reach = VIA_SIZE.half() + VIA_ENCLOSURE;

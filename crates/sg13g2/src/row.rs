@@ -187,13 +187,11 @@ impl Row {
         for unit in units.iter().filter(|u| u.device.terminals.drain == self.ring.net) {
             to_ring.extend(unit.placed.drain_straps.iter().copied());
         }
-        if !to_ring.is_empty() {
-            for strap in &to_ring {
-                if let Some((net, _)) = rails.iter().find(|(_, rail)| overlaps_x(rail, strap)) {
-                    return fail(format!("a source strap of {} would cross the rail of {net}", self.ring.net));
-                }
-                cell.rect(METAL1.drawing, Rect::new(strap.x0, ring.bottom.y1, strap.x1, strap.y0));
+        for strap in &to_ring {
+            if let Some((net, _)) = rails.iter().find(|(_, rail)| overlaps_x(rail, strap)) {
+                return fail(format!("a strap of {} would cross the rail of {net}", self.ring.net));
             }
+            cell.rect(METAL1.drawing, Rect::new(strap.x0, ring.bottom.y1, strap.x1, strap.y0));
         }
 
         // ports
