@@ -8,7 +8,8 @@ CARGO    ?= cargo
 PYTHON   ?= $(or $(PYTHON_EXE),python3)
 REFCELLS := target/debug/refcells
 
-.PHONY: all views fault-views char sizes test unit doctest doctest-fault lvs-klayout check-centroid signoff review review-copies step-check clean
+.PHONY: all views fault-views char sizes test unit doctest doctest-fault lvs-klayout check-centroid \
+        check-rings check-latchup check-wide-metal signoff review review-copies step-check clean
 
 all: views
 
@@ -101,6 +102,35 @@ check-centroid: views
 	cat $(CENTROID_RUN)/centroid.out; exit $$status
 
 # ----------------------------------------------------------------------------
+# Ring, latch-up and wide-metal checks
+# ----------------------------------------------------------------------------
+
+# Each check reads every built GDS and keeps its printed lines in a run
+# folder of its own. The ring fault's command sets VIEWS empty, because its
+# build has drawn the patched views already.
+VIEWS        ?= views
+RINGS_CONFIG := design/vref/rings.toml
+CHECK_RUNS   := build/checks
+
+check-rings: $(VIEWS)
+	rm -rf $(CHECK_RUNS)/rings && mkdir -p $(CHECK_RUNS)/rings
+	@status=0; $(PYTHON) checks/rings.py $(RINGS_CONFIG) build/gds/*.gds \
+	    > $(CHECK_RUNS)/rings/rings.out 2>&1 || status=$$?; \
+	cat $(CHECK_RUNS)/rings/rings.out; exit $$status
+
+check-latchup: $(VIEWS)
+	rm -rf $(CHECK_RUNS)/latchup && mkdir -p $(CHECK_RUNS)/latchup
+	@status=0; $(PYTHON) checks/latchup.py build/gds/*.gds \
+	    > $(CHECK_RUNS)/latchup/latchup.out 2>&1 || status=$$?; \
+	cat $(CHECK_RUNS)/latchup/latchup.out; exit $$status
+
+check-wide-metal: $(VIEWS)
+	rm -rf $(CHECK_RUNS)/wide_metal && mkdir -p $(CHECK_RUNS)/wide_metal
+	@status=0; $(PYTHON) checks/wide_metal.py build/gds/*.gds \
+	    > $(CHECK_RUNS)/wide_metal/wide_metal.out 2>&1 || status=$$?; \
+	cat $(CHECK_RUNS)/wide_metal/wide_metal.out; exit $$status
+
+# ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 
@@ -136,7 +166,7 @@ signoff: views sizes
 	echo; echo "Open items (signoff/pending):"; grep -v '^#' signoff/pending | grep -v '^$$'; \
 	exit $$status
 
-test: unit lvs-klayout check-centroid signoff
+test: unit lvs-klayout check-centroid check-rings check-latchup check-wide-metal signoff
 
 # ----------------------------------------------------------------------------
 # Review runs, outside CI

@@ -8,16 +8,17 @@ import math
 import sys
 import time
 import tomllib
-import traceback
 from collections import Counter, defaultdict
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import klayout.db as db
 
+import gdsin
+from gdsin import CheckError
+
 TOOL       = "centroid"
 LIMIT_UM   = 0.100
-GDS_HEADER = b"\x00\x06\x00\x02"
 
 # Equal values compare as within the limit, with room for float noise.
 TOLERANCE_UM = 1e-9
@@ -46,10 +47,6 @@ METALS = (
     ("topmetal1", (126, 0), (126, 2), (126, 25), (133, 0)),
     ("topmetal2", (134, 0), (134, 2), (134, 25), None),
 )
-
-
-class CheckError(Exception):
-    pass
 
 
 # ----------------------------------------------------------------------------
@@ -237,21 +234,7 @@ def spice_unit(fields, ports, where):
 # ----------------------------------------------------------------------------
 
 def read_gds(path, cell):
-    try:
-        with open(path, "rb") as handle:
-            header = handle.read(4)
-    except FileNotFoundError:
-        raise CheckError(f"no GDS file {path}")
-    except OSError as error:
-        raise CheckError(f"{path}: cannot read GDS: {error}")
-    if header != GDS_HEADER:
-        raise CheckError(f"{path}: cannot read GDS: no GDS header record")
-
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except Exception as error:
-        raise CheckError(f"{path}: cannot read GDS: {error}")
+    layout = gdsin.read_layout(path)
     if not layout.has_cell(cell):
         names = ", ".join(sorted(top.name for top in layout.top_cells())) or "none"
         raise CheckError(f"{path}: no cell {cell} (top cells: {names})")
@@ -634,11 +617,4 @@ def main():
 
 
 if __name__ == "__main__":
-    # A crash would otherwise leave Python's status 1, which reads as a
-    # device off centre.
-    try:
-        sys.exit(main())
-    except Exception:
-        traceback.print_exc()
-        print(f"{TOOL}: FAIL, the check crashed, no verdict")
-        sys.exit(2)
+    gdsin.run(TOOL, main)

@@ -12,7 +12,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from cases import add_cases, run_all
+from cases import CheckCases, add_cases
 
 ROOT  = Path(__file__).resolve().parents[2]
 CHECK = ROOT / "checks" / "centroid.py"
@@ -155,7 +155,6 @@ def distance(extra=""):
 
 PAIR        = array(["A", "B"])
 RESIDUAL    = array(["A", "B"], "residual_um = { A = 0.2, B = 0.2 }")
-FAIL_STDOUT = "centroid: FAIL"
 
 
 def line(device, units, x, y, offset, limit, verdict):
@@ -267,35 +266,10 @@ def build_case(folder, layout, spice, config):
 # Runner
 # ----------------------------------------------------------------------------
 
-class CentroidCheck(unittest.TestCase):
-    @classmethod
-    def setUpClass(cls):
-        cls.folder = tempfile.TemporaryDirectory()
-        folder = Path(cls.folder.name)
-        commands = {name: build_case(folder / name, *case[:3]) for name, case in CASES.items()}
-
-        cls.results = run_all(commands, workers=8, seconds=120)
-
-    @classmethod
-    def tearDownClass(cls):
-        cls.folder.cleanup()
-
-    def check_case(self, name):
-        _, _, _, status, fragments = CASES[name]
-        result = self.results[name]
-        shown = f"\nstdout:\n{result.stdout}\nstderr:\n{result.stderr}"
-
-        self.assertEqual(result.returncode, status, shown)
-        stream = result.stderr if status == 2 else result.stdout
-        for fragment in fragments:
-            self.assertIn(fragment, stream, shown)
-
-        last = result.stdout.splitlines()[-1] if result.stdout else ""
-        if status == 0:
-            self.assertTrue(last.startswith("centroid: PASS"), shown)
-        else:
-            self.assertTrue(last.startswith(FAIL_STDOUT), shown)
-            self.assertNotIn("centroid: PASS", result.stdout, shown)
+class CentroidCheck(CheckCases):
+    TOOL       = "centroid"
+    CASES      = CASES
+    build_case = staticmethod(build_case)
 
     def test_probe_spice_names_stack_units(self):
         text = spice_text(SPACED)

@@ -1,0 +1,101 @@
+# ============================================================================
+# gdsin.py: built GDS and kit layers for the own checks
+# ============================================================================
+
+import sys
+import traceback
+
+import klayout.db as db
+
+DBU_UM     = 0.001
+GDS_HEADER = b"\x00\x06\x00\x02"
+
+# Drawing layers of the kit (layer, datatype)
+LAYERS = {
+    "Activ":       (1, 0),
+    "GatPoly":     (5, 0),
+    "Cont":        (6, 0),
+    "nSD":         (7, 0),
+    "Metal1":      (8, 0),
+    "Metal2":      (10, 0),
+    "pSD":         (14, 0),
+    "Via1":        (19, 0),
+    "IND":         (27, 0),
+    "Via2":        (29, 0),
+    "Metal3":      (30, 0),
+    "NWell":       (31, 0),
+    "nBuLay":      (32, 0),
+    "ThickGateOx": (44, 0),
+    "PWell":       (46, 0),
+    "Via3":        (49, 0),
+    "Metal4":      (50, 0),
+    "Via4":        (66, 0),
+    "Metal5":      (67, 0),
+    "TopVia1":     (125, 0),
+    "TopMetal1":   (126, 0),
+    "TopVia2":     (133, 0),
+    "TopMetal2":   (134, 0),
+}
+
+
+class CheckError(Exception):
+    pass
+
+
+def layer_numbers(name):
+    if name not in LAYERS:
+        raise CheckError(f"unknown layer name '{name}' (known: {', '.join(LAYERS)})")
+    return LAYERS[name]
+
+
+def read_layout(path):
+    try:
+        with open(path, "rb") as handle:
+            header = handle.read(4)
+    except FileNotFoundError:
+        raise CheckError(f"no GDS file {path}")
+    except OSError as error:
+        raise CheckError(f"{path}: cannot read GDS: {error}")
+    if header != GDS_HEADER:
+        raise CheckError(f"{path}: cannot read GDS: no GDS header record")
+
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except Exception as error:
+        raise CheckError(f"{path}: cannot read GDS: {error}")
+    if abs(layout.dbu - DBU_UM) > 1e-12:
+        raise CheckError(f"{path}: database unit is {layout.dbu} um, not {DBU_UM} um")
+    return layout
+
+
+def read_top(path):
+    """The layout of a GDS file and its one top cell."""
+    layout = read_layout(path)
+    tops = [cell.name for cell in layout.top_cells()]
+    if len(tops) != 1:
+        raise CheckError(f"{path}: {len(tops)} top cells ({', '.join(tops) or 'none'}), "
+                         f"expected one")
+    return layout, layout.top_cell()
+
+
+def region(layout, cell, name):
+    """Every shape of one layer in the cell and below it, merged."""
+    index = layout.find_layer(*layer_numbers(name))
+    if index is None:
+        return db.Region()
+    return db.Region(cell.begin_shapes_rec(index)).merged()
+
+
+def run(tool, main):
+    """Exit status of main, with a crash turned into a failure of its own.
+
+    A crash would otherwise leave Python's status 1, which reads as a rule
+    violation.
+    """
+    try:
+        sys.exit(main())
+    except Exception:
+        traceback.print_exc()
+        print(f"{tool}: FAIL, the check crashed, no verdict")
+        sys.exit(2)

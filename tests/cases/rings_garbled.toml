@@ -1,0 +1,3 @@
+[[ring]
+cell = "vref_nmirror"
+tie  = "substrate"
