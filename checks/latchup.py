@@ -35,15 +35,21 @@ MIN_SIDES    = 16
 # ----------------------------------------------------------------------------
 
 def read_layers(layout, cell):
-    """N+ Activ outside NWell and the substrate ties."""
-    activ = gdsin.region(layout, cell, "Activ")
-    psd   = gdsin.region(layout, cell, "pSD")
-    nwell = gdsin.region(layout, cell, "NWell")
-    cont  = gdsin.region(layout, cell, "Cont")
+    """N+ Activ outside NWell and the ties that hold it, in the substrate and
+    over nBuLay apart.
+
+    The body tie of an isolated p-well holds only that well, and a substrate
+    tie never reaches into one, so neither stands in for the other.
+    """
+    activ  = gdsin.region(layout, cell, "Activ")
+    psd    = gdsin.region(layout, cell, "pSD")
+    nwell  = gdsin.region(layout, cell, "NWell")
+    cont   = gdsin.region(layout, cell, "Cont")
+    nbulay = gdsin.region(layout, cell, "nBuLay")
 
     n_activ = (activ - psd) - nwell
     ties = ((activ & psd) - nwell).overlapping(cont)
-    return n_activ, ties
+    return [(n_activ - nbulay, ties - nbulay), (n_activ & nbulay, ties & nbulay)]
 
 
 # ----------------------------------------------------------------------------
@@ -181,17 +187,23 @@ class Judged:
 
 def judge(path):
     layout, top = gdsin.read_top(path)
-    n_activ, ties = read_layers(layout, top)
-    if n_activ.is_empty():
-        return Judged(top.name, True)
-    if ties.is_empty():
-        return Judged(top.name, False, untied=True)
-
     finer = db.ICplxTrans(SCALE, 0, False, 0, 0)
     unit = layout.dbu / SCALE
-    passed, worst, (x, y) = measure(n_activ.transformed(finer), Ties(ties.transformed(finer)),
-                                    LIMIT_UM / unit)
-    return Judged(top.name, passed, worst * unit, (x * unit, y * unit))
+
+    found = []
+    for n_activ, ties in read_layers(layout, top):
+        if n_activ.is_empty():
+            continue
+        if ties.is_empty():
+            return Judged(top.name, False, untied=True)
+        passed, worst, (x, y) = measure(n_activ.transformed(finer),
+                                        Ties(ties.transformed(finer)), LIMIT_UM / unit)
+        found.append(Judged(top.name, passed, worst * unit, (x * unit, y * unit)))
+    if not found:
+        return Judged(top.name, True)
+    worst = max(found, key=lambda item: item.worst)
+    worst.passed = all(item.passed for item in found)
+    return worst
 
 
 # ----------------------------------------------------------------------------
@@ -205,7 +217,7 @@ def plural(count, word):
 def cell_line(item, width):
     verdict = "pass" if item.passed else "FAIL"
     if item.untied:
-        figure = "N+ Activ outside NWell but no contacted pSD Activ tie"
+        figure = "N+ Activ outside NWell but no contacted pSD Activ tie in its p-well"
     elif item.worst is None:
         figure = "no N+ Activ outside NWell"
     else:

@@ -12,12 +12,14 @@ Design review
 Rows R1 to R12 are the findings of the design review of the architecture (Section 2,
 Findings), held before design work began. Each of them changed the architecture, and the row
 gives the section that carries the fix. Rows C1 and C2 come from a second reading of the
-architecture, and rows L1 to L6 from the review of the layout plan (Section 5, Review of the
-layout plan). Their rules stand in the architecture and in the design descriptions of the
+architecture, rows L1 to L6 from the review of the layout plan (Section 5, Review of the
+layout plan), and row F1 from the review of the change of the ring fault (Section 6, Change
+of the ring fault). Their rules stand in the architecture and in the design descriptions of the
 two blocks.
 
 The typed values, the writers, the MOS, mirror, pair, common-centroid array, guard-ring and
-isolated-well primitives, the router between placed cells, the centroid check, the sizing
+isolated-well primitives, the router between placed cells, the centroid, ring, latch-up and
+wide-metal checks, the sizing
 and the reference's layout with its benches are built. The reference is the ``vref`` cell of
 ``crates/blocks``. It places the PMOS mirror bank (``vref_pmirror``), the M7-M8 mirror
 (``vref_nmirror``), the loop's pair M1-M2 with M9 (``vref_loop``), the cascodes MC1-MC8 with
@@ -31,14 +33,16 @@ every row that needs them is open. Row S1 was found while the sizing was built, 
 S3 while the netlist was simulated, and row S5 on the extracted block.
 
 Every run below that names commit 5e502e4, 64035d6, b6ff474, 9388a5e, f15add3, 54748a8,
-b5e2e9c or 886e040 was made on 2026-12-25 on the files of that commit. The first two differ
+b5e2e9c, 886e040 or 640ba0b was made on 2026-12-25 on the files of that commit. The first two differ
 in the ``startup`` bench, which 64035d6 starts from 0 V on every node (row S4), and in the
 benches' tests. Commit b6ff474 adds the slow-ramp and brown-out benches and their rows,
 9388a5e the stacks, the mirror, the CDL view and the KLayout LVS, f15add3 the pair and its
 two cells, and 54748a8 the common-centroid array, the isolated well, ``vref_load`` and the
 centroid check. Commit b5e2e9c lays out the whole reference, judges every row on its
 extracted netlist and adds the faults ``startup_opened`` and ``metal_space_cut``, and
-886e040 takes the truncation error at its estimate in every transient (row S5).
+886e040 takes the truncation error at its estimate in every transient (row S5). Commit
+640ba0b adds the ring, latch-up and wide-metal checks and the fault ``guard_ring_deleted``
+(row F1).
 ``signoff run`` means ``signoff run signoff/vref.toml`` as
 ``.ci/run`` calls it on a clean clone, and ``sim`` stands for ``signoff sim signoff/vref.toml``. The copies of
 ``make review-copies`` apply one patch of ``tests/faults/`` to a copy of the committed files,
@@ -515,3 +519,21 @@ section that holds it, the test or run that must cover it, and its status.
        with 10.5 um of routing channels (reference description, Section 9.8).
      - open, the stretch row is missed by 4114 um2, and the group cells alone take
        5013.28 um2
+   * - F1
+     - ``vref_nmirror``'s VSS port is labelled on its ring, so a patch that drops the ring
+       whole makes ``refcells build`` refuse the cell ("port VSS is on no net"), the fault's
+       build fails, and signoff counts a crash as no catch.
+     - Fault not caught
+     - ``tests/faults/guard_ring_deleted.patch`` draws the ring into a cell that is thrown
+       away, so its outline still places the straps and the VSS label. A label draws its own
+       Metal1 where no shape lies under it, so the copy builds with every port labelled and
+       no tie, contact or pSD of the ring, and the VSS label stays on the ring's bottom side
+       in the product. Architecture, Section 9 (Sign-off configuration).
+     - In ``signoff run`` in ``.ci/run`` on a clean clone of commit 640ba0b the copy built
+       by ``make fault-views`` was caught by the fault's command ``make check-rings``, which
+       printed "vref_nmirror has no closed substrate ring (no substrate tie drawn)" for the
+       cell and for its instance in ``vref``. ``tests/klayout/test_rings.py`` fails the ring
+       check on a ring with a gap in its tie, of the wrong implant, without contacts on one
+       side and with a gate of another group in its hole (reference description, Sections
+       9.9 and 9.10).
+     - closed

@@ -19,10 +19,11 @@ CHECK = ROOT / "checks" / "latchup.py"
 CELL = "probe"
 
 LAYERS = {
-    "activ": (1, 0),
-    "cont":  (6, 0),
-    "psd":   (14, 0),
-    "nwell": (31, 0),
+    "activ":  (1, 0),
+    "cont":   (6, 0),
+    "psd":    (14, 0),
+    "nwell":  (31, 0),
+    "nbulay": (32, 0),
 }
 
 # ----------------------------------------------------------------------------
@@ -38,6 +39,10 @@ def tie(*box, contact=True, in_nwell=False):
 
 def nplus(*box, in_nwell=False):
     return ("nplus", box, in_nwell)
+
+
+def buried(*box):
+    return ("nbulay", box)
 
 
 def ring(outer, inner):
@@ -67,6 +72,9 @@ def draw(layout, cell, parts):
             child = layout.create_cell(name)
             draw(layout, child, inner)
             cell.insert(db.CellInstArray(child.cell_index(), trans))
+            continue
+        if kind == "nbulay":
+            box("nbulay", *part[1])
             continue
 
         corners, in_nwell = part[1], part[-1]
@@ -145,6 +153,18 @@ def false_tie(contact, in_nwell):
     return beside(25000) + [tie(26000, -5000, 28000, 5000, contact=contact, in_nwell=in_nwell)]
 
 
+# An isolated p-well over nBuLay from x = 25.5 to 40 um with a contacted
+# body tie in it. Its tie lies 1 um past the substrate N+ that ends 25 um
+# from the substrate tie, and must not stand in for a substrate tie. The
+# well's own N+ lies 2 um from its body tie and 26 um from the substrate
+# tie.
+WELL_BOX = buried(25500, -6000, 40000, 6000)
+ISOLATED = beside(25000) + [WELL_BOX, tie(26000, -5000, 28000, 5000)]
+WELL_NPLUS_ISOLATED = [TIE, WELL_BOX, tie(36000, -5000, 38000, 5000),
+                       nplus(28000, -1000, 34000, 1000)]
+WELL_WITHOUT_TIE = [TIE, WELL_BOX, nplus(28000, -1000, 34000, 1000)]
+
+
 # The subcell's N+ box is 1 by 4 um at its origin. Placed with R90 and moved
 # by (26, -0.5) um it covers x from 22 to 26 um and y from -0.5 to +0.5 um,
 # so its far edge is 26 um from the tie. At its own origin it would reach
@@ -216,8 +236,13 @@ CASES = {
                                 [line("25.000", "25.000")]),
     "latchup_no_tie":          ([(CELL, NO_TIE)], 1,
                                 ["latchup: probe  N+ Activ outside NWell but no contacted pSD "
-                                 "Activ tie  limit 20.000 um  FAIL",
+                                 "Activ tie in its p-well  limit 20.000 um  FAIL",
                                  ONE_FAIL + "probe without a substrate tie"]),
+    "latchup_isolated_tie":    ([(CELL, ISOLATED)], 1, [line("25.000", "25.000", "1.000", "FAIL")]),
+    "latchup_isolated_nplus":  ([(CELL, WELL_NPLUS_ISOLATED)], 0,
+                                [line("8.000", "28.000", "1.000", "pass")]),
+    "latchup_isolated_untied": ([(CELL, WELL_WITHOUT_TIE)], 1,
+                                ["no contacted pSD Activ tie in its p-well  limit 20.000 um  FAIL"]),
     "latchup_no_nplus":        ([(CELL, NWELL_ONLY)], 0,
                                 ["latchup: probe  no N+ Activ outside NWell  limit 20.000 um  pass",
                                  ONE_PASS + "no N+ Activ outside NWell"]),

@@ -121,8 +121,6 @@ def top_metal(space, inductor=False):
 # Cases
 # ----------------------------------------------------------------------------
 
-
-
 def one(shapes, **options):
     return [probe(shapes, **options)]
 

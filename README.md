@@ -26,8 +26,10 @@ the benches of `benches/vref/` hold its extracted netlist to the specification a
 corners and in a 40-sample Monte Carlo (`doc/vref.md`, Section 7). Two of them start the
 reference on a 100 ms supply ramp and after a brown-out, and it starts on both without a
 pull-up (`doc/vref.md`, Section 5). Every drawn cell has SPICE, CDL, GDS and LEF views and is
-matched by the kit's KLayout LVS deck as well as by signoff, and the project's centroid check
-holds every matched device to the centre of its group from the GDS.
+matched by the kit's KLayout LVS deck as well as by signoff. The project's own checks hold
+every matched device to the centre of its group, every group in a closed, contacted guard
+ring of its own, every N+ Activ within 20 um of a substrate tie (LU.b) and the space beside
+every wide metal line, all from the GDS.
 
 | Cell | Contents |
 |---|---|
@@ -50,9 +52,12 @@ The two commands are given below. Both run from the project's root.
 | Command | What it does |
 |---|---|
 | `make` | Builds every view of every cell in `build/spice`, `build/cdl`, `build/gds` and `build/lef`, from `refcells build` |
-| `make test` | Characterises the devices, runs the unit tests (the sizing's against fresh ngspice runs among them), the doctests of `refcells-units` with their error codes checked, the KLayout read-back of the GDS views and the tests of the KLayout LVS check and the centroid check, `make lvs-klayout`, `make check-centroid`, `refcells size`, and `signoff run signoff/vref.toml` whole, then prints `signoff/pending` |
+| `make test` | Characterises the devices, runs the unit tests (the sizing's against fresh ngspice runs among them), the doctests of `refcells-units` with their error codes checked, the KLayout read-back of the GDS views and the tests of the KLayout LVS, centroid, ring, latch-up and wide-metal checks, `make lvs-klayout`, `make check-centroid`, `make check-rings`, `make check-latchup`, `make check-wide-metal`, `refcells size`, and `signoff run signoff/vref.toml` whole, then prints `signoff/pending` |
 | `make lvs-klayout` | Runs the kit's KLayout LVS deck on every drawn cell, each in `build/lvs-klayout/CELL/`, and fails unless every one matches |
 | `make check-centroid` | Runs `checks/centroid.py` on every cell that `design/vref/centroid.toml` names, in `build/centroid/`, and fails when a matched device lies more than 0.1 um from its group's centre or past its own limit |
+| `make check-rings` | Runs `checks/rings.py` with `design/vref/rings.toml` on every file of `build/gds`, in `build/checks/rings/`, and fails when a group cell, on its own or placed in `vref`, lacks its closed and contacted ring or shares its hole with another group's gate |
+| `make check-latchup` | Runs `checks/latchup.py` on every file of `build/gds`, in `build/checks/latchup/`, and fails when any point of N+ Activ outside NWell lies more than 20 um from a contacted substrate tie |
+| `make check-wide-metal` | Runs `checks/wide_metal.py` on every file of `build/gds`, in `build/checks/wide_metal/`, and fails when the space beside a wide metal line is under the kit's wide-line rule |
 
 `refcells build [--sizes FILE] [--out DIR] [CELL ...]` builds the named cells, or all of
 them, and prints each matched group's centroid offsets, the M12 to M13 distance of
@@ -85,7 +90,7 @@ The project needs the tools below on the machine.
 |---|---|
 | Rust (cargo) | The workspace and `refcells` |
 | `signoff` | Sign-off of the cells: the kit's DRC, LVS by Magic and netgen, RC extraction, the LEF abstracts against their layouts, the specification rows and the lock |
-| Python with KLayout's `klayout.db` | The read-back test of the GDS views, the centroid check and the kit's KLayout LVS deck |
+| Python with KLayout's `klayout.db` | The read-back test of the GDS views, the centroid, ring, latch-up and wide-metal checks and the kit's KLayout LVS deck |
 | `patch` | Applies the deliberate test bugs of `tests/faults/` to a copy |
 | ngspice | The characterisation decks, the benches that `signoff` runs, the tests against fresh runs and the review runs of `benches/review/` |
 | IHP SG13G2 under `$PDK_ROOT` | The kit that `signoff` checks against, and its KLayout LVS deck (`libs.tech/klayout/tech/lvs/run_lvs.py`) |
@@ -145,6 +150,14 @@ centroid, weighted by gate area, less the centre of its group, and exits 1 when 
 more than 0.1 um off (or past its own limit in `design/vref/centroid.toml`) and 2 when it
 cannot run. A net between two devices inside a cell must be a labelled port, or the check
 takes it for a stack's inner node and stops.
+
+`checks/rings.py`, `checks/latchup.py` and `checks/wide_metal.py` judge each GDS file's top
+cell with everything under it and print one line for each cell. The ring check finds the
+group cells that `design/vref/rings.toml` names wherever they are placed, so a file whose top
+cell is a group cell is judged as well as `vref`. All three exit 1 when a cell fails and 2
+when they cannot run. The fault `guard_ring_deleted` is caught by the ring check, because
+signoff's checks do not look for guard rings, and its `[[fault]]` entry runs
+`make check-rings` on the patched views (`doc/vref.md`, Sections 9.9 and 9.10).
 
 ## 5 Limits of the primitives
 

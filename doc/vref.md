@@ -320,7 +320,8 @@ schematic and from the drawn diffusion on the extracted block, where the row rea
 The layout is drawn as group cells, each in its own guard ring, from the primitives of
 `crates/sg13g2`, and the `vref` cell places them as instances and routes between them. Each
 cell's SPICE, CDL, GDS and LEF views come from one description, and each passes signoff's
-`drc`, `lvs`, `pex` and `lef` and the kit's KLayout LVS deck (`make lvs-klayout`). The table
+`drc`, `lvs`, `pex` and `lef`, the kit's KLayout LVS deck (`make lvs-klayout`) and the
+project's ring, latch-up and wide-metal checks (Section 9.10). The table
 below lists the cells with signoff's `area_um2` from `signoff run` in `.ci/run` on a clean
 clone of commit 886e040, which gave the group cells the same areas as commit 54748a8.
 
@@ -591,19 +592,131 @@ fits there.
 ### 9.9 Faults
 
 The faults below are `[[fault]]` entries of `signoff/vref.toml`, each a patch of
-`tests/faults/` that signoff applies to a copy of the project. The two layout faults patch
+`tests/faults/` that signoff applies to a copy of the project. The three layout faults patch
 the Rust description, so their build is `make fault-views`, which compiles the copy's
 `refcells` in `target/fault`, seeded from the checkout's compiled crates, and builds every
-view with it. The table below gives what each fault does and what caught it in `signoff run`
-in `.ci/run` on a clean clone of commit 886e040.
+view with it. Signoff's checks do not look for guard rings, so the command of
+`guard_ring_deleted` runs the project's ring check (Section 9.10) on the patched
+views, and the fault is caught when that check fails with its own line. The table below
+gives what each fault does and what caught it in `signoff run` in `.ci/run` on a clean clone
+of commit 886e040, and for `guard_ring_deleted` of commit 640ba0b.
 
-| Fault              | Patch                                                                                              | Caught by                                                       |
-|--------------------|----------------------------------------------------------------------------------------------------|-----------------------------------------------------------------|
-| `triode_w_doubled` | W9 doubled in `design/vref/sizes.toml`                                                            | `spec:supply_current`, 1087.55 nA at sf, every corner over 500 nA |
-| `startup_opened`   | MS3's drain moved onto a net of its own, so no wire joins it to G6 and both views lose the connection | `spec:startup`, every one of the 30 points from 206.96 to 400 us |
-| `metal_space_cut`  | a Metal1 tab of VSS on `vref_load`'s substrate ring 0.16 um from its VDD well ring                 | `drc`, M1.b in `vref_load` and in `vref`                         |
+| Fault                | Patch                                                                                                 | Caught by                                                                                    |
+|----------------------|-------------------------------------------------------------------------------------------------------|----------------------------------------------------------------------------------------------|
+| `triode_w_doubled`   | W9 doubled in `design/vref/sizes.toml`                                                                | `spec:supply_current`, 1087.55 nA at sf, every corner over 500 nA                            |
+| `startup_opened`     | MS3's drain moved onto a net of its own, so no wire joins it to G6 and both views lose the connection | `spec:startup`, every one of the 30 points from 206.96 to 400 us                             |
+| `metal_space_cut`    | a Metal1 tab of VSS on `vref_load`'s substrate ring 0.16 um from its VDD well ring                    | `drc`, M1.b in `vref_load` and in `vref`                                                     |
+| `guard_ring_deleted` | `vref_nmirror`'s substrate ring drawn into a cell that is thrown away                                 | `make check-rings`, no closed substrate ring in `vref_nmirror` and in its instance in `vref` |
 
 The primitives draw Metal1 0.22 um apart, so the tab is drawn 0.16 um from the other net,
 20 nm under M1.b, and not moved 20 nm closer than drawn, which would still pass (review row
 L3). With `startup_opened` LVS still matches, since the schematic loses the wire with the
 layout, and the reference starts from leakage alone, 207 us after the ramp at best.
+
+The patched `Mirror` still takes the ring's outline from the ring it draws into the
+thrown-away cell, so the straps that run down to the ring are drawn as before. The VSS port
+is labelled on the rectangle of the ring's bottom side, and the label draws that rectangle
+in Metal1 where no shape lies under it. The copy therefore builds with every port labelled,
+and the cell holds no tie diffusion, contact or pSD of the ring (review row F1).
+
+### 9.10 Ring, latch-up and wide-metal checks
+
+Three checks in `checks/` read the built GDS with KLayout, flatten each file's top cell with
+everything under it, and print one line for each cell with its figure. Each exits 1 when a
+cell fails its rule and 2 when it cannot run (a missing or unreadable GDS or configuration,
+a file without exactly one top cell, a group cell that no file holds). `make check-rings`,
+`make check-latchup` and `make check-wide-metal` run them on every file of `build/gds`,
+each in a run folder of its own under `build/checks`, and `make test` runs all three.
+
+The ring check takes from `design/vref/rings.toml` each group cell and the ring that must
+hold its gates, and judges the cell wherever it is placed, in its own file and as an
+instance of `vref`, from that placement's own shapes alone. A tie is pSD Activ in the
+substrate, Activ without pSD inside NWell, or pSD Activ over nBuLay (the isolated well's
+body ring). A ring counts only when its tie is one rectangular loop with a hole, with no
+stretch longer than 1.0 um between the hole's corners left without a contact on any side
+and Metal1 over every side's whole length. Every gate (GatPoly over Activ) of the group,
+or of its thick-oxide set where the entry says so, must lie in the innermost such hole, and
+that hole must hold no gate of another group or of the group outside that set. The check
+prints the ring's tie, the number of gates inside and the least distance from a gate to
+the hole's edge.
+
+The latch-up check measures LU.b, which holds every point of N+ Activ outside NWell within
+20 um of a substrate tie (contacted pSD Activ outside NWell). N+ Activ over nBuLay, in an
+isolated p-well, is held to the ties over nBuLay, and the rest to the ties outside it,
+because a body tie holds only its own well. It finds the greatest distance
+from any point of that N+ Activ to the nearest tie, not only from the nearest edge of each
+N+ shape. The ties are grown by a radius and the N+ Activ left outside them is tested for
+emptiness, with the radius bisected to 0.1 nm. Each corner of the grown ties is a polygon
+inscribed in the circle, so the grown ties are never larger than the true ones, and a cell
+passes only when it is shown to be within 20 um.
+
+The wide-metal check takes the part of each layer wider than a rule's width (the metal
+opened by half of it) that is longer than its run, and measures the space from its edges to
+every other edge of the layer, its own notches included, where the two face each other over
+a parallel run longer than the rule's. The rules are given in the table below.
+
+| Rule       | Layers                  | Width above (um) | Run above (um) | Space at least (um) |
+|------------|-------------------------|------------------|----------------|---------------------|
+| M1.e       | Metal1                  | 0.30             | 1.0            | 0.22                |
+| Mn.e       | Metal2 to Metal5        | 0.39             | 1.0            | 0.24                |
+| M1.f, Mn.f | Metal1 to Metal5        | 10.0             | 10.0           | 0.60                |
+| TM2.bR     | TopMetal2 (outside IND) | 5.0              | 50.0           | 5.0                 |
+
+TopMetal1 has no such rule and is not judged. A cell without any wide line says so, which
+is its result.
+
+The table below gives what the three checks printed in `.ci/run` on a clean clone of commit
+640ba0b. The start-up rows are judged only inside `vref`, and every instance of `vref` gave
+the same ring figures as its own cell. `vref_pmirror` has no N+ Activ outside its NWell, and
+`vref_load` has no wide line. No layer of any cell has a line past the 10 um width.
+
+| Cell            | Ring, gates inside     | Least gate to ring (um) | LU.b worst (um) | Wide Metal1 lines | Least space beside one (um) |
+|-----------------|------------------------|-------------------------|-----------------|-------------------|-----------------------------|
+| `vref_pmirror`  | well tie, 36           | 0.790                   | none            | 10                | 2.400                       |
+| `vref_nmirror`  | substrate, 12          | 0.695                   | 1.232           | 2                 | 1.895                       |
+| `vref_loop`     | substrate, 29          | 0.820                   | 2.740           | 1                 | 2.730                       |
+| `vref_cascode`  | substrate, 52          | 0.450                   | 4.377           | 1                 | 3.895                       |
+| `vref_load`     | substrate, 12          | 0.720                   | 1.190           | 0                 |                             |
+| `vref_load`     | well tie, 9 thick      | 1.650                   |                 |                   |                             |
+| `vref_load`     | isolated body, 9 thick | 0.610                   |                 |                   |                             |
+| `vref_start_p`  | well tie, 4            | 0.450                   |                 |                   |                             |
+| `vref_start_n`  | substrate, 3           | 0.450                   |                 |                   |                             |
+| `vref_start_hv` | substrate, 1           | 0.610                   |                 |                   |                             |
+| `vref`          | each instance's own    | 0.450                   | 4.377           | 14                | 1.290                       |
+
+The worst LU.b distance of `vref` lies in `vref_cascode`, at (164.110, 47.268) um, halfway
+between the long sides of its ring and 4.377 um from each. The least space beside a wide
+line in `vref` is 1.290 um, between Metal1 pieces at the right side of `vref_pmirror` and
+the ring of `vref_load`, across the 1 um gap between the two cells.
+
+Each check is compared with a hand calculation on `vref_nmirror`. Its ring has its outer
+edge at y = 0.05 um and a 0.30 um tie, so the hole runs from 0.35 um, which is 0.22 um under
+the VO rail's Metal2 at 0.57 um, to 2.815 um, and in x from 0.35 to 57.89 um. The twelve
+gates lie between y = 1.045 and 2.045 um and between x = 1.23 and 57.01 um, so the least
+distance from a gate to the ring is 1.045 - 0.35 = 0.695 um at the bottom, against 0.770 um
+at the top and 0.880 um at the sides. The device Activ spans y = 1.045 to 2.045 um across the
+hole's mid-height (0.35 + 2.815) / 2 = 1.5825 um, so the N+ Activ farthest from the ring lies
+on that line, (2.815 - 0.35) / 2 = 1.2325 um from both long sides. The dummies' gate straps
+are joined to the ring's upper side in Metal1 over x = 1.23 to 5.23 um and 53.01 to 57.01 um,
+which makes two pieces 3.115 - 2.245 = 0.870 um wide and 4 um long, and under each the
+nearest Metal1 over its whole run is the ring's lower side, so the least space is
+2.245 - 0.35 = 1.895 um. The checks print 0.695, 1.232 (at y = 1.583 um) and 1.895 um, and
+the tests hold each within 0.005 um of its hand figure.
+
+The tests in `tests/klayout/` draw their own layouts. For the ring check a closed,
+contacted ring passes, and it fails with a gap of one contact pitch in its tie, with a pSD
+ring asked for as a well tie, with no implant at all, without contacts on one side, with a
+stretch of 1.005 um between contacts (1.000 um passes), with 0.34 um of one side's Metal1
+missing, with a gate of its own group outside the hole or of another group, or of no group,
+inside it, and as an L-shaped loop. The least of two unequal distances is reported in both
+orders, a rotated instance is judged where it is placed, and a group absent from every file,
+a missing, garbled or truncated GDS and a garbled, empty or unknown configuration stop the
+check. For LU.b, N+ Activ 19.9 um from a tie passes and 20.1 um fails between two ties and
+inside a ring, as do 19.995 against 20.005 um on a straight line and 19.975 against
+20.025 um on a diagonal. A long N+ strip
+whose near end reaches the tie and whose far end does not fails, the farther of two N+ areas
+is reported in both orders, and N+ inside NWell, a tie inside NWell, a tie without a
+contact and an isolated well's body tie beside substrate N+ are not taken. For the wide-metal check each rule fails a space 5 nm under its limit
+and passes one 5 nm over, a line exactly at or 5 nm under the width or run is held to the
+plain space, and the smaller of two spaces is reported in both orders. For every check a
+missing and a garbled GDS fail with status 2.
