@@ -3,7 +3,6 @@
 # centroid.py: gate centroids of matched devices from the GDS
 # ============================================================================
 
-import argparse
 import math
 import sys
 import time
@@ -15,7 +14,7 @@ from pathlib import Path
 import klayout.db as db
 
 import gdsin
-from gdsin import CheckError
+from gdsin import CheckError, plural
 
 TOOL       = "centroid"
 LIMIT_UM   = 0.100
@@ -418,9 +417,6 @@ def group_units(units):
     return groups
 
 
-def plural(count, word):
-    return f"{count} {word}" if count == 1 else f"{count} {word}s"
-
 
 def describe(signature):
     kinds, gates, ends, count = signature
@@ -554,8 +550,8 @@ def worst(items):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Judge the gate centroids of the devices "
-                                                 "of array cells, read from their GDS.")
+    parser = gdsin.Parser(TOOL, description="Judge the gate centroids of the devices "
+                                            "of array cells, read from their GDS.")
     parser.add_argument("config", type=Path)
     parser.add_argument("--gds", type=Path, required=True, help="folder of CELL.gds")
     parser.add_argument("--spice", type=Path, required=True, help="folder of CELL.spice")

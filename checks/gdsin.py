@@ -2,6 +2,7 @@
 # gdsin.py: built GDS and kit layers for the own checks
 # ============================================================================
 
+import argparse
 import sys
 import traceback
 
@@ -40,6 +41,10 @@ LAYERS = {
 
 class CheckError(Exception):
     pass
+
+
+def plural(count, word):
+    return f"{count} {word}" if count == 1 else f"{count} {word}s"
 
 
 def layer_numbers(name):
@@ -85,6 +90,38 @@ def region(layout, cell, name):
     if index is None:
         return db.Region()
     return db.Region(cell.begin_shapes_rec(index)).merged()
+
+
+class Parser(argparse.ArgumentParser):
+    """Arguments of a check, whose errors end in the check's own FAIL line
+    and status 2, so that a bad call never reads as a verdict."""
+
+    def __init__(self, tool, **options):
+        super().__init__(**options)
+        self.tool = tool
+
+    def error(self, message):
+        self.print_usage(sys.stderr)
+        print(f"{self.tool}: FAIL: {message}", file=sys.stderr)
+        print(f"{self.tool}: FAIL, arguments not read, no verdict")
+        sys.exit(2)
+
+
+def judge_files(tool, paths, judge):
+    """judge(path) of every file that can be read, and the paths of those
+    that cannot, each named on stderr."""
+    results, broken = [], []
+    for path in paths:
+        try:
+            results.append(judge(path))
+        except CheckError as error:
+            print(f"{tool}: FAIL: {error}", file=sys.stderr)
+            broken.append(str(path))
+    return results, broken
+
+
+def unjudged(broken, total):
+    return f"{len(broken)} of {plural(total, 'file')} not judged ({', '.join(broken)})"
 
 
 def run(tool, main):

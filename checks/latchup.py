@@ -3,15 +3,14 @@
 # latchup.py: LU.b distance from N+ Activ to a substrate tie
 # ============================================================================
 
-import argparse
 import math
-import sys
 import time
 from dataclasses import dataclass
 
 import klayout.db as db
 
 import gdsin
+from gdsin import plural
 
 TOOL     = "latchup"
 LIMIT_UM = 20.0
@@ -210,9 +209,6 @@ def judge(path):
 # Report
 # ----------------------------------------------------------------------------
 
-def plural(count, word):
-    return f"{count} {word}" if count == 1 else f"{count} {word}s"
-
 
 def cell_line(item, width):
     verdict = "pass" if item.passed else "FAIL"
@@ -245,28 +241,15 @@ def summary(judged, seconds):
     return f"{TOOL}: PASS, {cells} within {LIMIT_UM:.3f} um{notes}"
 
 
-class Parser(argparse.ArgumentParser):
-    def error(self, message):
-        self.print_usage(sys.stderr)
-        print(f"{TOOL}: FAIL: {message}", file=sys.stderr)
-        print(f"{TOOL}: FAIL, no GDS read, no cell judged")
-        sys.exit(2)
-
-
 def main():
-    parser = Parser(description="Judge rule LU.b: every point of N+ Activ outside NWell "
-                                f"within {LIMIT_UM:.0f} um of a contacted pSD Activ tie.")
+    parser = gdsin.Parser(TOOL, description="Judge rule LU.b: every point of N+ Activ outside "
+                                            f"NWell within {LIMIT_UM:.0f} um of a contacted pSD "
+                                            "Activ tie.")
     parser.add_argument("gds", nargs="+", metavar="GDS")
     args = parser.parse_args()
 
     start = time.monotonic()
-    judged, broken = [], []
-    for path in args.gds:
-        try:
-            judged.append(judge(path))
-        except gdsin.CheckError as error:
-            print(f"{TOOL}: FAIL: {error}", file=sys.stderr)
-            broken.append(path)
+    judged, broken = gdsin.judge_files(TOOL, args.gds, judge)
 
     width = max((len(item.cell) for item in judged), default=0)
     for item in judged:
@@ -274,8 +257,7 @@ def main():
 
     seconds = time.monotonic() - start
     if broken:
-        print(f"{TOOL}: FAIL, {len(broken)} of {plural(len(args.gds), 'file')} not judged "
-              f"({', '.join(broken)}) ({seconds:.1f} s)")
+        print(f"{TOOL}: FAIL, {gdsin.unjudged(broken, len(args.gds))} ({seconds:.1f} s)")
         return 2
     print(summary(judged, seconds))
     return 0 if all(item.passed for item in judged) else 1

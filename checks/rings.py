@@ -3,7 +3,6 @@
 # rings.py: closed guard rings around each group's gates
 # ============================================================================
 
-import argparse
 import sys
 import time
 import tomllib
@@ -13,7 +12,7 @@ from pathlib import Path
 import klayout.db as db
 
 import gdsin
-from gdsin import CheckError
+from gdsin import CheckError, plural
 
 TOOL      = "rings"
 TIES      = ("substrate", "well", "isolated")
@@ -119,9 +118,6 @@ def gate_region(layers, gates):
         return region - layers["ThickGateOx"]
     return region
 
-
-def plural(number, word):
-    return f"{number} {word}" if number == 1 else f"{number} {word}s"
 
 
 def count(region):
@@ -290,10 +286,10 @@ def line(result, width):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Judge the guard ring of every group cell "
-                                                 "that the configuration names, read from GDS.")
+    parser = gdsin.Parser(TOOL, description="Judge the guard ring of every group cell "
+                                            "that the configuration names, read from GDS.")
     parser.add_argument("config", type=Path)
-    parser.add_argument("gds", type=Path, nargs="+")
+    parser.add_argument("gds", type=Path, nargs="+", metavar="GDS")
     args = parser.parse_args()
 
     start = time.monotonic()
@@ -304,16 +300,9 @@ def main():
         print(f"{TOOL}: FAIL, configuration not read, no ring judged")
         return 2
 
-    results, seen, broken = [], set(), []
-    for path in args.gds:
-        try:
-            file_results, cells = judge_file(path, wanted)
-        except CheckError as error:
-            print(f"{TOOL}: FAIL: {error}", file=sys.stderr)
-            broken.append(str(path))
-            continue
-        results += file_results
-        seen |= cells
+    judged, broken = gdsin.judge_files(TOOL, args.gds, lambda path: judge_file(path, wanted))
+    results = [result for file_results, _ in judged for result in file_results]
+    seen = set().union(*(cells for _, cells in judged))
 
     width = max((len(result.where) for result in results), default=0)
     for result in results:
@@ -327,7 +316,7 @@ def main():
     if broken or absent:
         parts = []
         if broken:
-            parts.append(f"{len(broken)} of {len(args.gds)} files not read ({', '.join(broken)})")
+            parts.append(gdsin.unjudged(broken, len(args.gds)))
         if absent:
             parts.append(f"groups not found: {', '.join(absent)}")
         print(f"{TOOL}: FAIL, {'; '.join(parts)} ({seconds:.1f} s)")

@@ -3,14 +3,13 @@
 # wide_metal.py: space beside wide metal lines from the GDS
 # ============================================================================
 
-import argparse
-import sys
 import time
 from dataclasses import dataclass
 
 import klayout.db as db
 
 import gdsin
+from gdsin import plural
 
 TOOL = "wide_metal"
 
@@ -151,9 +150,6 @@ def cell_line(cell, drawn, findings, width):
     return f"{TOOL}: {cell:<{width}}  {body}  {'pass' if passed else 'FAIL'}"
 
 
-def plural(count, word):
-    return f"{count} {word}" if count == 1 else f"{count} {word}s"
-
 
 def summary(cells, seconds):
     measured = [(cell, finding) for cell, _, findings in cells for finding in findings
@@ -180,24 +176,13 @@ def summary(cells, seconds):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Judge the space beside wide metal lines "
-                                                 "of each GDS file's top cell.")
-    parser.add_argument("gds", nargs="*", help="GDS file")
+    parser = gdsin.Parser(TOOL, description="Judge the space beside wide metal lines "
+                                            "of each GDS file's top cell.")
+    parser.add_argument("gds", nargs="+", metavar="GDS")
     args = parser.parse_args()
 
     start = time.monotonic()
-    if not args.gds:
-        print(f"{TOOL}: FAIL: no GDS file given", file=sys.stderr)
-        print(f"{TOOL}: FAIL, no GDS file given, no verdict")
-        return 2
-
-    cells, broken = [], []
-    for path in args.gds:
-        try:
-            cells.append(judge(path))
-        except gdsin.CheckError as error:
-            print(f"{TOOL}: FAIL: {error}", file=sys.stderr)
-            broken.append(path)
+    cells, broken = gdsin.judge_files(TOOL, args.gds, judge)
 
     width = max((len(cell) for cell, _, _ in cells), default=0)
     for cell, drawn, findings in cells:
@@ -205,8 +190,7 @@ def main():
 
     seconds = time.monotonic() - start
     if broken:
-        print(f"{TOOL}: FAIL, {len(broken)} of {plural(len(args.gds), 'file')} not judged "
-              f"({', '.join(broken)}), no verdict ({seconds:.1f} s)")
+        print(f"{TOOL}: FAIL, {gdsin.unjudged(broken, len(args.gds))}, no verdict ({seconds:.1f} s)")
         return 2
 
     line = summary(cells, seconds)

@@ -69,3 +69,15 @@ class CheckCases(unittest.TestCase):
         self.assertTrue(last.startswith(f"{self.TOOL}: {verdict}"), shown)
         if status != 0:
             self.assertNotIn(f"{self.TOOL}: PASS", result.stdout, shown)
+
+
+def run_built(test, views, command):
+    """stdout of a check run on built views, and the text to show on a
+    failure. The views must exist and the check must pass."""
+    missing = [str(path) for path in views if not path.is_file()]
+    if missing:
+        test.fail(f"views missing, run make views first: {', '.join(missing)}")
+    result = subprocess.run(command, capture_output=True, text=True, timeout=120)
+    shown = f"\nstdout:\n{result.stdout}\nstderr:\n{result.stderr}"
+    test.assertEqual(result.returncode, 0, shown)
+    return result.stdout, shown

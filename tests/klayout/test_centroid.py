@@ -4,7 +4,6 @@
 # ============================================================================
 
 import re
-import subprocess
 import sys
 import tempfile
 import unittest
@@ -12,7 +11,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from cases import CheckCases, add_cases
+from cases import CheckCases, add_cases, run_built
 
 ROOT  = Path(__file__).resolve().parents[2]
 CHECK = ROOT / "checks" / "centroid.py"
@@ -301,24 +300,18 @@ PRINT_STEP_UM = 0.00005
 
 class BuiltLoop(unittest.TestCase):
     def test_loop_offset_against_row_pitch(self):
-        missing = [str(path) for path in (LOOP_GDS, LOOP_SPICE) if not path.is_file()]
-        if missing:
-            self.fail(f"views missing, run make views first: {', '.join(missing)}")
-
         with tempfile.TemporaryDirectory() as folder:
             config = Path(folder) / "centroid.toml"
             config.write_text('[[array]]\ncell    = "vref_loop"\ndevices = ["M1", "M2"]\n')
-            result = subprocess.run([sys.executable, str(CHECK), str(config),
-                                     "--gds", str(LOOP_GDS.parent),
-                                     "--spice", str(LOOP_SPICE.parent)],
-                                    capture_output=True, text=True, timeout=120)
-        shown = f"\nstdout:\n{result.stdout}\nstderr:\n{result.stderr}"
-        self.assertEqual(result.returncode, 0, shown)
+            stdout, shown = run_built(self, [LOOP_GDS, LOOP_SPICE],
+                                      [sys.executable, str(CHECK), str(config),
+                                       "--gds", str(LOOP_GDS.parent),
+                                       "--spice", str(LOOP_SPICE.parent)])
 
         offsets = {}
         for device in ("M1", "M2"):
             found = re.search(rf"vref_loop +{device} +units +11  x ([-+0-9.]+)  y ([-+0-9.]+)",
-                              result.stdout)
+                              stdout)
             self.assertIsNotNone(found, f"no line for {device}{shown}")
             offsets[device] = (float(found.group(1)), float(found.group(2)))
 

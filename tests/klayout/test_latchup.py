@@ -4,14 +4,13 @@
 # ============================================================================
 
 import re
-import subprocess
 import sys
 import unittest
 from pathlib import Path
 
 import klayout.db as db
 
-from cases import CheckCases, add_cases
+from cases import CheckCases, add_cases, run_built
 
 ROOT  = Path(__file__).resolve().parents[2]
 CHECK = ROOT / "checks" / "latchup.py"
@@ -269,7 +268,7 @@ CASES = {
     "latchup_missing_gds":     (["absent"], 2, ["no GDS file"]),
     "latchup_garbled_gds":     (["garbled"], 2, ["cannot read GDS"]),
     "latchup_truncated_gds":   (["truncated"], 2, ["cannot read GDS"]),
-    "latchup_no_argument":     ([], 2, ["latchup: FAIL:"]),
+    "latchup_no_argument":     ([], 2, ["latchup: FAIL: the following arguments are required: GDS"]),
 }
 
 
@@ -334,16 +333,10 @@ TOLERANCE_UM = 0.005
 
 class BuiltNmirror(unittest.TestCase):
     def test_nmirror_worst_against_ring(self):
-        if not NMIRROR_GDS.is_file():
-            self.fail(f"views missing, run make views first: {NMIRROR_GDS}")
-
-        result = subprocess.run([sys.executable, str(CHECK), str(NMIRROR_GDS)],
-                                capture_output=True, text=True, timeout=120)
-        shown = f"\nstdout:\n{result.stdout}\nstderr:\n{result.stderr}"
-        self.assertEqual(result.returncode, 0, shown)
-
+        stdout, shown = run_built(self, [NMIRROR_GDS],
+                                  [sys.executable, str(CHECK), str(NMIRROR_GDS)])
         found = re.search(r"latchup: vref_nmirror +worst ([0-9.]+) um at "
-                          r"\(([-0-9.]+), ([-0-9.]+)\)", result.stdout)
+                          r"\(([-0-9.]+), ([-0-9.]+)\)", stdout)
         self.assertIsNotNone(found, f"no line for vref_nmirror{shown}")
         worst, x, y = (float(value) for value in found.groups())
 

@@ -4,7 +4,6 @@
 # ============================================================================
 
 import re
-import subprocess
 import sys
 import tempfile
 import unittest
@@ -12,7 +11,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from cases import CheckCases, add_cases
+from cases import CheckCases, add_cases, run_built
 
 ROOT  = Path(__file__).resolve().parents[2]
 CHECK = ROOT / "checks" / "rings.py"
@@ -290,6 +289,8 @@ CASES = {
                               2, ["group probe_absent is in no GDS file given"]),
     "rings_no_group":        ([("a", group_file, {"name": "probe_stranger"})], SUBSTRATE, 2,
                               ["no group cell of the configuration under probe_stranger"]),
+    "rings_no_gds":          ([], SUBSTRATE, 2,
+                              ["rings: FAIL: the following arguments are required: GDS"]),
     "rings_missing_gds":     ([("a", None, "absent")], SUBSTRATE, 2, ["no GDS file"]),
     "rings_garbled_gds":     ([("a", None, "garbled")], SUBSTRATE, 2, ["cannot read GDS"]),
     "rings_truncated_gds":   ([("a", None, "truncated")], SUBSTRATE, 2, ["cannot read GDS"]),
@@ -359,17 +360,13 @@ NMIRROR_LEAST_UM = 1.045 - 0.350
 
 class BuiltMirror(unittest.TestCase):
     def test_mirror_least_distance_against_drawing(self):
-        if not NMIRROR_GDS.is_file():
-            self.fail(f"views missing, run make views first: {NMIRROR_GDS}")
         with tempfile.TemporaryDirectory() as folder:
             config = Path(folder) / "rings.toml"
             config.write_text('[[ring]]\ncell = "vref_nmirror"\ntie  = "substrate"\n')
-            result = subprocess.run([sys.executable, str(CHECK), str(config), str(NMIRROR_GDS)],
-                                    capture_output=True, text=True, timeout=120)
-        shown = f"\nstdout:\n{result.stdout}\nstderr:\n{result.stderr}"
-        self.assertEqual(result.returncode, 0, shown)
+            stdout, shown = run_built(self, [NMIRROR_GDS],
+                                      [sys.executable, str(CHECK), str(config), str(NMIRROR_GDS)])
         found = re.search(r"vref_nmirror +substrate ring +gates all +12 inside  least ([0-9.]+) um",
-                          result.stdout)
+                          stdout)
         self.assertIsNotNone(found, shown)
         self.assertAlmostEqual(float(found.group(1)), NMIRROR_LEAST_UM, delta=0.0005, msg=shown)
 

@@ -4,14 +4,13 @@
 # ============================================================================
 
 import re
-import subprocess
 import sys
 import unittest
 from pathlib import Path
 
 import klayout.db as db
 
-from cases import CheckCases, add_cases
+from cases import CheckCases, add_cases, run_built
 
 ROOT  = Path(__file__).resolve().parents[2]
 CHECK = ROOT / "checks" / "wide_metal.py"
@@ -244,7 +243,7 @@ CASES = {
     "missing_gds":         ("absent", 2, ["wide_metal: FAIL: no GDS file"]),
     "garbled_gds":         ("garbled", 2, ["wide_metal: FAIL:", "cannot read GDS"]),
     "truncated_gds":       ("truncated", 2, ["wide_metal: FAIL:", "cannot read GDS"]),
-    "no_argument":         ("none", 2, ["wide_metal: FAIL: no GDS file given"]),
+    "no_argument":         ("none", 2, ["wide_metal: FAIL: the following arguments are required: GDS"]),
     "one_file_missing":    ("one absent", 2, ["wide_metal: FAIL: no GDS file"]),
 }
 
@@ -320,16 +319,10 @@ PRINT_TOLERANCE_UM  = 0.005
 
 class BuiltNmirror(unittest.TestCase):
     def test_nmirror_least_space_against_drawing(self):
-        if not NMIRROR_GDS.is_file():
-            self.fail(f"views missing, run make views first: {NMIRROR_GDS}")
-
-        result = subprocess.run([sys.executable, str(CHECK), str(NMIRROR_GDS)],
-                                capture_output=True, text=True, timeout=120)
-        shown = f"\nstdout:\n{result.stdout}\nstderr:\n{result.stderr}"
-        self.assertEqual(result.returncode, 0, shown)
-
+        stdout, shown = run_built(self, [NMIRROR_GDS],
+                                  [sys.executable, str(CHECK), str(NMIRROR_GDS)])
         found = re.search(r"vref_nmirror +M1\.e wide (\d+) least ([0-9.]+) um \(0\.22\)",
-                          result.stdout)
+                          stdout)
         self.assertIsNotNone(found, f"no Metal1 figure for vref_nmirror{shown}")
         self.assertEqual(int(found.group(1)), NMIRROR_WIDE, shown)
         self.assertLessEqual(abs(float(found.group(2)) - NMIRROR_LEAST_UM),
