@@ -108,27 +108,18 @@ check-centroid: views
 # Each check reads every built GDS and keeps its printed lines in a run
 # folder of its own. The ring fault's command sets VIEWS empty, because its
 # build has drawn the patched views already.
-VIEWS        ?= views
-RINGS_CONFIG := design/vref/rings.toml
-CHECK_RUNS   := build/checks
+VIEWS      ?= views
+CHECK_RUNS := build/checks
+CHECKS     := check-rings check-latchup check-wide-metal
 
-check-rings: $(VIEWS)
-	rm -rf $(CHECK_RUNS)/rings && mkdir -p $(CHECK_RUNS)/rings
-	@status=0; $(PYTHON) checks/rings.py $(RINGS_CONFIG) build/gds/*.gds \
-	    > $(CHECK_RUNS)/rings/rings.out 2>&1 || status=$$?; \
-	cat $(CHECK_RUNS)/rings/rings.out; exit $$status
+# the ring check takes its list of rings ahead of the files
+ARGS_rings := design/vref/rings.toml
 
-check-latchup: $(VIEWS)
-	rm -rf $(CHECK_RUNS)/latchup && mkdir -p $(CHECK_RUNS)/latchup
-	@status=0; $(PYTHON) checks/latchup.py build/gds/*.gds \
-	    > $(CHECK_RUNS)/latchup/latchup.out 2>&1 || status=$$?; \
-	cat $(CHECK_RUNS)/latchup/latchup.out; exit $$status
-
-check-wide-metal: $(VIEWS)
-	rm -rf $(CHECK_RUNS)/wide_metal && mkdir -p $(CHECK_RUNS)/wide_metal
-	@status=0; $(PYTHON) checks/wide_metal.py build/gds/*.gds \
-	    > $(CHECK_RUNS)/wide_metal/wide_metal.out 2>&1 || status=$$?; \
-	cat $(CHECK_RUNS)/wide_metal/wide_metal.out; exit $$status
+$(CHECKS): check-%: $(VIEWS)
+	@name=$(subst -,_,$*); run=$(CHECK_RUNS)/$$name; rm -rf $$run && mkdir -p $$run; \
+	status=0; $(PYTHON) checks/$$name.py $(ARGS_$*) build/gds/*.gds \
+	    > $$run/$$name.out 2>&1 || status=$$?; \
+	cat $$run/$$name.out; exit $$status
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off
