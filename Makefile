@@ -197,7 +197,7 @@ build/review/%/sim.out: tests/faults/%.patch
 # Step check: each slow start-up bench at its slowest point, once as
 # committed and once in a copy whose maximum step is halved. A settling time
 # that moves by more than 2 us means that the committed step is too coarse.
-STEPS := startup_slow startup_brownout
+STEPS := startup_slow startup_brownout startup_events
 
 step-check: $(STEPS:%=build/review/step_%/sim.out)
 
@@ -205,6 +205,8 @@ build/review/step_startup_slow/sim.out:     AT   := --corner ss --at vdd=0.9 --a
 build/review/step_startup_slow/sim.out:     HALF := s/^tran 10u 100.4m 0 10u uic$$/tran 5u 100.4m 0 5u uic/
 build/review/step_startup_brownout/sim.out: AT   := --corner ss --at vdd=1.2 --at temp=-40
 build/review/step_startup_brownout/sim.out: HALF := s/^tran 0.1u 852u 0 0.5u uic$$/tran 0.1u 852u 0 0.25u uic/
+build/review/step_startup_events/sim.out:   AT   := --corner ss --at vdd=0.9 --at temp=-40
+build/review/step_startup_events/sim.out:   HALF := s/^tran 0.1u 12665u 0 5u uic$$/tran 0.1u 12665u 0 2.5u uic/
 
 build/review/step_%/sim.out: benches/vref/%.sp views
 	rm -rf $(@D) && mkdir -p $(@D)/half/build/spice

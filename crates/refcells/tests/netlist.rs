@@ -412,11 +412,183 @@ fn brownout_bench_prints_400_unless_it_starts_from_the_working_state() {
 /// no settling time, never a pass.
 #[test]
 fn startup_benches_fail_without_a_vref_net() {
-    for bench in ["startup", "startup_slow", "startup_brownout"] {
+    for bench in ["startup", "startup_slow", "startup_brownout", "startup_events"] {
         let deck = standin_deck(bench, 1.2, 27, &[]);
         assert!(deck.contains("\nxdut vdd 0 vref vref\n"), "{bench}: no xdut line");
         let run = run_standin(bench, &deck.replace("\nxdut vdd 0 vref vref\n", "\nxdut vdd 0 out vref\n"));
         assert!(run.failed(), "{bench} ran without VREF:\n{}", run.text);
-        assert!(!run.values().iter().any(|(key, _)| key == "settle_us"), "{bench}: {:?}", run.values());
+        assert!(!run.values().iter().any(|(key, _)| key.starts_with("settle")), "{bench}: {:?}", run.values());
+    }
+}
+
+// ----------------------------------------------------------------------------
+// Supply events on the stand-in
+// ----------------------------------------------------------------------------
+
+/// The events bench's maximum step, in us.
+const EVENTS_STEP_US: f64 = 5.0;
+
+/// Recovery after `end_us` of VREF behind a lag of `lag_us`, when its target
+/// falls short of the working value by the fraction given at each of
+/// `corners` (time in us) and linearly between them. VREF starts on the
+/// target of the first corner, and a jump is two corners at one time. Where
+/// the target's shortfall runs from w0 to w1 at the slope s, that of VREF
+/// runs from u0 to w1 - s lag + (u0 - w0 + s lag) exp(-h / lag) over the
+/// length h. From the last corner on the target is whole, so VREF enters the
+/// 1 % band lag ln(100 u) later, u being its shortfall there.
+fn recovery_us(lag_us: f64, corners: &[(f64, f64)], end_us: f64) -> f64 {
+    let mut left = corners[0].1;
+    for pair in corners.windows(2) {
+        let ((start, from), (finish, to)) = (pair[0], pair[1]);
+        if finish > start {
+            let slope = (to - from) / (finish - start);
+            let decay = (-(finish - start) / lag_us).exp();
+            left = to - slope * lag_us + (left - from + slope * lag_us) * decay;
+        }
+    }
+    assert!(left > 0.01, "VREF already in band at the last corner");
+    corners[corners.len() - 1].0 + lag_us * (100.0 * left).ln() - end_us
+}
+
+/// The target's shortfall over a dip to 0.3 V from `start_us`, held `low_us`
+/// between its 1 us edges. VDD moves 0.9 V/us, so the target falls from
+/// 0.5 V, 7/9 us into the falling edge, to 0.6 of its value at 0.3 V, and is
+/// whole again 2/9 us into the rising edge.
+fn dip(start_us: f64, low_us: f64) -> Vec<(f64, f64)> {
+    let rise = start_us + 1.0 + low_us;
+    vec![(start_us, 0.0), (start_us + 7.0 / 9.0, 0.0), (start_us + 1.0, 0.4), (rise, 0.4), (rise + 2.0 / 9.0, 0.0)]
+}
+
+const EVENTS: [&str; 3] = ["dip10u", "dip1m", "return"];
+
+/// The settling time of every event, in the bench's order.
+fn settling_of_events(values: &[(String, f64)]) -> [f64; 3] {
+    EVENTS.map(|name| value(values, &format!("settle_{name}_us")))
+}
+
+/// A lag of 20 us puts the recoveries of the two dips 18 us apart, so a swap
+/// of the two cannot pass within a step.
+#[test]
+fn events_bench_counts_each_recovery_from_the_end_of_its_event() {
+    let values = standin("startup_events", 1.2, 27, &[("lag", 20e-6)]);
+    let [short, long, back] = settling_of_events(&values);
+
+    // 0.153 of VREF left at 412 us, 0.383 at 1814 us
+    let hand_short = recovery_us(20.0, &dip(400.0, 10.0), 412.0);
+    let hand_long = recovery_us(20.0, &dip(812.0, 1000.0), 1814.0);
+    assert!((hand_short - 54.57).abs() < 0.01, "{hand_short}");
+    assert!((hand_long - 72.89).abs() < 0.01, "{hand_long}");
+    near(short, hand_short, EVENTS_STEP_US, "10 us dip");
+    near(long, hand_long, EVENTS_STEP_US, "1 ms dip");
+
+    // whole again at 0.5 V, 5.8 ms before the end of the return
+    assert_eq!(back, 0.0);
+    assert_eq!(value(&values, "settle_us"), short.max(long).max(back));
+
+    for name in EVENTS {
+        near(value(&values, &format!("vref_before_{name}_mv")), 340.0, 0.01, &format!("VREF before {name}"));
+        near(value(&values, &format!("idd_before_{name}_na")), 120.0, 0.01, &format!("current before {name}"));
+    }
+}
+
+/// Held half low from the end of one event, VREF takes close to the hold plus
+/// 20 ln 50 = 78.2 us to recover.
+#[test]
+fn events_bench_prints_the_slowest_event_first_or_last() {
+    let hand_long = recovery_us(20.0, &dip(812.0, 1000.0), 1814.0);
+
+    let params = [("lag", 20e-6), ("offset", 0.5), ("sleep", 412e-6), ("wake", 512e-6)];
+    let first = standin("startup_events", 1.2, 27, &params);
+    let held = [dip(400.0, 10.0), vec![(412.0, 0.0), (412.0, 0.5), (512.0, 0.5), (512.0, 0.0)]].concat();
+    let hand = recovery_us(20.0, &held, 412.0);
+    assert!((hand - 178.15).abs() < 0.01, "{hand}");
+    let [short, long, back] = settling_of_events(&first);
+    near(short, hand, EVENTS_STEP_US, "10 us dip held 100 us");
+    near(long, hand_long, EVENTS_STEP_US, "1 ms dip");
+    assert_eq!(back, 0.0);
+    assert_eq!(value(&first, "settle_us"), short);
+
+    let params = [("lag", 20e-6), ("offset", 0.5), ("sleep", 12265e-6), ("wake", 12465e-6)];
+    let last = standin("startup_events", 1.2, 27, &params);
+    let hand = recovery_us(20.0, &[(12265.0, 0.0), (12265.0, 0.5), (12465.0, 0.5), (12465.0, 0.0)], 12265.0);
+    assert!((hand - 278.24).abs() < 0.01, "{hand}");
+    let [short, long, back] = settling_of_events(&last);
+    near(short, recovery_us(20.0, &dip(400.0, 10.0), 412.0), EVENTS_STEP_US, "10 us dip");
+    near(long, hand_long, EVENTS_STEP_US, "1 ms dip");
+    near(back, hand, EVENTS_STEP_US, "return held 200 us");
+    assert_eq!(value(&last, "settle_us"), back);
+}
+
+/// The run ends 400 us after the return. ngspice sees the stand-in wake up to
+/// one step early or late, so each case sits more than a step from the edge.
+#[test]
+fn events_bench_prints_400_past_the_window() {
+    // in at 390.2 us, 0.6 % out at the end
+    let inside = [("lag", 20e-6), ("offset", 0.5), ("sleep", 12265e-6), ("wake", 12577e-6)];
+    let values = standin("startup_events", 1.2, 27, &inside);
+    let hand = recovery_us(20.0, &[(12265.0, 0.0), (12265.0, 0.5), (12577.0, 0.5), (12577.0, 0.0)], 12265.0);
+    assert!((hand - 390.24).abs() < 0.01, "{hand}");
+    near(value(&values, "settle_return_us"), hand, EVENTS_STEP_US, "return held 312 us");
+    assert_eq!(value(&values, "settle_us"), value(&values, "settle_return_us"));
+
+    // in at 405.2 us, 0.5 exp(-73 / 20) = 1.3 % out at the end
+    let past = [("lag", 20e-6), ("offset", 0.5), ("sleep", 12265e-6), ("wake", 12592e-6)];
+    let values = standin("startup_events", 1.2, 27, &past);
+    assert_eq!(value(&values, "settle_return_us"), 400.0);
+    assert_eq!(value(&values, "settle_us"), 400.0);
+}
+
+/// Each event is judged only from the working state: VREF within 1 % and at
+/// least 20 nA over the 10 us before it. The offset ends with the falling
+/// edge of the first dip, where the target is 0.6 (1 - offset).
+#[test]
+fn events_bench_prints_400_unless_vref_starts_in_band() {
+    let hand_long = recovery_us(20.0, &dip(812.0, 1000.0), 1814.0);
+    for (offset, dead) in [(0.009, false), (0.011, true)] {
+        let values = standin("startup_events", 1.2, 27, &[("lag", 20e-6), ("offset", offset), ("wake", 401e-6)]);
+        let [short, long, back] = settling_of_events(&values);
+        near(value(&values, "vref_before_dip10u_mv"), 340.0 * (1.0 - offset), 0.01, "VREF before the 10 us dip");
+
+        let corners = [
+            (400.0, offset),
+            (400.0 + 7.0 / 9.0, offset),
+            (401.0, 0.4 + 0.6 * offset),
+            (401.0, 0.4),
+            (411.0, 0.4),
+            (411.0 + 2.0 / 9.0, 0.0),
+        ];
+        let hand = recovery_us(20.0, &corners, 412.0);
+        if dead {
+            assert_eq!(short, 400.0, "offset {offset}");
+        } else {
+            // 0.67 us slower than without the offset
+            assert!((hand - 55.24).abs() < 0.01, "{hand}");
+            near(short, hand, EVENTS_STEP_US, &format!("offset {offset}"));
+        }
+        near(long, hand_long, EVENTS_STEP_US, "1 ms dip");
+        assert_eq!(back, 0.0);
+        assert_eq!(value(&values, "settle_us"), if dead { 400.0 } else { long }, "offset {offset}");
+    }
+}
+
+/// 1.2 V over 59 Mohm is 20.3 nA, over 61 Mohm 19.7 nA, before every event.
+#[test]
+fn events_bench_prints_400_unless_the_current_reaches_20_na() {
+    for (rload, dead) in [(59e6, false), (61e6, true)] {
+        let values = standin("startup_events", 1.2, 27, &[("lag", 20e-6), ("rload", rload)]);
+        let settled = settling_of_events(&values);
+        for name in EVENTS {
+            let current = value(&values, &format!("idd_before_{name}_na"));
+            near(current, 1.2 / rload * 1e9, 0.01, &format!("current before {name}"));
+        }
+        if dead {
+            assert_eq!(settled, [400.0; 3], "{rload} ohm");
+            assert_eq!(value(&values, "settle_us"), 400.0);
+        } else {
+            near(settled[0], recovery_us(20.0, &dip(400.0, 10.0), 412.0), EVENTS_STEP_US, "10 us dip");
+            near(settled[1], recovery_us(20.0, &dip(812.0, 1000.0), 1814.0), EVENTS_STEP_US, "1 ms dip");
+            assert_eq!(settled[2], 0.0);
+            assert_eq!(value(&values, "settle_us"), settled[1]);
+        }
     }
 }
