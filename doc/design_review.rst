@@ -30,10 +30,11 @@ Section 9. The sizing is the characterisation benches of ``benches/char/`` and
 ``benches/vref/``, described in the reference description, Sections 6 to 8, and signoff runs
 them on the extracted block. The crossings run and the whole level shifter come later, so
 every row that needs them is open. Row S1 was found while the sizing was built, rows S2 and
-S3 while the netlist was simulated, and row S5 on the extracted block.
+S3 while the netlist was simulated, and rows S5 and S6 on the extracted block.
 
 Every run below that names commit 5e502e4, 64035d6, b6ff474, 9388a5e, f15add3, 54748a8,
-b5e2e9c, 886e040 or 640ba0b was made on 2026-12-25 on the files of that commit. The first two differ
+b5e2e9c, 886e040, 640ba0b, c02c9ae or 197e4ad was made on 2026-12-25 on the files of that
+commit. The first two differ
 in the ``startup`` bench, which 64035d6 starts from 0 V on every node (row S4), and in the
 benches' tests. Commit b6ff474 adds the slow-ramp and brown-out benches and their rows,
 9388a5e the stacks, the mirror, the CDL view and the KLayout LVS, f15add3 the pair and its
@@ -42,7 +43,8 @@ centroid check. Commit b5e2e9c lays out the whole reference, judges every row on
 extracted netlist and adds the faults ``startup_opened`` and ``metal_space_cut``, and
 886e040 takes the truncation error at its estimate in every transient (row S5). Commit
 640ba0b adds the ring, latch-up and wide-metal checks and the fault ``guard_ring_deleted``
-(row F1).
+(row F1), c02c9ae runs those three checks from one pattern rule, and 197e4ad adds the supply
+event bench and its rows (row S6).
 ``signoff run`` means ``signoff run signoff/vref.toml`` as
 ``.ci/run`` calls it on a clean clone, and ``sim`` stands for ``signoff sim signoff/vref.toml``. The copies of
 ``make review-copies`` apply one patch of ``tests/faults/`` to a copy of the committed files,
@@ -411,6 +413,28 @@ section that holds it, the test or run that must cover it, and its status.
        brown-out decks moved by at most 0.08 and 0.77 us. ``signoff run`` at commit 886e040
        gave every row a value (reference description, Section 7).
      - closed
+   * - S6
+     - ``startup_events`` and ``startup`` in Monte Carlo on the extracted block. After a 1 ms
+       dip to 0.3 V at ss and sf, -40 C, 0.9 V the reference is still outside its band
+       400 us later, and at tt, -40 C, 0.9 V it takes 355 us. MS2 lifts the gate of the thick
+       MS3 by at most the 0.6 V step of the supply, where MS3 passes well under 1 nA, and a
+       slow return lifts it less. ``startup_mc`` has a mean of 70.4 us and a sigma of 8.1 us,
+       so its 100 us limit lies 3.7 sigma from the mean, because the kick overshoots and the
+       loop's slowest pole (35 us at tt, -40 C) sets the tail.
+     - Blocks sign-off of the project rows ``startup_events``, ``startup_events_mc`` and
+       ``startup_mc_3sigma``
+     - None taken. The rows and the bench ``startup_events`` are added, and the attempts at a
+       static or thin-oxide start-up, a replica of M8 and M9, and enable nodes charged by a
+       copy of I1 are recorded with their figures. Each either leaks more than 1 % of I8 at
+       ff, 125 C, has a threshold that moves 4.7 to 13.6 times with supply, corner and
+       temperature, or misses the dips. Reference description, Section 5.2.
+     - ``signoff sim signoff/vref.toml startup_events --samples 0 --at temp=-40,27,125 --at
+       vdd=0.9,1.2`` on the files of commit 197e4ad, a 300-sample ``startup`` Monte Carlo
+       with ``--seed 2027`` at tt, -40 C, 0.9 V on the files of commit c02c9ae (mean 71.0 us,
+       sigma 8.0 us, worst 95.5 us), and the attempts on the schematic in scratch netlists,
+       not kept (reference description, Sections 5.2.1 to 5.2.4).
+     - open, the three rows are in ``signoff/pending``, and a start-up with a bias of its
+       own needs a change of the plan, which goes to a reviewer before it is built
    * - L4
      - CI time with the new start-up rows: 30 slow-ramp points, 40 Monte Carlo samples and
        30 brown-out points on each netlist. A 100 ms ramp took 12.1 s at a 10 us step and

@@ -25,11 +25,14 @@ holds five group cells and three start-up rows as instances, joined in Metal3 an
 the benches of `benches/vref/` hold its extracted netlist to the specification at five
 corners and in a 40-sample Monte Carlo (`doc/vref.md`, Section 7). Two of them start the
 reference on a 100 ms supply ramp and after a brown-out, and it starts on both without a
-pull-up (`doc/vref.md`, Section 5). Every drawn cell has SPICE, CDL, GDS and LEF views and is
-matched by the kit's KLayout LVS deck as well as by signoff. The project's own checks hold
-every matched device to the centre of its group, every group in a closed, contacted guard
-ring of its own, every N+ Activ within 20 um of a substrate tie (LU.b) and the space beside
-every wide metal line, all from the GDS.
+pull-up (`doc/vref.md`, Section 5). A third applies a 10 us and a 1 ms dip to 0.3 V and a
+10 ms return from 0 V. After the 1 ms dip the reference stays in its zero-current state at
+cold corners, and the Monte Carlo of its start-up lies 3.7 sigma, not five, from its limit,
+so those rows are open in `signoff/pending` (`doc/vref.md`, Section 5.2). Every drawn cell
+has SPICE, CDL, GDS and LEF views and is matched by the kit's KLayout LVS deck as well as by
+signoff. The project's own checks hold every matched device to the centre of its group, every
+group in a closed, contacted guard ring of its own, every N+ Activ within 20 um of a
+substrate tie (LU.b) and the space beside every wide metal line, all from the GDS.
 
 | Cell | Contents |
 |---|---|
@@ -76,9 +79,9 @@ copy that signoff makes, it compiles `refcells` in `target/fault`, seeded from t
 crates of `target/debug`, and builds every view with that binary.
 
 `make review` runs the decks of `benches/review/` outside CI, each in its own folder under
-`build/review/`, and prints their figures. `make step-check` runs the slow-ramp and
-brown-out benches at their slowest points once as committed and once with the maximum time
-step halved. `make review-copies` applies each review patch of
+`build/review/`, and prints their figures. `make step-check` runs the slow-ramp, brown-out
+and supply event benches at their slowest points once as committed and once with the
+maximum time step halved. `make review-copies` applies each review patch of
 `tests/faults/` to a copy of the committed files, builds that copy's netlist and runs one
 `signoff sim` of its schematic. They are the review runs that `doc/design_review.rst` cites.
 

@@ -172,23 +172,166 @@ each tried at that point alone, did not help. None of the 70 runs on 100 ms ramp
 and neither did the step check. signoff counts a run that stops as an error, which fails
 its row.
 
+### 5.2 Supply events and the Monte Carlo tail
+
+An always-on reference must also come back from a drop of its supply, and the start-up row
+of the specification must hold with margin. The project therefore adds the rows below, each
+judged on the extracted block.
+
+| Row                 | Bench            | Points                                                | Limit  |
+|---------------------|------------------|-------------------------------------------------------|--------|
+| `startup_events`    | `startup_events` | every corner, -40 C and 27 C, 0.9 V and 1.2 V         | 100 us |
+| `startup_events_mc` | `startup_events` | 40 samples at tt, -40 C, 0.9 V                        | 100 us |
+| `startup_mc_3sigma` | `startup`        | the 40 samples of `startup_mc`, mean plus three sigma | 80 us  |
+
+The bench `startup_events` starts the reference cold with a 1 us ramp and then applies three
+events, each after 400 us in the working state. A 10 us dip to 0.3 V starts at 400 us, a 1 ms
+dip to 0.3 V at 812 us, and 50 us at 0 V followed by a return over 10 ms at 2214 us. The
+dips have 1 us edges. Each recovery is counted from the end of its event against the working
+state's VREF, in the 1 % band of `startup`. It reads 400 when VREF ends its 400 us window
+outside the band, or when VREF and the supply current over the 10 us before the event were
+not those of the working state (within 1 % and at least 20 nA). `settle_us` is the slowest of
+the three. A measure that fails leaves no figure, so the row fails instead of passing. The
+stand-in tests in `crates/refcells/tests/netlist.rs` hold each recovery to a hand
+calculation of a first-order lag within one step, and cover the window's edge, the slowest
+event first and last, and both conditions of the working state on either side of their
+limits.
+
+The bench takes a 5 us maximum step, because the 10 ms return dominates its run time. On the
+extracted block at tt, -40 C, 0.9 V one run took 18 s with 5 us and 102 s with 0.5 us, and the
+three recoveries moved by at most 1.5 us (73.4, 355.3 and 154.8 us against 73.2, 355.7 and
+153.4 us, scratch runs of the deck that `signoff sim` wrote, not kept). `make step-check`
+runs it at ss, -40 C, 0.9 V against 2.5 us.
+
+#### 5.2.1 Figures
+
+The reference misses both event rows and the three-sigma row. The table below gives the
+recoveries at 0.9 V on the extracted block, from `signoff sim signoff/vref.toml
+startup_events --samples 0 --at temp=-40,27,125 --at vdd=0.9,1.2` on the files of commit
+197e4ad. A return that follows a 1 ms dip which never recovered reads 400, since it does not
+start from the working state.
+
+| Corner | -40 C: 10 us, 1 ms, return | 27 C: 10 us, 1 ms, return | 125 C: 10 us, 1 ms, return |
+|--------|----------------------------|---------------------------|----------------------------|
+| tt     | 73.4, 355.3, 154.8         | 45.7, 6.4, 0              | 31.0, 47.2, 0              |
+| ff     | 55.4, 30.2, 0              | 1.3, 49.0, 0              | 46.1, 50.5, 0              |
+| ss     | 92.0, 400, 400             | 70.5, 172.3, 19.5         | 4.2, 35.4, 0               |
+| fs     | 63.6, 269.4, 0             | 29.6, 9.1, 0              | 37.0, 48.9, 0              |
+| sf     | 90.8, 400, 400             | 63.5, 38.7, 0             | 23.7, 46.6, 0              |
+
+At 1.2 V every event recovered within 69.6 us (sf, -40 C, the 1 ms dip), and at 125 C within
+60.6 us. A 300-sample Monte Carlo of `startup` at tt, -40 C, 0.9 V with a seed that CI does
+not use (`signoff sim signoff/vref.toml startup --corner tt --samples 300 --seed 2027 --at
+vdd=0.9 --at temp=-40` on the files of commit c02c9ae) gave a mean of 71.0 us, a sigma of
+8.0 us and a worst sample of 95.5 us (sample 20270238), so mean plus three sigma is 95.1 us.
+No sample of that draw passed 100 us. In `signoff run` in `.ci/run` on a clean clone of
+commit 197e4ad, `startup_events` read 29.6 to 400 us over its 20 points, with the five points
+at 0.9 V from the table above outside its limit, `startup_events_mc` read 269.6 to 400 us in
+all 40 samples, and `startup_mc_3sigma` read 94.8 us.
+
+#### 5.2.2 Where the time goes
+
+The slowest of the 40 samples of `startup_mc` after extraction (sample 13, 90.8 us) was run
+again with every loop net written out, in a scratch copy of its deck that is not kept. The
+kick pulls G6 to 0.32 V within 5 us, and the loop is then far above its working point. The
+supply current is 1097 nA at 5 us, 323 nA at 20 us, 157 nA at 40 us and 95 nA at 80 us
+against 69 nA in the working state, and VREF comes down from 403 mV. MS1 has discharged GS3
+to 0.5 mV by 10 us, so MS3 is off long before VREF settles, and the tail is the loop's own
+return from the overdriven state. The table below gives the time after which each net stays
+within 1 % of its end value, and VREF's row is the row's figure.
+
+| Net  | us    | Net | us    | Net | us    |
+|------|-------|-----|-------|-----|-------|
+| VREF | 90.5  | D   | 122.5 | VO  | 187.0 |
+| G7   | 110.5 | VB  | 156.0 | VC  | 189.0 |
+| G6   | 115.5 | GS1 | 162.5 | D1  | 209.5 |
+| G3   | 121.0 | G2  | 187.0 | D8  | 213.0 |
+
+VREF's error falls with a time constant of 24 us between 20 and 40 us, 34 us between 40 and
+60 us and 41 us between 60 and 80 us. An AC analysis of the schematic at tt, -40 C, 0.9 V
+from the working state, with a current injected at G6, puts the loop's slowest pole at
+4.59 kHz (35 us). With 0.5 pF added on one net at a time the pole moved to 3.00 kHz on G2,
+3.84 kHz on G6, 4.14 kHz on G3, 4.24 kHz on G7 and 4.49 kHz on VC, and by less than 0.05 kHz
+on VB, D, VREF and GS1 (scratch runs, not kept). The tail is therefore set by the loop's gate
+nets, G2 first, and not by the load or by VC, although VC and the cascoded drains settle
+last. Its length is the number of these time constants that the overshoot of the kick needs
+to decay into the band.
+
+After a dip the loop is left partly charged. At ss, -40 C, 0.9 V on the schematic, 6 us
+after the end of the 1 ms dip the supply current was 1.3 nA, with G7 at 0.32 V and G2 at
+0.22 V, and it grew from there to 38 nA over the next 380 us. MS2 lifted GS3 to 0.57 V on the
+1 us return, no more than the 0.6 V step of the supply allows, and MS3 is a thick-oxide
+device. At ss, -40 C thick devices of 1/4, 2/0.45 and 5/0.45 um together (W/L of 15.6) carry
+0.88 nA at 0.5 V and 11 nA at 0.57 V (scratch runs, not kept), so MS3 alone, at a W/L of
+0.25, passes well under 1 nA and the kick does nothing. A run of the bench's deck on the
+extracted block at ss, -40 C, 0.9 V shows the slow edge through its 10 ms return. GS3 followed
+VDD about 0.25 V below it (0.486 V at VDD 0.737 V) while the supply current stayed between
+0.02 and 0.6 nA, until VDD had reached 0.79 V.
+
+MS2 also leaks. At 125 C and 1.2 V its gate oxide passes 21.9 nA at ff, 8.4 nA at tt and
+2.9 nA at ss into GS3, which MS1 sinks, so GS3 rests at 51 mV at ff and that current counts in
+the supply current (158 nA at ff, 125 C, 1.2 V).
+
+#### 5.2.3 What a start-up would need
+
+An ideal current source in a scratch netlist (not a design) shows what lands the loop fast.
+It pulls a fixed current from G6 while I1, the current of MC1, is below a threshold, with no
+kick from MS2. The table below gives the slowest `startup` over every corner, -40 C and
+27 C, 0.9 V and 1.2 V on the schematic.
+
+| Injected current | 3 nA     | 5 nA    | 7 nA    | 9 nA    | 11 nA   | 13 nA   |
+|------------------|----------|---------|---------|---------|---------|---------|
+| 100 nA           | 54.5 us  | 48.6 us | 42.9 us | 31.8 us | 40.9 us | 43.8 us |
+| 30 nA            | 116.6 us | 97.6 us | 71.1 us | 47.3 us | 29.4 us | 30.2 us |
+
+An injection of about 100 nA that stops at an I1 of a few nanoamperes would meet both rows.
+That threshold must lie between about 3 nA and 13 nA at every corner, temperature and
+supply, since I1 is about 20 nA in the working state, and it must exist while the loop is in
+its zero-current state.
+
+#### 5.2.4 Attempts
+
+The circuits below were tried on the schematic of commit c02c9ae, in netlists written by a
+scratch script outside the project, and none was taken. Each figure is the slowest over
+every corner, -40 C and 27 C, 0.9 V and 1.2 V.
+
+| Attempt         | Change                                                                                                                               | `startup`                         | 10 us dip       | 1 ms dip          | Return        | Why not taken                                                                                                                                                                                                                                |
+|-----------------|--------------------------------------------------------------------------------------------------------------------------------------|-----------------------------------|-----------------|-------------------|---------------|----------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------|
+| Present circuit | none                                                                                                                                 | 68.7 us                           | 87.1 us         | 400               | 400           |                                                                                                                                                                                                                                              |
+| 1               | A PMOS stack (40 units of 0.15/10 um, gates at VSS) pulls GS3 up, MS1 releases it, MS3 0.15/10 um thick, MS2 removed                 | 77.2 us                           | 89.6 us         | 71.2 us           | 0             | Four units of the same stack carried 40 to 212 nA over supply, corner and temperature, 5.3 times, GS3 reached 0.54 V only 10 us after the ramp, the stack added 9.7 nA at tt, 27 C, 1.2 V, and 5 of 40 runs stopped on a too small time step |
+| 1b              | As 1 with MS2 and MS3 kept                                                                                                           | 74.5 us                           | 85.6 us         | 78.5 us           | 0             | 6 of 40 runs stopped, all at -40 C                                                                                                                                                                                                           |
+| 2               | A half-size replica of M8 and M9 on G7 and G2, released through an inverter when MS4's copy of I1 outweighs it, MS3 0.15/10 um thick | 72.0 us, 14.2 to 40.0 us at 0.9 V | 108.7 us        | 400               | 400           | After a dip G2 stays low, the replica's M9 is off and it reads no growth                                                                                                                                                                     |
+| 3               | MS3 as 16 thin units of 0.15/10 um in series, MS2 and MS1 kept                                                                       | 72.0 us                           | 61.6 us         | 73.8 us           | 0             | At ff, 125 C, 1.2 V MS3 passes about 0.5 nA from G6 with GS3 at 47 mV, 2 % of I8 against the 1 % budget, and moves VREF by 1.65 mV and the supply current by 15.5 nA                                                                         |
+| 3b              | As 3 with 12 to 32 units, MS1 of 2 or 4 units, or MS2 of 2 units                                                                     | 67.3 to 400 us                    | 72.9 to 400 us  | 107.9 to 312.5 us | 0 to 374.2 us | Slower than 3, and with 16 to 20 units VREF still moved by 0.7 to 0.9 mV at ff, 125 C                                                                                                                                                        |
+| 4               | MS3 as 2, 4 or 8 thick units of 1/4 um in series                                                                                     | 67.5 to 137.9 us                  | 88.4 to 89.2 us | 299.4 to 400      | 44.6 to 400   | 10 to 12 of 40 runs stopped                                                                                                                                                                                                                  |
+| 5               | A PMOS pull-up on GS3, or PMOS injectors into G2 and VC, enabled by a node that a copy of I1 charges                                 | 69.2 to 400 us                    | 89.8 to 400 us  | 66.3 to 400       | 400           | Any current charges that node, so on the 10 ms return it follows VDD and the kick never fires                                                                                                                                                |
+
+The events need a kick device that conducts at 0.5 V at ss, -40 C, which a thin device does,
+while it carries at most 1 % of I8 at ff, 125 C, which the thick MS3 does. The Monte Carlo
+margin needs an injection that stops at an absolute current. Both need a bias that exists in
+the zero-current state and does not change much with the supply, and the always-on currents
+tried here change by 4.7 to 13.6 times over supply, corner and temperature. The three rows stay
+open in `signoff/pending` with the figures above. A start-up with a bias of its own needs a
+change of the plan, which goes to a reviewer before it is built.
+
 ## 6 Benches
 
 The benches of `benches/vref/` are plain ngspice decks that signoff runs on the netlist, with
 the kit's models, at every corner and at each row's supply and temperature. Each prints its
 figures as `name = number`, and the table below lists them.
 
-| Bench              | Figures                                                       | Analysis                                                               |
-|--------------------|---------------------------------------------------------------|------------------------------------------------------------------------|
-| `dc`               | `idd_na`, `vref_mv`                                           | Temperature sweep from 26 C to the row's, last point                   |
-| `line`             | `lr_mv_per_v`, `idd_min_na`                                   | VDD from 0.89 V to 1.2 V in 10 mV steps, from 0.9 V on                 |
-| `tc`               | `tc_ppm_per_c`, `idd_min_na`                                  | -45 C to 125 C in 5 C steps, box method from -40 C on                  |
-| `psrr`             | `psrr_100hz_db`                                               | AC, 1 V on VDD, 20 log10 of v(VREF) at 100 Hz                          |
-| `startup`          | `settle_us`, `vref_end_mv`                                    | VDD ramped from 0 V in 1 us with every node at 0 V, 400 us             |
-| `startup_slow`     | `settle_us`, `vref_end_mv`                                    | As `startup`, VDD ramped in 100 ms, 400 us after the ramp              |
-| `startup_brownout` | `settle_us`, `idd_before_na`, `vref_before_mv`, `vref_end_mv` | Cold start, VDD at 0 V for 50 us after 400 us, 400 us after the return |
-| `noise`            | `vn_10hz_uv`                                                  | Output noise density at 10 Hz                                          |
-| `vmin`             | `vdd_min_v`                                                   | VDD from 1.21 V down to 0.3 V, lowest VDD within 1 % of 1.2 V          |
+| Bench              | Figures                                                                     | Analysis                                                                                            |
+|--------------------|-----------------------------------------------------------------------------|-----------------------------------------------------------------------------------------------------|
+| `dc`               | `idd_na`, `vref_mv`                                                         | Temperature sweep from 26 C to the row's, last point                                                |
+| `line`             | `lr_mv_per_v`, `idd_min_na`                                                 | VDD from 0.89 V to 1.2 V in 10 mV steps, from 0.9 V on                                              |
+| `tc`               | `tc_ppm_per_c`, `idd_min_na`                                                | -45 C to 125 C in 5 C steps, box method from -40 C on                                               |
+| `psrr`             | `psrr_100hz_db`                                                             | AC, 1 V on VDD, 20 log10 of v(VREF) at 100 Hz                                                       |
+| `startup`          | `settle_us`, `vref_end_mv`                                                  | VDD ramped from 0 V in 1 us with every node at 0 V, 400 us                                          |
+| `startup_slow`     | `settle_us`, `vref_end_mv`                                                  | As `startup`, VDD ramped in 100 ms, 400 us after the ramp                                           |
+| `startup_brownout` | `settle_us`, `idd_before_na`, `vref_before_mv`, `vref_end_mv`               | Cold start, VDD at 0 V for 50 us after 400 us, 400 us after the return                              |
+| `startup_events`   | `settle_us`, and for each event `settle_`, `vref_before_` and `idd_before_` | Cold start, a 10 us and a 1 ms dip to 0.3 V and 50 us at 0 V with a 10 ms return, 400 us after each |
+| `noise`            | `vn_10hz_uv`                                                                | Output noise density at 10 Hz                                                                       |
+| `vmin`             | `vdd_min_v`                                                                 | VDD from 1.21 V down to 0.3 V, lowest VDD within 1 % of 1.2 V                                       |
 
 Every deck carries a `.nodeset` on G7, G2, VO, D, VREF and VB at the sizing's prediction for
 tt, 27 C (`make sizes`, `build/sizing/vref.report.md`), and a test holds them within 10 mV of
@@ -252,6 +395,9 @@ on that netlist. Every row holds on both.
 | `min_supply` (stretch) | at most 0.7 V     | 0.70 V             | ss, 27 C                | 0.70 V             | ss, 27 C                |
 | `noise_10hz` (stretch) | none              | 4.72 uV/rtHz       | the greatest of five    | 4.72 uV/rtHz       | the greatest of five    |
 | `area` (stretch)       | at most 5000 um2  |                    |                         | 9114.2 um2         | bounding box of `vref`  |
+
+The three rows of Section 5.2 came with commit 197e4ad and are open, and their figures are
+given there.
 
 The supply current and the bias rows moved by at most 0.3 % between the two netlists, and
 `tc_box` by 0.2 ppm/C. Line regulation, the row with the least margin on the schematic,
