@@ -206,7 +206,7 @@ build/review/step_startup_slow/sim.out:     HALF := s/^tran 10u 100.4m 0 10u uic
 build/review/step_startup_brownout/sim.out: AT   := --corner ss --at vdd=1.2 --at temp=-40
 build/review/step_startup_brownout/sim.out: HALF := s/^tran 0.1u 852u 0 0.5u uic$$/tran 0.1u 852u 0 0.25u uic/
 build/review/step_startup_events/sim.out:   AT   := --corner ss --at vdd=0.9 --at temp=-40
-build/review/step_startup_events/sim.out:   HALF := s/^tran 0.1u 12665u 0 5u uic$$/tran 0.1u 12665u 0 2.5u uic/
+build/review/step_startup_events/sim.out:   HALF := s/^tran 0.1u 12670u 0 5u uic$$/tran 0.1u 12670u 0 2.5u uic/
 
 build/review/step_%/sim.out: benches/vref/%.sp views
 	rm -rf $(@D) && mkdir -p $(@D)/half/build/spice

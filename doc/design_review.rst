@@ -30,11 +30,11 @@ Section 9. The sizing is the characterisation benches of ``benches/char/`` and
 ``benches/vref/``, described in the reference description, Sections 6 to 8, and signoff runs
 them on the extracted block. The crossings run and the whole level shifter come later, so
 every row that needs them is open. Row S1 was found while the sizing was built, rows S2 and
-S3 while the netlist was simulated, and rows S5 and S6 on the extracted block.
+S3 while the netlist was simulated, and rows S5 to S7 on the extracted block.
 
 Every run below that names commit 5e502e4, 64035d6, b6ff474, 9388a5e, f15add3, 54748a8,
-b5e2e9c, 886e040, 640ba0b, c02c9ae or 197e4ad was made on 2026-12-25 on the files of that
-commit. The first two differ
+b5e2e9c, 886e040, 640ba0b, c02c9ae, 197e4ad or 20e5ed7 was made on 2026-12-25 on the files of
+that commit. The first two differ
 in the ``startup`` bench, which 64035d6 starts from 0 V on every node (row S4), and in the
 benches' tests. Commit b6ff474 adds the slow-ramp and brown-out benches and their rows,
 9388a5e the stacks, the mirror, the CDL view and the KLayout LVS, f15add3 the pair and its
@@ -435,6 +435,22 @@ section that holds it, the test or run that must cover it, and its status.
        not kept (reference description, Sections 5.2.1 to 5.2.4).
      - open, the three rows are in ``signoff/pending``, and a start-up with a bias of its
        own needs a change of the plan, which goes to a reviewer before it is built
+   * - S7
+     - ``startup_events`` in Monte Carlo sample 23 at tt, -40 C, 0.9 V on the extracted block.
+       VREF entered its band in the last step before the end of the 1 ms dip's window
+       (0.015 mV inside it at the end), and ngspice's ``when`` measure, which misses a
+       crossing in the last step before the end of its range, found none, so the run gave no
+       figure.
+     - A figure lost near a window's end
+     - The entry into the band is searched as the last fall of the error up to one step past
+       the window and taken no later than its end, and the run ends one step after the last
+       window. Reference description, Section 5.2.
+     - ``events_bench_reads_an_entry_in_the_last_step_of_its_window`` in
+       ``crates/refcells/tests/netlist.rs`` holds a stand-in that enters the band 4.8 us
+       before the end of the window to its hand value of 395.24 us within a step; the bench
+       of commit 20e5ed7 gave it no figure. ``signoff run`` in ``.ci/run`` on a clean clone
+       of commit 20e5ed7 showed the lost sample.
+     - closed
    * - L4
      - CI time with the new start-up rows: 30 slow-ramp points, 40 Monte Carlo samples and
        30 brown-out points on each netlist. A 100 ms ramp took 12.1 s at a 10 us step and

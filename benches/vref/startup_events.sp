@@ -44,8 +44,8 @@ let target = v(vref)[last]
 set target = "$&target"
 
 * A 5 us maximum step keeps the 10 ms return affordable; make step-check
-* runs it against 2.5 us.
-tran 0.1u 12665u 0 5u uic
+* runs it against 2.5 us. The run ends one step after the last window.
+tran 0.1u 12670u 0 5u uic
 let error = abs(v(vref) - $target) - 0.01 * $target
 let band = 0.01 * $target
 
@@ -75,7 +75,14 @@ foreach name dip10u dip1m return
     if worst <= 0
       let settle = 0
     else
-      meas tran crossing when error=0 cross=last from=$&finish to=$&window
+      * A when measure misses a crossing in the last step before its end,
+      * so the entry into the band is searched up to one step later. An
+      * entry is a fall of the error, and a later one means the window's end.
+      let beyond = window + 5u
+      meas tran crossing when error=0 fall=last from=$&finish to=$&beyond
+      if crossing > window
+        let crossing = window
+      end
       let settle = (crossing - finish) * 1e6
     end
   end

@@ -538,6 +538,20 @@ fn events_bench_prints_400_past_the_window() {
     assert_eq!(value(&values, "settle_us"), 400.0);
 }
 
+/// An entry into the band within the last step of the window still gives its
+/// time. The return's 10 us check then sees VREF come in, so it reads 400.
+#[test]
+fn events_bench_reads_an_entry_in_the_last_step_of_its_window() {
+    // in at 395.2 us, 0.5 exp(-83 / 20) = 0.8 % off at the end, inside the band
+    let late = [("lag", 20e-6), ("offset", 0.5), ("sleep", 1814e-6), ("wake", 2131e-6)];
+    let values = standin("startup_events", 1.2, 27, &late);
+    let hand = recovery_us(20.0, &[(1814.0, 0.0), (1814.0, 0.5), (2131.0, 0.5), (2131.0, 0.0)], 1814.0);
+    assert!((hand - 395.24).abs() < 0.01, "{hand}");
+    near(value(&values, "settle_dip1m_us"), hand, EVENTS_STEP_US, "1 ms dip held 317 us");
+    assert_eq!(value(&values, "settle_return_us"), 400.0);
+    assert_eq!(value(&values, "settle_us"), 400.0);
+}
+
 /// Each event is judged only from the working state: VREF within 1 % and at
 /// least 20 nA over the 10 us before it. The offset ends with the falling
 /// edge of the first dip, where the target is 0.6 (1 - offset).

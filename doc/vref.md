@@ -191,11 +191,13 @@ dips have 1 us edges. Each recovery is counted from the end of its event against
 state's VREF, in the 1 % band of `startup`. It reads 400 when VREF ends its 400 us window
 outside the band, or when VREF and the supply current over the 10 us before the event were
 not those of the working state (within 1 % and at least 20 nA). `settle_us` is the slowest of
-the three. A measure that fails leaves no figure, so the row fails instead of passing. The
-stand-in tests in `crates/refcells/tests/netlist.rs` hold each recovery to a hand
-calculation of a first-order lag within one step, and cover the window's edge, the slowest
-event first and last, and both conditions of the working state on either side of their
-limits.
+the three. A measure that fails leaves no figure, so the row fails instead of passing.
+ngspice's `when` measure misses a crossing in the last step before the end of its range, so
+the entry into the band is searched up to one step past the window and taken no later than
+its end. The stand-in tests in `crates/refcells/tests/netlist.rs` hold each recovery to a
+hand calculation of a first-order lag within one step, and cover the window's edge, an entry
+in its last step, the slowest event first and last, and both conditions of the working state
+on either side of their limits.
 
 The bench takes a 5 us maximum step, because the 10 ms return dominates its run time. On the
 extracted block at tt, -40 C, 0.9 V one run took 18 s with 5 us and 102 s with 0.5 us, and the
@@ -227,7 +229,9 @@ vdd=0.9 --at temp=-40` on the files of commit c02c9ae) gave a mean of 71.0 us, a
 No sample of that draw passed 100 us. In `signoff run` in `.ci/run` on a clean clone of
 commit 197e4ad, `startup_events` read 29.6 to 400 us over its 20 points, with the five points
 at 0.9 V from the table above outside its limit, `startup_events_mc` read 269.6 to 400 us in
-all 40 samples, and `startup_mc_3sigma` read 94.8 us.
+all 40 samples, and `startup_mc_3sigma` read 94.8 us. On a clean clone of commit 20e5ed7,
+sample 23 of `startup_events_mc` entered the band in the last step of the 1 ms dip's window
+and gave no figure, which the search past the window now reads.
 
 #### 5.2.2 Where the time goes
 
