@@ -197,6 +197,9 @@ build/review/%/sim.out: tests/faults/%.patch
 # Step check: each slow start-up bench at its slowest point, once as
 # committed and once in a copy whose maximum step is halved. A settling time
 # that moves by more than 2 us means that the committed step is too coarse.
+# A missed row still prints the figures to compare, so only a run without the
+# bench's line stops the check. The event bench runs where every event
+# recovers, since a 400 compares nothing.
 STEPS := startup_slow startup_brownout startup_events
 
 step-check: $(STEPS:%=build/review/step_%/sim.out)
@@ -205,7 +208,7 @@ build/review/step_startup_slow/sim.out:     AT   := --corner ss --at vdd=0.9 --a
 build/review/step_startup_slow/sim.out:     HALF := s/^tran 10u 100.4m 0 10u uic$$/tran 5u 100.4m 0 5u uic/
 build/review/step_startup_brownout/sim.out: AT   := --corner ss --at vdd=1.2 --at temp=-40
 build/review/step_startup_brownout/sim.out: HALF := s/^tran 0.1u 852u 0 0.5u uic$$/tran 0.1u 852u 0 0.25u uic/
-build/review/step_startup_events/sim.out:   AT   := --corner ss --at vdd=0.9 --at temp=-40
+build/review/step_startup_events/sim.out:   AT   := --corner tt --at vdd=0.9 --at temp=-40
 build/review/step_startup_events/sim.out:   HALF := s/^tran 0.1u 12670u 0 5u uic$$/tran 0.1u 12670u 0 2.5u uic/
 
 build/review/step_%/sim.out: benches/vref/%.sp views
@@ -214,8 +217,9 @@ build/review/step_%/sim.out: benches/vref/%.sp views
 	cp build/spice/vref.spice $(@D)/half/build/spice/
 	sed -i '$(HALF)' $(@D)/half/$<
 	! cmp -s $< $(@D)/half/$<
-	signoff sim signoff/vref.toml $* $(AT) --schematic --samples 0 --out $(@D)/full > $(@D)/full.out 2>&1
-	cd $(@D)/half && signoff sim signoff/vref.toml $* $(AT) --schematic --samples 0 --out ../half.run > ../half.out 2>&1
+	signoff sim signoff/vref.toml $* $(AT) --schematic --samples 0 --out $(@D)/full > $(@D)/full.out 2>&1 || true
+	cd $(@D)/half && signoff sim signoff/vref.toml $* $(AT) --schematic --samples 0 --out ../half.run > ../half.out 2>&1 || true
+	grep -q '^$* ' $(@D)/full.out && grep -q '^$* ' $(@D)/half.out
 	{ echo "committed step: $$(grep '^$* ' $(@D)/full.out)"; \
 	  echo "halved step:    $$(grep '^$* ' $(@D)/half.out)"; } > $@
 	cat $@

@@ -203,7 +203,9 @@ The bench takes a 5 us maximum step, because the 10 ms return dominates its run 
 extracted block at tt, -40 C, 0.9 V one run took 18 s with 5 us and 102 s with 0.5 us, and the
 three recoveries moved by at most 1.5 us (73.4, 355.3 and 154.8 us against 73.2, 355.7 and
 153.4 us, scratch runs of the deck that `signoff sim` wrote, not kept). `make step-check`
-runs it at ss, -40 C, 0.9 V against 2.5 us.
+runs it on the schematic at tt, -40 C, 0.9 V, where every event recovers, against 2.5 us.
+On the bench and netlist of commit ec5464f it printed 70.16, 133.39 and 0 us with 5 us and
+70.07, 133.19 and 0 us with 2.5 us.
 
 #### 5.2.1 Figures
 
