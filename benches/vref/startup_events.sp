@@ -46,8 +46,8 @@ set target = "$&target"
 * A 5 us maximum step keeps the 10 ms return affordable; make step-check
 * runs it against 2.5 us. The run ends one step after the last window.
 tran 0.1u 12670u 0 5u uic
-let error = abs(v(vref) - $target) - 0.01 * $target
 let band = 0.01 * $target
+let error = abs(v(vref) - $target) - band
 
 * A measure that fails leaves its event at -1, which is not printed, and
 * then no slowest figure is printed either.

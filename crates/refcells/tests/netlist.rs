@@ -459,6 +459,16 @@ fn dip(start_us: f64, low_us: f64) -> Vec<(f64, f64)> {
     vec![(start_us, 0.0), (start_us + 7.0 / 9.0, 0.0), (start_us + 1.0, 0.4), (rise, 0.4), (rise + 2.0 / 9.0, 0.0)]
 }
 
+/// The target's shortfall when the stand-in is held half low from `from_us`
+/// to `to_us`, and the stand-in's parameters for it behind a lag of 20 us.
+fn held(from_us: f64, to_us: f64) -> Vec<(f64, f64)> {
+    vec![(from_us, 0.0), (from_us, 0.5), (to_us, 0.5), (to_us, 0.0)]
+}
+
+fn held_params(from_us: f64, to_us: f64) -> [(&'static str, f64); 4] {
+    [("lag", 20e-6), ("offset", 0.5), ("sleep", from_us * 1e-6), ("wake", to_us * 1e-6)]
+}
+
 const EVENTS: [&str; 3] = ["dip10u", "dip1m", "return"];
 
 /// The settling time of every event, in the bench's order.
@@ -497,10 +507,8 @@ fn events_bench_counts_each_recovery_from_the_end_of_its_event() {
 fn events_bench_prints_the_slowest_event_first_or_last() {
     let hand_long = recovery_us(20.0, &dip(812.0, 1000.0), 1814.0);
 
-    let params = [("lag", 20e-6), ("offset", 0.5), ("sleep", 412e-6), ("wake", 512e-6)];
-    let first = standin("startup_events", 1.2, 27, &params);
-    let held = [dip(400.0, 10.0), vec![(412.0, 0.0), (412.0, 0.5), (512.0, 0.5), (512.0, 0.0)]].concat();
-    let hand = recovery_us(20.0, &held, 412.0);
+    let first = standin("startup_events", 1.2, 27, &held_params(412.0, 512.0));
+    let hand = recovery_us(20.0, &[dip(400.0, 10.0), held(412.0, 512.0)].concat(), 412.0);
     assert!((hand - 178.15).abs() < 0.01, "{hand}");
     let [short, long, back] = settling_of_events(&first);
     near(short, hand, EVENTS_STEP_US, "10 us dip held 100 us");
@@ -508,9 +516,8 @@ fn events_bench_prints_the_slowest_event_first_or_last() {
     assert_eq!(back, 0.0);
     assert_eq!(value(&first, "settle_us"), short);
 
-    let params = [("lag", 20e-6), ("offset", 0.5), ("sleep", 12265e-6), ("wake", 12465e-6)];
-    let last = standin("startup_events", 1.2, 27, &params);
-    let hand = recovery_us(20.0, &[(12265.0, 0.0), (12265.0, 0.5), (12465.0, 0.5), (12465.0, 0.0)], 12265.0);
+    let last = standin("startup_events", 1.2, 27, &held_params(12265.0, 12465.0));
+    let hand = recovery_us(20.0, &held(12265.0, 12465.0), 12265.0);
     assert!((hand - 278.24).abs() < 0.01, "{hand}");
     let [short, long, back] = settling_of_events(&last);
     near(short, recovery_us(20.0, &dip(400.0, 10.0), 412.0), EVENTS_STEP_US, "10 us dip");
@@ -524,16 +531,14 @@ fn events_bench_prints_the_slowest_event_first_or_last() {
 #[test]
 fn events_bench_prints_400_past_the_window() {
     // in at 390.2 us, 0.6 % out at the end
-    let inside = [("lag", 20e-6), ("offset", 0.5), ("sleep", 12265e-6), ("wake", 12577e-6)];
-    let values = standin("startup_events", 1.2, 27, &inside);
-    let hand = recovery_us(20.0, &[(12265.0, 0.0), (12265.0, 0.5), (12577.0, 0.5), (12577.0, 0.0)], 12265.0);
+    let values = standin("startup_events", 1.2, 27, &held_params(12265.0, 12577.0));
+    let hand = recovery_us(20.0, &held(12265.0, 12577.0), 12265.0);
     assert!((hand - 390.24).abs() < 0.01, "{hand}");
     near(value(&values, "settle_return_us"), hand, EVENTS_STEP_US, "return held 312 us");
     assert_eq!(value(&values, "settle_us"), value(&values, "settle_return_us"));
 
     // in at 405.2 us, 0.5 exp(-73 / 20) = 1.3 % out at the end
-    let past = [("lag", 20e-6), ("offset", 0.5), ("sleep", 12265e-6), ("wake", 12592e-6)];
-    let values = standin("startup_events", 1.2, 27, &past);
+    let values = standin("startup_events", 1.2, 27, &held_params(12265.0, 12592.0));
     assert_eq!(value(&values, "settle_return_us"), 400.0);
     assert_eq!(value(&values, "settle_us"), 400.0);
 }
@@ -543,9 +548,8 @@ fn events_bench_prints_400_past_the_window() {
 #[test]
 fn events_bench_reads_an_entry_in_the_last_step_of_its_window() {
     // in at 395.2 us, 0.5 exp(-83 / 20) = 0.8 % off at the end, inside the band
-    let late = [("lag", 20e-6), ("offset", 0.5), ("sleep", 1814e-6), ("wake", 2131e-6)];
-    let values = standin("startup_events", 1.2, 27, &late);
-    let hand = recovery_us(20.0, &[(1814.0, 0.0), (1814.0, 0.5), (2131.0, 0.5), (2131.0, 0.0)], 1814.0);
+    let values = standin("startup_events", 1.2, 27, &held_params(1814.0, 2131.0));
+    let hand = recovery_us(20.0, &held(1814.0, 2131.0), 1814.0);
     assert!((hand - 395.24).abs() < 0.01, "{hand}");
     near(value(&values, "settle_dip1m_us"), hand, EVENTS_STEP_US, "1 ms dip held 317 us");
     assert_eq!(value(&values, "settle_return_us"), 400.0);
