@@ -9,7 +9,8 @@ PYTHON   ?= $(or $(PYTHON_EXE),python3)
 REFCELLS := target/debug/refcells
 
 .PHONY: all views fault-views char sizes test unit doctest doctest-fault lvs-klayout check-centroid \
-        check-rings check-latchup check-wide-metal signoff review review-copies step-check clean
+        check-rings check-latchup check-wide-metal check-symbol check-integration signoff \
+        datasheet datasheet-schematic datasheet-test review review-copies step-check clean
 
 all: views
 
@@ -17,10 +18,11 @@ all: views
 # Views
 # ----------------------------------------------------------------------------
 
-# build/cdl is cleared first because lvs-klayout takes its cell list from it
+# build/cdl is cleared first because lvs-klayout takes its cell list from it,
+# and build/sym so that no symbol of a removed cell stays behind
 views:
 	$(CARGO) build --locked --bin refcells
-	rm -rf build/cdl
+	rm -rf build/cdl build/sym
 	$(REFCELLS) build
 
 # A layout fault patches the Rust description, so its copy is compiled in a
@@ -150,6 +152,38 @@ doctest-fault:
 	    { cat "$$copy/test.out"; echo "doctest-fault: no failure on E0308"; exit 1; }; \
 	echo "doctest-fault: the misspelt example fails on its error code"
 
+# ----------------------------------------------------------------------------
+# Handover views
+# ----------------------------------------------------------------------------
+
+# xschem netlists a testbench of the symbol, and ngspice runs it against the
+# dc bench
+check-symbol: views
+	$(PYTHON) -m unittest discover -s tests/views -p 'test_symbol.py'
+
+# OpenROAD places the block as a macro at eight offsets on the kit's
+# platform, powers and routes it, and judges its LEF
+check-integration: views
+	FLOW_HOME=$${FLOW_HOME:-/opt/orfs/flow} $(PYTHON) -m unittest discover -s tests/views -p 'test_integration.py'
+
+# The datasheet is generated from one signoff run, with the schematic figures
+# from signoff sim runs at tt in a folder of their own. make datasheet writes
+# the committed copy into doc/, and make test writes one into build/ and
+# holds its figures to the run's report.
+# .ci/run installs matplotlib into .python-packages where it is missing.
+DATASHEET_RUN       := build/signoff/vref
+DATASHEET_SCHEMATIC := build/datasheet/schematic
+DATASHEET_PYTHON    := PYTHONPATH=$(CURDIR)/.python-packages$${PYTHONPATH:+:$$PYTHONPATH} $(PYTHON)
+
+datasheet-schematic:
+	$(DATASHEET_PYTHON) tools/datasheet.py --run $(DATASHEET_RUN) schematic --out $(DATASHEET_SCHEMATIC)
+
+datasheet: datasheet-schematic
+	$(DATASHEET_PYTHON) tools/datasheet.py --run $(DATASHEET_RUN) --schematic $(DATASHEET_SCHEMATIC) write --out doc
+
+datasheet-test: datasheet-schematic
+	$(DATASHEET_PYTHON) -m unittest discover -s tests/views -p 'test_datasheet.py'
+
 # The pending list is printed whatever the verdict, and the verdict's status
 # is what make returns.
 signoff: views sizes
@@ -157,7 +191,8 @@ signoff: views sizes
 	echo; echo "Open items (signoff/pending):"; grep -v '^#' signoff/pending | grep -v '^$$'; \
 	exit $$status
 
-test: unit lvs-klayout check-centroid check-rings check-latchup check-wide-metal signoff
+test: unit lvs-klayout check-centroid check-rings check-latchup check-wide-metal check-symbol check-integration signoff \
+      datasheet-test
 
 # ----------------------------------------------------------------------------
 # Review runs, outside CI
@@ -205,7 +240,7 @@ STEPS := startup_slow startup_brownout startup_events
 step-check: $(STEPS:%=build/review/step_%/sim.out)
 
 build/review/step_startup_slow/sim.out:     AT   := --corner ss --at vdd=0.9 --at temp=-40
-build/review/step_startup_slow/sim.out:     HALF := s/^tran 10u 100.4m 0 10u uic$$/tran 5u 100.4m 0 5u uic/
+build/review/step_startup_slow/sim.out:     HALF := s/^tran 20u 100.4m 0 20u uic$$/tran 10u 100.4m 0 10u uic/
 build/review/step_startup_brownout/sim.out: AT   := --corner ss --at vdd=1.2 --at temp=-40
 build/review/step_startup_brownout/sim.out: HALF := s/^tran 0.1u 852u 0 0.5u uic$$/tran 0.1u 852u 0 0.25u uic/
 build/review/step_startup_events/sim.out:   AT   := --corner tt --at vdd=0.9 --at temp=-40

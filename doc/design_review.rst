@@ -577,3 +577,41 @@ section that holds it, the test or run that must cover it, and its status.
        side and with a gate of another group in its hole (reference description, Sections
        9.9 and 9.10).
      - closed
+   * - P3
+     - Obstructions only up to Metal4. The kit's platform routes signals up to Metal5, so a
+       top-level net runs straight over the block (a 20 um run beside a trunk adds about
+       2 fF, and a 1.2 V edge moves VREF by 24 mV at 100 fF), and a VREF pin under a
+       full-area obstruction of its own layer has no access point. The first LEF of ``vref``
+       had per-shape obstructions to Metal4 and its three ports as 0.8 by 0.4 um Metal2 stubs
+       under its own Metal3.
+     - Breaks the flow or costs margin
+     - One obstruction over the whole block on each layer from Metal1 to Metal5, cut back
+       0.3 um around the pins. VREF is a 0.9 by 0.9 um Metal5 pin at the left edge, on a via
+       stack from its trunk, with ``DIRECTION OUTPUT`` and ``USE ANALOG``. Architecture,
+       Sections 6.4 (Layout) and 11 (Views).
+     - ``tests/views/test_integration.py`` places the block in OpenROAD with four of the
+       kit's buffers, routes VREF to a top-level pin and three nets whose shortest path
+       crosses the block, and runs the detailed router at eight offsets: every pin joined,
+       no shape of another net over the block, 0 violations. A copy without Metal5's
+       obstruction fails, as does a copy cut back 0.35 um, and a garbled copy fails on
+       OpenROAD's ODB-0292. OpenROAD's global router kept off Metal5 over the block even
+       with Metal5 open, so the test also holds every layer covered to within 0.3 um of a
+       pin. The unit tests ``size_pins_and_obstructions``,
+       ``metal_inside_a_cut_is_listed_shape_by_shape``, ``cut_leaves_the_area_less_its_holes``
+       and ``output_port_reads_as_an_analog_output`` of ``crates/cell`` cover the writer, and
+       signoff's ``lef`` check judges the abstract against the layout.
+     - closed
+   * - P4
+     - Power straps on a narrow block. The platform's TopMetal1 stripes of one net are
+       75.6 um apart and 2.2 um wide, so a 55 um wide block placed at x = 20 to 75 um
+       crosses none of one net's stripes, and a test at one placement can pass by luck.
+     - Breaks the flow at integration
+     - VDD and VSS are horizontal Metal5 straps, 0.9 um wide and 0.3 um apart, across the
+       whole 175.29 um width of the block, each over its Metal3 trunk with a via stack every
+       20 um, with ``USE POWER`` and ``USE GROUND``. Architecture, Section 6.4 (Layout).
+     - ``tests/views/test_integration.py`` builds the platform's PDN with a macro grid that
+       joins TopMetal1 to the block's Metal5 at eight offsets 9.45 um apart, one stripe
+       pitch in all, and needs OpenROAD's ``check_power_grid`` to pass on VDD and VSS and a
+       TopVia1 on each strap at every offset. A copy without power pins fails, and a copy
+       with straps cut to 55 um fails at 4 of the 8 offsets.
+     - closed

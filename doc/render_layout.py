@@ -25,8 +25,10 @@ COLOURS = {
     (44, 0): "#c0c0c0",   # ThickGateOx
     (49, 0): "#800000",   # Via3
     (50, 0): "#a000a0",   # Metal4
+    (66, 0): "#404040",   # Via4
+    (67, 0): "#e06000",   # Metal5
 }
-HATCHED = {(14, 0), (31, 0), (32, 0), (44, 0)}
+HATCHED = {(14, 0), (31, 0), (32, 0), (44, 0), (67, 0)}
 SOLID, HATCH = 2, 5
 
 view = pya.LayoutView()

@@ -27,5 +27,10 @@ let lr = (vecmax(swept) - vecmin(swept)) / 0.3 * 1e3
 let idd = vecmin(-i(vdd)[1,last]) * 1e9
 echo "lr_mv_per_v = $&lr"
 echo "idd_min_na = $&idd"
+
+* Curve for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata vref_vdd.dat v(vref)
 .endc
 .end

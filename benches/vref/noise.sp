@@ -22,5 +22,13 @@ noise v(vref) vdd lin 1 10 10
 setplot noise1
 let vn = onoise_spectrum * 1e6
 echo "vn_10hz_uv = $&vn"
+
+* Curve for the datasheet. The sweep leaves its integrated noise as the
+* current plot, so the spectrum is the plot before it.
+noise v(vref) vdd dec 10 1 100k
+setplot previous
+set wr_singlescale
+set wr_vecnames
+wrdata noise.dat onoise_spectrum
 .endc
 .end

@@ -30,5 +30,11 @@ if $alive < 0.1
   let psrr = 0
 end
 echo "psrr_100hz_db = $&psrr"
+
+* Curve for the datasheet, swept wider than the figure needs
+ac dec 10 1 1meg
+set wr_singlescale
+set wr_vecnames
+wrdata psrr.dat vdb(vref)
 .endc
 .end

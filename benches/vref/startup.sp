@@ -52,5 +52,10 @@ end
 let vend = v(vref)[final] * 1e3
 echo "settle_us = $&settle"
 echo "vref_end_mv = $&vend"
+
+* Curve for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata startup.dat v(vref) v(vdd)
 .endc
 .end

@@ -38,7 +38,7 @@ let target = v(vref)[last]
 set target = "$&target"
 
 * The end of the ramp is a breakpoint of the source.
-tran 10u 100.4m 0 10u uic
+tran 20u 100.4m 0 20u uic
 let error = abs(v(vref) - $target) - 0.01 * $target
 let final = length(error) - 1
 if error[final] > 0

@@ -27,5 +27,10 @@ let tc = (vecmax(swept) - vecmin(swept)) / (mean(swept) * 165) * 1e6
 let idd = vecmin(-i(vdd)[1,last]) * 1e9
 echo "tc_ppm_per_c = $&tc"
 echo "idd_min_na = $&idd"
+
+* Curve for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata vref_temp.dat v(vref)
 .endc
 .end

@@ -2,15 +2,15 @@
 // vref.rs: drawn cells and netlist of the voltage reference
 // ============================================================================
 
-use refcells_cell::{Cell, Instance, Point, PortUse, Rect};
-use refcells_sg13g2::layers::{METAL1, METAL2, METAL3, VIA1};
+use refcells_cell::{Cell, Direction, Instance, Point, PortUse, Rect};
+use refcells_sg13g2::layers::{METAL1, METAL2, METAL3, METAL5, VIA1};
 use refcells_sg13g2::mos::{join_diode, snap_down, via_at};
 use refcells_sg13g2::rules::*;
 use refcells_sg13g2::{
     CentroidArray, DeviceKind, GuardRing, IsoWell, Mark, Mirror, Mos, Offset, Pair, Pattern, PlacedStrip, Router,
     Row, RowDevice, Terminals, Tie,
 };
-use refcells_units::{Nm, Ratio};
+use refcells_units::{Nm, Ratio, GRID};
 
 use crate::sizes::Sizes;
 use crate::{fail, Result};
@@ -386,6 +386,9 @@ const BOTTOM_CHANNEL: Nm = Nm(2400);
 const LOWER_CHANNEL: Nm = Nm(5400);
 const UPPER_CHANNEL: Nm = Nm(3000);
 
+// Via stacks from a supply trunk up to its strap
+const STRAP_VIA_PITCH: Nm = Nm(20_000);
+
 // Routing order: first the nets whose pins in the PMOS array are short
 // tracks, each with one column to leave by, then the rest.
 const ROUTE_ORDER: [&str; 15] =
@@ -450,27 +453,55 @@ pub fn reference(sizes: &Sizes) -> Result<Vec<Cell>> {
         });
     }
 
-    // wiring, ports at the left edge and the named nets on their trunks
-    let ports = [("VDD", PortUse::Power), ("VSS", PortUse::Ground), ("VREF", PortUse::Signal)];
-    for (name, usage) in ports {
-        cell.port(name, usage);
-    }
+    // wiring, ports lifted to Metal5 and the named nets on their trunks
+    cell.port("VDD", PortUse::Power);
+    cell.port("VSS", PortUse::Ground);
+    cell.directed_port("VREF", PortUse::Analog, Direction::Output);
     let nets = router.nets();
     if let Some(net) = nets.keys().find(|net| nets[*net] > 1 && !ROUTE_ORDER.contains(&net.as_str())) {
         return fail(format!("net {net} joins cells but has no place in the routing order"));
     }
     let mut routed = Vec::new();
     for net in ROUTE_ORDER {
-        let port = ports.iter().any(|(name, _)| *name == net);
+        let port = cell.ports.iter().any(|p| p.name == net);
         if let Some(wiring) = router.route(net, port)? {
             routed.push(wiring);
         }
     }
+
+    // supply straps across the whole width over their trunks, VREF's pin at the edge
+    let outlines: Vec<Rect> = groups.iter().map(|g| Rect::new(g.origin.x, g.origin.y, g.right(), g.top())).collect();
+    let width = refcells_cell::bounding_box(&outlines).expect("placed cells");
+    let mut tracks = Vec::new();
+    for port in &cell.ports {
+        let Some(wiring) = routed.iter().find(|w| w.net == port.name) else {
+            return fail(format!("port {} was not routed", port.name));
+        };
+        tracks.push((wiring.trunk.center().y, wiring));
+    }
+    tracks.sort_by_key(|(y, _)| *y);
+    if let Some(pair) = tracks.windows(2).find(|pair| pair[1].0 - pair[0].0 < PORT_WIDTH + PORT_SPACE) {
+        return fail(format!("the trunks of {} and {} lie too close for their Metal5 ports", pair[0].1.net, pair[1].1.net));
+    }
+    let half = PORT_WIDTH.half();
+    for &(y, wiring) in &tracks {
+        let Some(at) = wiring.port else {
+            return fail(format!("port {} has no via stack at the edge", wiring.net));
+        };
+        if wiring.net == "VREF" {
+            cell.label(&wiring.net, METAL5, Rect::new(at.x - half, y - half, at.x + half, y + half));
+            continue;
+        }
+        cell.label(&wiring.net, METAL5, Rect::new(width.x0, y - half, width.x1, y + half));
+        let mut x = at.x + STRAP_VIA_PITCH;
+        while x < wiring.trunk.x1 {
+            let found = (0..STRAP_VIA_PITCH.0 / GRID.0).map(|k| x + GRID * k).find(|&x| router.lift(wiring, x));
+            x = found.unwrap_or(x) + STRAP_VIA_PITCH;
+        }
+    }
     router.draw(&mut cell);
     for wiring in &routed {
-        if let Some(stub) = wiring.port {
-            cell.label(&wiring.net, METAL2, stub);
-        } else if NAMED_NETS.contains(&wiring.net.as_str()) {
+        if NAMED_NETS.contains(&wiring.net.as_str()) {
             cell.name_net(&wiring.net, METAL3, wiring.trunk);
         }
         cell.notes.push(format!("vref: {} wired over {:.1} um in Metal3 and Metal4", wiring.net, wiring.length.um()));
@@ -482,7 +513,6 @@ pub fn reference(sizes: &Sizes) -> Result<Vec<Cell>> {
     }
 
     // lower left corner at the origin
-    let outlines: Vec<Rect> = groups.iter().map(|g| Rect::new(g.origin.x, g.origin.y, g.right(), g.top())).collect();
     let bbox = refcells_cell::bounding_box(outlines.iter().chain(cell.shapes.iter().map(|s| &s.rect)));
     let bbox = bbox.expect("placed cells");
     cell.translate(Point::new(-bbox.x0, -bbox.y0));
@@ -783,14 +813,19 @@ mod tests {
     }
 
     #[test]
-    fn reference_labels_ports_at_its_edge_and_names_the_nodeset_nets() {
+    fn reference_draws_its_ports_on_metal5_and_names_the_nodeset_nets() {
         let cells = reference(&sizes()).unwrap();
         let top = cells.last().unwrap();
         let ports: Vec<&str> = top.ports.iter().map(|p| p.name.as_str()).collect();
         assert_eq!(ports, ["VDD", "VSS", "VREF"]);
+        let width = refcells_cell::bounding_box(top.shapes.iter().map(|s| &s.rect)).unwrap().width();
         for label in &top.labels {
-            assert_eq!((label.metal, label.rect.x0), (METAL2, Nm::ZERO), "{}", label.net);
+            assert_eq!((label.metal, label.rect.x0, label.rect.height()), (METAL5, Nm::ZERO, PORT_WIDTH), "{}", label.net);
+            let expected = if label.net == "VREF" { PORT_WIDTH } else { width };
+            assert_eq!(label.rect.width(), expected, "{}", label.net);
         }
+        let vref = top.ports.iter().find(|p| p.name == "VREF").unwrap();
+        assert_eq!((vref.usage, vref.direction), (PortUse::Analog, Direction::Output));
         let mut named: Vec<&str> = top.names.iter().map(|n| n.net.as_str()).collect();
         named.sort();
         assert_eq!(named, ["D", "G2", "G7", "VB", "VO"]);

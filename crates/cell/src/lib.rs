@@ -11,6 +11,7 @@ pub mod cdl;
 pub mod gds;
 pub mod lef;
 pub mod spice;
+pub mod sym;
 
 // ----------------------------------------------------------------------------
 // Errors
@@ -143,14 +144,23 @@ pub struct Shape {
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 pub enum PortUse {
     Signal,
+    Analog,
     Power,
     Ground,
+}
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Direction {
+    Input,
+    Output,
+    InOut,
 }
 
 #[derive(Debug, Clone, PartialEq, Eq)]
 pub struct Port {
     pub name: String,
     pub usage: PortUse,
+    pub direction: Direction,
 }
 
 /// A port's labelled metal: written as a pin shape with its text at the centre.
@@ -236,7 +246,11 @@ impl Cell {
     }
 
     pub fn port(&mut self, name: &str, usage: PortUse) {
-        self.ports.push(Port { name: name.to_string(), usage });
+        self.directed_port(name, usage, Direction::InOut);
+    }
+
+    pub fn directed_port(&mut self, name: &str, usage: PortUse, direction: Direction) {
+        self.ports.push(Port { name: name.to_string(), usage, direction });
     }
 
     pub fn rect(&mut self, layer: Layer, rect: Rect) {

@@ -6,8 +6,9 @@ use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
 use refcells_blocks::{Sizes, CELLS, VREF_SIZES};
-use refcells_cell::{cdl, gds, lef, spice, Library};
+use refcells_cell::{cdl, gds, lef, spice, sym, Library};
 use refcells_sg13g2::layers::ROUTING;
+use refcells_sg13g2::rules::PIN_CLEARANCE;
 use refcells_sizing::sizes;
 use refcells_sizing::vref::{self, Characterisation};
 
@@ -61,8 +62,10 @@ fn views(options: &BuildOptions) -> Result<Vec<(PathBuf, Vec<u8>)>, String> {
         files.push((options.out.join("spice").join(format!("{name}.spice")), text.into_bytes()));
         let bytes = gds::write(&library, name).map_err(|error| error.to_string())?;
         files.push((options.out.join("gds").join(format!("{name}.gds")), bytes));
-        let text = lef::write(&library, name, &ROUTING).map_err(|error| error.to_string())?;
+        let text = lef::write(&library, name, &ROUTING, PIN_CLEARANCE).map_err(|error| error.to_string())?;
         files.push((options.out.join("lef").join(format!("{name}.lef")), text.into_bytes()));
+        let text = sym::write(&library, name).map_err(|error| error.to_string())?;
+        files.push((options.out.join("sym").join(format!("{name}.sym")), text.into_bytes()));
         let text = cdl::write(&library, name).map_err(|error| error.to_string())?;
         files.push((options.out.join("cdl").join(format!("{name}.cdl")), text.into_bytes()));
     }

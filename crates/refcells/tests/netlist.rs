@@ -330,7 +330,7 @@ fn psrr_bench_prints_0_db_below_100_mv() {
 // ----------------------------------------------------------------------------
 
 /// The slow ramp's maximum step, in us.
-const SLOW_STEP_US: f64 = 10.0;
+const SLOW_STEP_US: f64 = 20.0;
 
 /// A stand-in that wakes `wake_us` after the end of the 100 ms ramp with
 /// VREF half its value, behind a lag of 10 us: 0.5 exp(-t / 10 us) = 1 %.

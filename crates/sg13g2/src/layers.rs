@@ -15,6 +15,7 @@ pub const PSD:         Layer = layer("pSD", 14, 0);
 pub const VIA1:        Layer = layer("Via1", 19, 0);
 pub const VIA2:        Layer = layer("Via2", 29, 0);
 pub const VIA3:        Layer = layer("Via3", 49, 0);
+pub const VIA4:        Layer = layer("Via4", 66, 0);
 pub const NWELL:       Layer = layer("NWell", 31, 0);
 pub const NBULAY:      Layer = layer("nBuLay", 32, 0);
 pub const THICKGATEOX: Layer = layer("ThickGateOx", 44, 0);
@@ -34,6 +35,7 @@ pub const METAL1: Metal = metal(["Metal1", "Metal1.pin", "Metal1.text"], 8);
 pub const METAL2: Metal = metal(["Metal2", "Metal2.pin", "Metal2.text"], 10);
 pub const METAL3: Metal = metal(["Metal3", "Metal3.pin", "Metal3.text"], 30);
 pub const METAL4: Metal = metal(["Metal4", "Metal4.pin", "Metal4.text"], 50);
+pub const METAL5: Metal = metal(["Metal5", "Metal5.pin", "Metal5.text"], 67);
 
 /// Routing metals that a LEF abstract lists.
-pub const ROUTING: [Metal; 4] = [METAL1, METAL2, METAL3, METAL4];
+pub const ROUTING: [Metal; 5] = [METAL1, METAL2, METAL3, METAL4, METAL5];

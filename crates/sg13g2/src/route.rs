@@ -44,13 +44,13 @@ struct Wire {
     net: String,
 }
 
-/// A routed net: its trunk, its port stub at the left edge when it is a
-/// port, and its wiring length in Metal3 and Metal4.
+/// A routed net: its trunk, the centre of its via stack up to Metal5 at the
+/// left edge when it is a port, and its wiring length in Metal3 and Metal4.
 #[derive(Debug, Clone, PartialEq)]
 pub struct Routed {
     pub net: String,
     pub trunk: Rect,
-    pub port: Option<Rect>,
+    pub port: Option<Point>,
     pub length: Nm,
 }
 
@@ -173,7 +173,7 @@ impl Router {
             .filter(|f| f.layer == shape.layer && shape.layer != METAL1.drawing)
             .all(|f| gap(&f.rect, &shape.rect) >= needed);
         // a via of the net either stands apart or is the same cut
-        let via = ![METAL2.drawing, METAL3.drawing, METAL4.drawing].contains(&shape.layer);
+        let via = ![METAL2.drawing, METAL3.drawing, METAL4.drawing, METAL5.drawing].contains(&shape.layer);
         let wires_ok = self.wires.iter().chain(trial).filter(|w| w.layer == shape.layer).all(|w| {
             let apart = gap(&w.rect, &shape.rect);
             let merged = if via { w.rect == shape.rect } else { apart <= Nm::ZERO };
@@ -200,6 +200,32 @@ impl Router {
         wires.push(wire(METAL4.drawing, Rect::new(at.x - ROUTE_WIDTH.half(), low, at.x + ROUTE_WIDTH.half(), high)));
         wires.push(wire(VIA3, square(Point::new(at.x, track), VIA_SIZE)));
         wires
+    }
+
+    /// Via3, a Metal4 pad and Via4 at `at`, from a trunk up to Metal5.
+    fn lift_stack(net: &str, at: Point) -> Vec<Wire> {
+        let wire = |layer: Layer, rect: Rect| Wire { layer, rect, net: net.to_string() };
+        vec![
+            wire(VIA3, square(at, VIA_SIZE)),
+            wire(METAL4.drawing, square(at, ROUTE_PAD)),
+            wire(VIA4, square(at, VIA_SIZE)),
+        ]
+    }
+
+    /// Adds a via stack from the trunk of `routed` at `x` up to Metal5,
+    /// where it keeps its space from the other nets' wiring. Returns whether
+    /// it was added.
+    pub fn lift(&mut self, routed: &Routed, x: Nm) -> bool {
+        let reach = VIA_SIZE.half() + VIA_ENCLOSURE;
+        if x - reach < routed.trunk.x0 || x + reach > routed.trunk.x1 {
+            return false;
+        }
+        let stack = Self::lift_stack(&routed.net, Point::new(x, routed.trunk.center().y));
+        if !stack.iter().all(|wire| self.clear(wire, &[])) {
+            return false;
+        }
+        self.wires.extend(stack);
+        true
     }
 
     /// Via positions on the pin's landings, nearest to `target` first, with a
@@ -252,8 +278,8 @@ impl Router {
         reserved
     }
 
-    /// Routes `net` over every pin on it, with a port stub at the left edge
-    /// when `port` is set. A net with a single pin and no port is left alone.
+    /// Routes `net` over every pin on it, with its trunk run to the left
+    /// edge and lifted to Metal5 there when `port` is set. A net with a single pin and no port is left alone.
     pub fn route(&mut self, net: &str, port: bool) -> Result<Option<Routed>> {
         let pins: Vec<Pin> = self.pins.iter().filter(|p| p.net == net).cloned().collect();
         if pins.len() + usize::from(port) < 2 {
@@ -291,11 +317,9 @@ impl Router {
             let mut extra = vec![trunk.clone()];
             let mut stub = None;
             if port {
-                let rect = Rect::new(self.edge, track - ROUTE_PAD.half(), self.edge + ROUTE_PAD * 2, track + ROUTE_PAD.half());
-                let via = square(Point::new(self.edge + ROUTE_PAD, track), VIA_SIZE);
-                extra.push(Wire { layer: METAL2.drawing, rect, net: net.to_string() });
-                extra.push(Wire { layer: VIA2, rect: via, net: net.to_string() });
-                stub = Some(rect);
+                let at = Point::new(self.edge + PORT_WIDTH.half(), track);
+                extra.extend(Self::lift_stack(net, at));
+                stub = Some(at);
             }
             if !extra.iter().all(|wire| self.clear(wire, &trial)) {
                 continue;
@@ -432,12 +456,31 @@ mod tests {
     }
 
     #[test]
-    fn port_gets_a_metal2_stub_at_the_edge() {
+    fn port_is_lifted_to_metal5_at_the_edge() {
         let mut router = router();
         let routed = router.route("A", true).unwrap().unwrap();
-        let stub = routed.port.unwrap();
-        assert_eq!((stub.x0, routed.trunk.x0), (Nm::ZERO, Nm::ZERO));
-        assert!(wires(&router, VIA2).iter().any(|via| stub.contains(via)));
+        let port = routed.port.unwrap();
+        assert_eq!((port.x, port.y, routed.trunk.x0), (um(0.45), routed.trunk.center().y, Nm::ZERO));
+        assert_eq!(wires(&router, VIA4), [square(port, VIA_SIZE)]);
+        assert!(wires(&router, VIA3).contains(&square(port, VIA_SIZE)));
+        assert!(wires(&router, METAL2.drawing).iter().all(|pad| pad.x0 > um(1.0)));
+    }
+
+    #[test]
+    fn lift_keeps_to_its_trunk_and_clear_of_other_drops() {
+        let mut router = router();
+        let a = router.route("A", false).unwrap().unwrap();
+        let y = a.trunk.center().y;
+        let drop = Rect::new(um(14.85), y - um(1.0), um(15.15), y + um(1.0));
+        router.wires.push(Wire { layer: METAL4.drawing, rect: drop, net: "B".to_string() });
+
+        // the pad's edge 0.30 um from B's drop passes, 0.25 um fails
+        assert!(!router.lift(&a, um(15.6)));
+        assert!(router.lift(&a, um(15.65)));
+        assert!(!router.lift(&a, um(14.4)));
+        assert!(router.lift(&a, um(14.35)));
+        assert!(!router.lift(&a, a.trunk.x1));
+        assert_eq!(wires(&router, VIA4).len(), 2);
     }
 
     #[test]

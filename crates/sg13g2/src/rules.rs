@@ -41,6 +41,11 @@ pub const ROUTE_WIDTH:         Nm = Nm(300);   // M3.a, M4.a are 0.20
 pub const ROUTE_SPACE:         Nm = Nm(300);   // M3.b, M4.b are 0.21
 pub const ROUTE_PAD:           Nm = Nm(400);   // M2.d, M3.d are 0.144 um2
 
+// Metal5 ports of a block
+pub const PORT_WIDTH:          Nm = Nm(900);   // TopVia1 with its Metal5 enclosure fits
+pub const PORT_SPACE:          Nm = Nm(300);   // M5.b is 0.21, 0.24 beside a wide line
+pub const PIN_CLEARANCE:       Nm = Nm(300);   // cut of a LEF obstruction around a pin
+
 // Implants and wells
 pub const PSD_AROUND_PACTIV:   Nm = Nm(180);   // pSD.c
 pub const PSD_AROUND_PGATE:    Nm = Nm(300);   // pSD.i

@@ -17,7 +17,7 @@ descriptions are `doc/vref.md` and `doc/enshift.md`.
 
 ## 1 State
 
-The typed values, the one description and its four writers, the MOS device for
+The typed values, the one description and its five writers, the MOS device for
 sg13_lv_nmos, sg13_lv_pmos and sg13_hv_nmos with its stacks and narrow fingers, the mirror,
 the matched pair, the common-centroid array, the guard ring, the isolated NMOS well, the
 router between placed cells, the sizing of `vref` and its layout are built. The cell `vref`
@@ -29,8 +29,11 @@ pull-up (`doc/vref.md`, Section 5). A third applies a 10 us and a 1 ms dip to 0.
 10 ms return from 0 V. After the 1 ms dip the reference stays in its zero-current state at
 cold corners, and the Monte Carlo of its start-up lies 3.7 sigma, not five, from its limit,
 so those rows are open in `signoff/pending` (`doc/vref.md`, Section 5.2). Every drawn cell
-has SPICE, CDL, GDS and LEF views and is matched by the kit's KLayout LVS deck as well as by
-signoff. The project's own checks hold every matched device to the centre of its group, every
+has SPICE, CDL, GDS, LEF and xschem symbol views and is matched by the kit's KLayout LVS deck
+as well as by signoff. `vref` is handed over as a macro with its supplies on Metal5 straps
+across its width, its LEF and symbol committed in `views/`, and a datasheet generated from
+the run (`doc/vref_datasheet.md`), and OpenROAD connects and routes it on the kit's platform
+at eight placements across one power-stripe pitch. The project's own checks hold every matched device to the centre of its group, every
 group in a closed, contacted guard ring of its own, every N+ Activ within 20 um of a
 substrate tie (LU.b) and the space beside every wide metal line, all from the GDS.
 
@@ -42,7 +45,7 @@ substrate tie (LU.b) and the space beside every wide metal line, all from the GD
 | `vref_cascode` | `Pair` of MC1 and MC8, four copies of two 0.4/10 um units each, cross-coupled copy by copy, and MB's 32-unit stack folded on the right, in a substrate-tie ring |
 | `vref_load` | M13's nine sg13_hv_nmos units in an `IsoWell` whose body is VB, with M12 centred below it and M14's two units on either side of M12, in a substrate-tie ring |
 | `vref_start_p`, `vref_start_n`, `vref_start_hv` | Start-up rows of `vref`, each in its own ring: MS2 as a MOS capacitor in a well-tie ring, MS1 and MS5 in a substrate-tie ring, and MS3 in a substrate-tie ring. They are built as instances of `vref` and have no views of their own |
-| `vref` | The whole reference: the group cells and the start-up rows placed as instances, each in its own ring, joined by Metal3 trunks and Metal4 drops, with VDD, VSS and VREF on Metal2 at the left edge and G7, G2, VO, D and VB named on their Metal3 trunks |
+| `vref` | The whole reference: the group cells and the start-up rows placed as instances, each in its own ring, joined by Metal3 trunks and Metal4 drops, with VDD and VSS as Metal5 straps across its width, VREF as a Metal5 pin at the left edge, and G7, G2, VO, D and VB named on their Metal3 trunks |
 
 Their sizes are read from `design/vref/sizes.toml`, which `refcells size` generates from the
 characterisation of the kit's devices (`doc/sizing.md`). Everything that is not built or not
@@ -54,13 +57,16 @@ The two commands are given below. Both run from the project's root.
 
 | Command | What it does |
 |---|---|
-| `make` | Builds every view of every cell in `build/spice`, `build/cdl`, `build/gds` and `build/lef`, from `refcells build` |
-| `make test` | Characterises the devices, runs the unit tests (the sizing's against fresh ngspice runs among them), the doctests of `refcells-units` with their error codes checked, the KLayout read-back of the GDS views and the tests of the KLayout LVS, centroid, ring, latch-up and wide-metal checks, `make lvs-klayout`, `make check-centroid`, `make check-rings`, `make check-latchup`, `make check-wide-metal`, `refcells size`, and `signoff run signoff/vref.toml` whole, then prints `signoff/pending` |
+| `make` | Builds every view of every cell in `build/spice`, `build/cdl`, `build/gds`, `build/lef` and `build/sym`, from `refcells build` |
+| `make test` | Characterises the devices, runs the unit tests (the sizing's against fresh ngspice runs among them), the doctests of `refcells-units` with their error codes checked, the KLayout read-back of the GDS views and the tests of the KLayout LVS, centroid, ring, latch-up and wide-metal checks, `make lvs-klayout`, `make check-centroid`, `make check-rings`, `make check-latchup`, `make check-wide-metal`, `make check-symbol`, `make check-integration`, `refcells size`, and `signoff run signoff/vref.toml` whole, then prints `signoff/pending`, and then writes the datasheet into `build/` and holds it to the run's report (`make datasheet-test`) |
 | `make lvs-klayout` | Runs the kit's KLayout LVS deck on every drawn cell, each in `build/lvs-klayout/CELL/`, and fails unless every one matches |
 | `make check-centroid` | Runs `checks/centroid.py` on every cell that `design/vref/centroid.toml` names, in `build/centroid/`, and fails when a matched device lies more than 0.1 um from its group's centre or past its own limit |
 | `make check-rings` | Runs `checks/rings.py` with `design/vref/rings.toml` on every file of `build/gds`, in `build/checks/rings/`, and fails when a group cell, on its own or placed in `vref`, lacks its closed and contacted ring or shares its hole with another group's gate |
 | `make check-latchup` | Runs `checks/latchup.py` on every file of `build/gds`, in `build/checks/latchup/`, and fails when any point of N+ Activ outside NWell lies more than 20 um from a contacted substrate tie |
 | `make check-wide-metal` | Runs `checks/wide_metal.py` on every file of `build/gds`, in `build/checks/wide_metal/`, and fails when the space beside a wide metal line is under the kit's wide-line rule |
+| `make check-symbol` | Netlists `tests/cases/vref_tb.sch` with xschem, which places `views/vref.sym`, and fails unless the instance's pins follow the `.subckt vref` line and its VREF in ngspice at tt, 27 C, 1.2 V lies within 0.1 mV of the `dc` bench's |
+| `make check-integration` | Places `vref` as a macro in OpenROAD on the kit's platform at eight offsets across one TopMetal1 stripe pitch, builds the PDN, routes VREF and three nets that would cross the block, and fails unless the power grid of VDD and VSS holds at every offset, every pin is joined, no other net lies over the block and the router reports no violation |
+| `make datasheet` | Writes `doc/vref_datasheet.md` and its plots from the run in `build/signoff/vref/` and from schematic runs at tt in `build/datasheet/schematic/` |
 
 `refcells build [--sizes FILE] [--out DIR] [CELL ...]` builds the named cells, or all of
 them, and prints each matched group's centroid offsets, the M12 to M13 distance of
@@ -95,6 +101,9 @@ The project needs the tools below on the machine.
 | `signoff` | Sign-off of the cells: the kit's DRC, LVS by Magic and netgen, RC extraction, the LEF abstracts against their layouts, the specification rows and the lock |
 | Python with KLayout's `klayout.db` | The read-back test of the GDS views, the centroid, ring, latch-up and wide-metal checks and the kit's KLayout LVS deck |
 | `patch` | Applies the deliberate test bugs of `tests/faults/` to a copy |
+| xschem | Netlists the testbench of the symbol in batch mode, with `tests/xschem/xschemrc` |
+| OpenROAD with `$FLOW_HOME`'s ihp-sg13g2 platform | The integration test of the LEF view |
+| matplotlib | The datasheet's plots; `.ci/run` installs it into `.python-packages` where it is missing |
 | ngspice | The characterisation decks, the benches that `signoff` runs, the tests against fresh runs and the review runs of `benches/review/` |
 | IHP SG13G2 under `$PDK_ROOT` | The kit that `signoff` checks against, and its KLayout LVS deck (`libs.tech/klayout/tech/lvs/run_lvs.py`) |
 
@@ -113,7 +122,7 @@ The crates of the workspace are listed below.
 | Crate | Contents |
 |---|---|
 | `crates/units` | `Nm`, `Width`, `Length`, `Fingers`, `Multiplier`, `Series`, `Ratio` |
-| `crates/cell` | The cell description and its SPICE, CDL, GDS and LEF writers |
+| `crates/cell` | The cell description and its SPICE, CDL, GDS, LEF and xschem symbol writers |
 | `crates/sg13g2` | Layer map, rule values, `Mos`, `Mirror`, `Pair`, `CentroidArray`, `GuardRing`, `IsoWell`, the row placer and the `Router` |
 | `crates/sizing` | Characterisation tables, subthreshold and EKV fits, Eqs. (11), (14) and (17), the loop and the dVREF/dT = 0 solver, the budgets |
 | `crates/blocks` | The cells of the blocks, the reference's netlist and the sizes they read |
@@ -124,7 +133,13 @@ pre-releases. lef21 0.2.0 ends each MACRO line with a semicolon, which LEF reade
 the LEF writer writes that line again without it.
 
 The LEF abstracts are judged against their layouts by `signoff run` alone (its `lef` check),
-and the project has no LEF test of its own. The written GDS is read back with KLayout and
+and the project has no LEF-against-GDS test of its own. `make check-integration` uses the
+LEF as an integrator would, in OpenROAD, and also fails when a layer from Metal1 to Metal5 is
+left open over the block farther than 0.3 um from a pin. Each LEF has one obstruction over
+the whole cell on every routing layer, cut back 0.3 um around the pins, and the symbol
+(`build/sym/CELL.sym`) is written from the same ports, with power at the top, ground at the
+bottom and outputs on the right. `views/` holds the handover views of `vref`, its LEF and
+its symbol, which signoff's `rebuilt` check holds equal to the built ones. The written GDS is read back with KLayout and
 compared with the cell description, which signoff does not do.
 
 The `compile_fail` doctests of `crates/units` name the error that they must give (E0308, a

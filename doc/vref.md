@@ -21,13 +21,19 @@ netlist (Section 7).
 
 ## 2 Ports
 
-The cell has the ports below, labelled on Metal2 at the cell edge.
+The cell has the ports below, drawn on Metal5 for a top level that places the block as a
+macro. VDD and VSS are horizontal straps across the whole width of the block, so that a
+TopMetal1 stripe of each net crosses its strap wherever the block is placed, since the block
+is 175.29 um wide and the kit's platform lays stripes of one net 75.6 um apart. VREF is a pin
+at the left edge. The LEF view (`views/vref.lef`) has one obstruction over the whole block on
+each layer from Metal1 to Metal5, cut back 0.3 um around the pins, so that no signal of the
+top level is routed over the nanowatt block.
 
-| Port | Direction | Function                    |
-|------|-----------|-----------------------------|
-| VDD  | supply    | 0.9 V to 1.2 V              |
-| VSS  | supply    | Ground                      |
-| VREF | output    | Reference voltage, unloaded |
+| Port | LEF use and direction | Metal5 shape, um              | Function                    |
+|------|-----------------------|-------------------------------|-----------------------------|
+| VDD  | POWER, INOUT          | 0 to 175.29 by 30.16 to 31.06 | 0.9 V to 1.2 V              |
+| VSS  | GROUND, INOUT         | 0 to 175.29 by 28.96 to 29.86 | Ground                      |
+| VREF | ANALOG, OUTPUT        | 0 to 0.90 by 31.36 to 32.26   | Reference voltage, unloaded |
 
 ## 3 Circuit
 
@@ -149,20 +155,28 @@ change, so these rows are run again on the extracted block, where they hold as w
 
 ### 5.1 Time step
 
-The slow-ramp bench takes a 10 us maximum step, with the end of the ramp as a breakpoint of
-the source, and one run takes about 12 s on the schematic. The brown-out bench takes 0.5 us,
-as `startup` does. `make step-check` runs each bench at the point below once as committed
-and once in a copy with the maximum step halved, and a move of more than 2 us would mean
-that the step is too coarse. On the files of commit b6ff474 it printed the figures below.
+The slow-ramp bench takes a 20 us maximum step, with the end of the ramp as a breakpoint of
+the source. The brown-out bench takes 0.5 us, as `startup` does. `make step-check` runs each
+bench at the point below once as committed and once in a copy with the maximum step halved,
+and a move of more than 2 us would mean that the step is too coarse. The brown-out rows
+below come from the files of commit b6ff474, and the slow-ramp rows from the files of the
+commit that took the step from 10 us to 20 us, where the 10 us step of commit b6ff474 had
+also read 0 against 5 us with VREF in band from 79.249 ms.
 
 | Bench              | Point            | Maximum step | `settle_us` | VREF in band from |
 |--------------------|------------------|--------------|-------------|-------------------|
+| `startup_slow`     | ss, -40 C, 0.9 V | 20 us        | 0           | 79.249 ms         |
 | `startup_slow`     | ss, -40 C, 0.9 V | 10 us        | 0           | 79.249 ms         |
-| `startup_slow`     | ss, -40 C, 0.9 V | 5 us         | 0           | 79.249 ms         |
 | `startup_brownout` | ss, -40 C, 1.2 V | 0.5 us       | 68.055      | 520.06 us         |
 | `startup_brownout` | ss, -40 C, 1.2 V | 0.25 us      | 68.087      | 520.09 us         |
 
-Both steps are kept. A faster ramp is harder for ngspice. In a scratch copy with the ramp
+The 20 us step was taken because the slow-ramp runs are the largest share of CI's time. On
+the extracted block at ss, -40 C, 0.9 V, `signoff sim signoff/vref.toml startup_slow
+--corner ss --samples 0 --at vdd=0.9 --at temp=-40` took 29.7 s with 20 us and 51.6 s with
+10 us, extraction included, and VREF entered its band at 79.248 ms in both. A settling time
+after the end of the ramp is read to within one step, which the stand-in tests of
+`crates/refcells/tests/netlist.rs` hold, and every point of both rows reads 0 with VREF in
+its band more than 20 ms before the ramp ends. A faster ramp is harder for ngspice. In a scratch copy with the ramp
 shortened to 10 ms (and the run to 10.4 ms), 9 of the 10 runs at -40 C stopped on "Timestep
 too small" at D1 with a 10 us step, and 8 of the 10 with first-order Gear (`maxord=1`). At
 tt, -40 C, 1.2 V the stop comes where the kick turns M1 on and D1 falls from 83 mV to
@@ -713,8 +727,12 @@ Metal2 of the cell. The channels are 2.1 um below the lower row, 5.4 um above it
 above the loop pair, and hold 3, 8 and 4 tracks. The drains of M10, M11, M5 and M15 leave
 the PMOS array on short tracks in one column each, and the drains of M4 and MS4 lie in the
 same columns lower down, so those nets are routed first and take the bottom channel for G7
-and GS1. VDD, VSS and VREF are the cell's ports, labelled on Metal2 stubs at its left edge,
-each at the end of its trunk. G7, G2, VO, D and VB are named on their trunks in the top cell,
+and GS1. VDD, VSS and VREF are the cell's ports. Each trunk runs to the left edge and is
+lifted to Metal5 there by a via stack (Via3, a Metal4 pad and Via4). VREF's Metal5 pin sits
+on that stack, and the straps of VDD and VSS lie over their trunks, 0.9 um wide and 0.3 um
+apart, with a further stack every 20 um along each trunk where its Metal4 pad keeps 0.3 um
+from the drops of other nets. The straps lie over the channel between the lower row and the
+loop pair and cover no group cell. G7, G2, VO, D and VB are named on their trunks in the top cell,
 where the benches' `.nodeset` and `.ic` reach them on the extracted netlist (`v(xdut.g7)`),
 and VREF is named by its port. The table below gives each net's wiring in Metal3 and Metal4
 as `refcells build` prints it.
@@ -727,8 +745,8 @@ as `refcells build` prints it.
 | G7  | 107.6 | VB   | 77.5  | G2  | 36.5  |
 | VREF| 98.7  | G3   | 27.1  | VO  | 19.3  |
 
-The picture below shows the layout, with the Metal3 trunks in cyan and the Metal4 drops in
-purple. `doc/render_layout.py` makes it from the built GDS and writes that into the PNG:
+The picture below shows the layout, with the Metal3 trunks in cyan, the Metal4 drops in
+purple and the Metal5 straps of VDD and VSS hatched in orange. `doc/render_layout.py` makes it from the built GDS and writes that into the PNG:
 `klayout -zz -r doc/render_layout.py -rd gds=build/gds/vref.gds -rd png=doc/vref_layout.png
 -rd width=1400 -rd height=420`.
 
