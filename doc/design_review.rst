@@ -13,8 +13,9 @@ Rows R1 to R12 are the findings of the design review of the architecture (Sectio
 Findings), held before design work began. Each of them changed the architecture, and the row
 gives the section that carries the fix. Rows C1 and C2 come from a second reading of the
 architecture, rows L1 to L6 from the review of the layout plan (Section 5, Review of the
-layout plan), and row F1 from the review of the change of the ring fault (Section 6, Change
-of the ring fault). Their rules stand in the architecture and in the design descriptions of the
+layout plan), row F1 from the review of the change of the ring fault (Section 6, Change
+of the ring fault), and rows P3 and P4 from the review of the ports for integration
+(Section 7, Compact layout, ports for integration and the level shifter's rows). Their rules stand in the architecture and in the design descriptions of the
 two blocks.
 
 The typed values, the writers, the MOS, mirror, pair, common-centroid array, guard-ring and
@@ -33,7 +34,8 @@ every row that needs them is open. Row S1 was found while the sizing was built, 
 S3 while the netlist was simulated, and rows S5 to S7 on the extracted block.
 
 Every run below that names commit 5e502e4, 64035d6, b6ff474, 9388a5e, f15add3, 54748a8,
-b5e2e9c, 886e040, 640ba0b, c02c9ae, 197e4ad or 20e5ed7 was made on 2026-12-25 on the files of
+b5e2e9c, 886e040, 640ba0b, c02c9ae, 197e4ad, 20e5ed7 or f44f776 was made on 2026-12-25 or
+2026-12-26 on the files of
 that commit. The first two differ
 in the ``startup`` bench, which 64035d6 starts from 0 V on every node (row S4), and in the
 benches' tests. Commit b6ff474 adds the slow-ramp and brown-out benches and their rows,
@@ -44,7 +46,9 @@ extracted netlist and adds the faults ``startup_opened`` and ``metal_space_cut``
 886e040 takes the truncation error at its estimate in every transient (row S5). Commit
 640ba0b adds the ring, latch-up and wide-metal checks and the fault ``guard_ring_deleted``
 (row F1), c02c9ae runs those three checks from one pattern rule, and 197e4ad adds the supply
-event bench and its rows (row S6).
+event bench and its rows (row S6). Commit f44f776 draws the ports on Metal5 for
+integration, writes the symbol and the full-area LEF obstructions, and adds the symbol,
+integration and datasheet tests (rows P3 and P4).
 ``signoff run`` means ``signoff run signoff/vref.toml`` as
 ``.ci/run`` calls it on a clean clone, and ``sim`` stands for ``signoff sim signoff/vref.toml``. The copies of
 ``make review-copies`` apply one patch of ``tests/faults/`` to a copy of the committed files,
@@ -467,7 +471,10 @@ section that holds it, the test or run that must cover it, and its status.
        ss, -40 C, 0.9 V (a scratch run, not kept). ``.ci/run`` on a clean clone of commit
        886e040, held to two cores of the machine with ``taskset -c 0,1``, passed in 2114.6 s,
        of which ``spec`` took 1787 s and ``faults`` 173 s. The same run of commit 3fd5f2d,
-       before the layout of the whole reference, took 579.3 s.
+       before the layout of the whole reference, took 579.3 s. Commit f44f776 takes the
+       slow ramp's step to 20 us, which ``make step-check`` held against 10 us at ss, -40 C,
+       0.9 V (both 0 us, VREF in band from 79.249 ms), because the event bench and the
+       views' tests took ``.ci/run`` held to two cores near 50 minutes.
      - closed
    * - L5
      - ``startup_brownout`` from the nodeset's operating point at sf, -40 C, 0.9 V. Newton,

@@ -882,7 +882,7 @@ def compose(args, report, config, commit, nominal_point, span, ports, pins, widt
         "that does not depend on VDD, and an active load turns it into VREF, the difference of the gate-source "
         "voltages of two NMOS devices of unequal threshold. A start-up circuit kicks every branch of the loop "
         "while VDD rises. The block needs no resistor, no bipolar device and no trimming, and is delivered as a "
-        "hard macro with its SPICE, CDL, GDS and LEF views.")
+        "hard macro with its SPICE, CDL, GDS, LEF and xschem symbol views.")
     add(f"Every figure below comes from one `signoff run {args.config}` at commit {commit}, on the netlist that "
         "signoff extracts from the layout, unless it is marked as a schematic figure. The run's verdict is "
         f"{report['verdict']}.")
@@ -948,7 +948,8 @@ def compose(args, report, config, commit, nominal_point, span, ports, pins, widt
     # 5 layout
     add("## 5 Layout")
     add(f"The layout is drawn from the kit's layout rules by the project's own primitives, in group cells each in "
-        f"its own guard ring, joined in Metal3 and Metal4. The picture is `build/gds/{NAME}.gds` through KLayout "
+        f"its own guard ring, joined in Metal3 and Metal4, with VDD and VSS on Metal5 straps across the whole "
+        f"width and VREF on a Metal5 pin at the left edge. The picture is `build/gds/{NAME}.gds` through KLayout "
         "with the kit's layer properties.")
     add(f"![Layout of {NAME}]({folder}/layout.png)\n\n*Figure {len(pictures) + 1}: layout of {NAME}.*")
     area_row = next(row for row in config["spec"] if row["figure"] == f"{NAME}.area_um2")

@@ -238,6 +238,7 @@ class Integration(unittest.TestCase):
 
     def test_built(self):
         stdout = self.check("built", *CASES["built"][2:])
+        print("".join(line + "\n" for line in stdout.splitlines() if line.startswith("integrate: ")), end="")
         for index in range(8):
             self.assertRegex(stdout, re.compile(
                 rf"^integrate: offset {index} x=[\d.]+ um: TopVia1 on VDD [1-9]\d*, VSS [1-9]\d*, "

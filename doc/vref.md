@@ -752,6 +752,16 @@ purple and the Metal5 straps of VDD and VSS hatched in orange. `doc/render_layou
 
 ![Layout of vref](vref_layout.png)
 
+The Metal5 straps add 40.5 fF to the block's wiring, 726.7 fF against 686.2 fF before, in
+`signoff run` in `.ci/run` on clean clones of commits f44f776 and ed179b1. Of it, 36.5 fF lies
+between the two straps, which decouples the supply, and no signal net gained more than
+0.9 fF (G2 0.86 fF, VREF 0.74 fF, of which 0.61 fF to VDD), read from the two extracted
+netlists. Between the two runs the supply current moved by 0.001 nA, line regulation by at
+most 0.0024 mV/V, `tc_box` by 0.02 ppm/C, PSRR by 0.015 dB and `startup`, `startup_brownout`
+and `startup_mc` by at most 0.08 us. `startup_events` moved by 0.32 us, and one sample of
+`startup_events_mc` by 11.0 us, where the recovery from the 1 ms dip lies between 270 and
+400 us in a row that stays open.
+
 The block is 175.29 by 52.00 um, 9114.20 um2, and misses the 5000 um2 of the `area` stretch
 row (review row L6). The width is that of `vref_cascode`, and the height is the PMOS array's
 25.06 um, the loop pair's 6.98 um and the cascodes' 9.46 um with 10.5 um of channels. The
@@ -890,3 +900,68 @@ contact and an isolated well's body tie beside substrate N+ are not taken. For t
 and passes one 5 nm over, a line exactly at or 5 nm under the width or run is held to the
 plain space, and the smaller of two spaces is reported in both orders. For every check a
 missing and a garbled GDS fail with status 2.
+
+## 10 Handover views
+
+A chip team picks the block up through the views in the table below. Each is written from the
+same description as the SPICE view, or generated from the sign-off run.
+
+| View          | File                    | Made by                                 | Held by                                                 |
+|---------------|-------------------------|-----------------------------------------|---------------------------------------------------------|
+| xschem symbol | `views/vref.sym`        | `refcells build` (`build/sym/vref.sym`) | signoff's `rebuilt`, `make check-symbol`                |
+| LEF           | `views/vref.lef`        | `refcells build` (`build/lef/vref.lef`) | signoff's `rebuilt` and `lef`, `make check-integration` |
+| Datasheet     | `doc/vref_datasheet.md` | `make datasheet` (`tools/datasheet.py`) | `make datasheet-test`                                   |
+
+### 10.1 Symbol
+
+The symbol has VDD at the top, VSS at the bottom and VREF on the right, with the cell name
+inside, and netlists an `x` instance with its pins in the order of `.subckt vref VDD VSS
+VREF`. It carries `spice_primitive=true`, because without it xschem writes an empty
+`.subckt vref` for the schematic that the symbol does not have, and that definition would
+replace the SPICE view in a simulation. `tests/cases/vref_tb.sch` places it with a 1.2 V
+source and 1 pF on VREF, and `make check-symbol` netlists that testbench with xschem in batch
+mode through `tests/xschem/xschemrc`, which puts `views/` on the symbol path. The instance's
+nets, read back through the symbol's pins, must follow the `.subckt` line, and the netlist
+run in ngspice with the built SPICE view at tt, 27 C, 1.2 V, with the `dc` bench's options
+and nodesets, must give the `dc` bench's VREF within 0.1 mV. In `.ci/run` on a clean clone of
+commit f44f776 it gave 342.292 mV against 342.29 mV. Copies of the symbol with the pin
+records of VDD and VREF exchanged, with their names or places exchanged, missing, cut short,
+with a coordinate lost or not a symbol at all each fail the test, as do a difference of
+0.11 mV and a missing xschem, ngspice or signoff.
+
+### 10.2 LEF and integration
+
+`make check-integration` uses the LEF as an integrator would. It reads the tech and cell LEF
+of the kit's OpenROAD platform and `build/lef/vref.lef`, places the block as a macro with
+four of the kit's buffers in a small floorplan, at eight offsets 9.45 um apart across one
+75.6 um stripe pitch, cuts the rows under it with a 4 um halo, and builds the platform's PDN
+with a macro grid that joins TopMetal1 to the block's Metal5. At each offset OpenROAD's
+`check_power_grid` must pass on VDD and VSS, a TopVia1 must land on each strap, and after
+global and detailed routing of VREF to a top-level pin and of three nets whose shortest path
+crosses the block, every pin must be joined, no shape of another net may lie over the block
+and the detailed router must report no violation. In `.ci/run` on a clean clone of commit
+f44f776 every offset passed with two or three TopVia1 on each strap, and OpenROAD printed
+"All shapes on net VDD are connected", the same for VSS, and "Number of violations = 0"
+eight times.
+
+The test also fails a copy of the LEF without its power pins, a copy whose Metal5
+obstruction is removed, a copy cut back 0.35 um around the pins, a copy whose straps are cut
+to 55 um (which loses its grid at 4 of the 8 offsets) and a garbled copy, which OpenROAD
+refuses (ODB-0292). With Metal5 left open OpenROAD's global router still kept off the block,
+so that copy is caught by the test's own reading of the abstract: every layer from Metal1 to
+Metal5 must be covered except within 0.3 um of a pin. The whole test took 24 s on one core.
+
+### 10.3 Datasheet
+
+`tools/datasheet.py` writes `doc/vref_datasheet.md` and its plots in `doc/vref_datasheet/`
+from one `signoff run signoff/vref.toml`: its `report.json`, `spec/values.csv`, the curves
+that the benches `tc`, `line`, `startup`, `psrr` and `noise` write into their run folders,
+and `signoff/pending`. The schematic figure beside each row comes from `signoff sim
+--schematic` runs at tt, and the slow start-up benches run there only at their rows' worst
+point at tt, which took 61 s of CPU time in all in `.ci/run` on a clean clone of commit
+f44f776. The generator stops when the run's layout, netlist or benches differ from the files
+that it reads. `make test` writes a datasheet into `build/` after `signoff run`, and
+`tests/views/test_datasheet.py` reads `report.json` again and holds every figure of that
+datasheet to the report at its printed precision. A report with one figure one unit off in its last
+printed digit, in either direction, a report without its spec section, a garbled report, a
+missing run folder, a missing curve and a missing schematic folder each fail it.
