@@ -5,7 +5,8 @@
 * The working state's VREF is solved first, because a stuck reference can sit
 * near the right VREF and drift too slowly for a band at the end of the run
 * to notice. Settling is the last time VREF leaves 1 % of that value, or 400
-* when it ends outside the band. Every node starts at 0 V.
+* when the run ends outside the band. The run ends at 250 us, more than twice
+* the slowest start-up seen after extraction. Every node starts at 0 V.
 
 vdd vdd 0 dc {vdd} pwl(0 0 1u {vdd})
 xdut vdd 0 vref vref
@@ -40,7 +41,7 @@ let last = length(v(vref)) - 1
 let target = v(vref)[last]
 set target = "$&target"
 
-tran 0.1u 400u 0 0.5u uic
+tran 0.1u 250u 0 0.5u uic
 let error = abs(v(vref) - $target) - 0.01 * $target
 let final = length(error) - 1
 if error[final] > 0

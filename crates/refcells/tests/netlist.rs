@@ -306,12 +306,12 @@ fn settling_us(lag_us: f64) -> f64 {
 fn startup_bench_measures_the_last_exit_or_prints_400() {
     let fast = standin("startup", 1.2, 27, &[("lag", 10e-6)]);
     near(value(&fast, "settle_us"), settling_us(10.0), 0.5, "lag 10 us");
-    near(value(&fast, "vref_end_mv"), 340.0, 0.01, "VREF at 400 us");
+    near(value(&fast, "vref_end_mv"), 340.0, 0.01, "VREF at 250 us");
 
-    // a lag of 85 us settles at 392 us, one of 88 us leaves 1.06 % at 400 us
-    let slow = standin("startup", 1.2, 27, &[("lag", 85e-6)]);
-    near(value(&slow, "settle_us"), settling_us(85.0), 0.5, "lag 85 us");
-    let stuck = standin("startup", 1.2, 27, &[("lag", 88e-6)]);
+    // a lag of 53 us settles at 244 us, one of 55 us leaves 1.07 % at 250 us
+    let slow = standin("startup", 1.2, 27, &[("lag", 53e-6)]);
+    near(value(&slow, "settle_us"), settling_us(53.0), 0.5, "lag 53 us");
+    let stuck = standin("startup", 1.2, 27, &[("lag", 55e-6)]);
     assert_eq!(value(&stuck, "settle_us"), 400.0);
 }
 

@@ -176,7 +176,19 @@ the extracted block at ss, -40 C, 0.9 V, `signoff sim signoff/vref.toml startup_
 10 us, extraction included, and VREF entered its band at 79.248 ms in both. A settling time
 after the end of the ramp is read to within one step, which the stand-in tests of
 `crates/refcells/tests/netlist.rs` hold, and every point of both rows reads 0 with VREF in
-its band more than 20 ms before the ramp ends. A faster ramp is harder for ngspice. In a scratch copy with the ramp
+its band more than 20 ms before the ramp ends. A 40 us step was tried as well, and it stopped
+ngspice on a too small time step at ss, -40 C, 1.2 V, 51.9 ms into the ramp, on the extracted
+block.
+
+The `startup` bench ends at 250 us instead of 400 us, for the same reason. Its slowest run
+after extraction settles in 90.8 us (Monte Carlo sample 13) and the slowest of the 300-sample
+draw of Section 5.2.1 in 95.5 us, so the shorter run changes no figure, and a deck of the
+extracted block at ss, -40 C, 0.9 V read 73.0185 us both ways in 5.4 s against 6.5 s. Runs
+of the other event and brown-out benches were timed as well, and kept. `startup_events`
+spends 2195 of its 3250 time points on the 10 ms return at its 5 us step, yet took 164 s of
+CPU time at 10 us against 174 s at 5 us for five corners, and the 10 us step leaves too few
+points in the 10 us before each event for the working-state check, which then found nothing
+at four of the five corners. A faster ramp is harder for ngspice. In a scratch copy with the ramp
 shortened to 10 ms (and the run to 10.4 ms), 9 of the 10 runs at -40 C stopped on "Timestep
 too small" at D1 with a 10 us step, and 8 of the 10 with first-order Gear (`maxord=1`). At
 tt, -40 C, 1.2 V the stop comes where the kick turns M1 on and D1 falls from 83 mV to
@@ -346,7 +358,7 @@ figures as `name = number`, and the table below lists them.
 | `line`             | `lr_mv_per_v`, `idd_min_na`                                                 | VDD from 0.89 V to 1.2 V in 10 mV steps, from 0.9 V on                                              |
 | `tc`               | `tc_ppm_per_c`, `idd_min_na`                                                | -45 C to 125 C in 5 C steps, box method from -40 C on                                               |
 | `psrr`             | `psrr_100hz_db`                                                             | AC, 1 V on VDD, 20 log10 of v(VREF) at 100 Hz                                                       |
-| `startup`          | `settle_us`, `vref_end_mv`                                                  | VDD ramped from 0 V in 1 us with every node at 0 V, 400 us                                          |
+| `startup`          | `settle_us`, `vref_end_mv`                                                  | VDD ramped from 0 V in 1 us with every node at 0 V, 250 us                                          |
 | `startup_slow`     | `settle_us`, `vref_end_mv`                                                  | As `startup`, VDD ramped in 100 ms, 400 us after the ramp                                           |
 | `startup_brownout` | `settle_us`, `idd_before_na`, `vref_before_mv`, `vref_end_mv`               | Cold start, VDD at 0 V for 50 us after 400 us, 400 us after the return                              |
 | `startup_events`   | `settle_us`, and for each event `settle_`, `vref_before_` and `idd_before_` | Cold start, a 10 us and a 1 ms dip to 0.3 V and 50 us at 0 V with a 10 ms return, 400 us after each |
