@@ -473,8 +473,11 @@ section that holds it, the test or run that must cover it, and its status.
        of which ``spec`` took 1787 s and ``faults`` 173 s. The same run of commit 3fd5f2d,
        before the layout of the whole reference, took 579.3 s. Commit f44f776 takes the
        slow ramp's step to 20 us, which ``make step-check`` held against 10 us at ss, -40 C,
-       0.9 V (both 0 us, VREF in band from 79.249 ms), because the event bench and the
-       views' tests took ``.ci/run`` held to two cores near 50 minutes.
+       0.9 V (both 0 us, VREF in band from 79.249 ms). With it ``.ci/run`` on a clean clone
+       of commit 060bc66, held to two cores, still took 3022 s (``spec`` 2582 s), since the
+       event bench costs as much as the slow ramps. Commit dbdfc03 ends the ``startup``
+       bench at 250 us, and the same run took 2855 s (``spec`` 2470 s) with every figure of
+       ``spec/values.csv`` unchanged.
      - closed
    * - L5
      - ``startup_brownout`` from the nodeset's operating point at sf, -40 C, 0.9 V. Newton,

@@ -183,20 +183,24 @@ block.
 The `startup` bench ends at 250 us instead of 400 us, for the same reason. Its slowest run
 after extraction settles in 90.8 us (Monte Carlo sample 13) and the slowest of the 300-sample
 draw of Section 5.2.1 in 95.5 us, so the shorter run changes no figure, and a deck of the
-extracted block at ss, -40 C, 0.9 V read 73.0185 us both ways in 5.4 s against 6.5 s. Runs
-of the other event and brown-out benches were timed as well, and kept. `startup_events`
-spends 2195 of its 3250 time points on the 10 ms return at its 5 us step, yet took 164 s of
-CPU time at 10 us against 174 s at 5 us for five corners, and the 10 us step leaves too few
-points in the 10 us before each event for the working-state check, which then found nothing
-at four of the five corners. A faster ramp is harder for ngspice. In a scratch copy with the ramp
-shortened to 10 ms (and the run to 10.4 ms), 9 of the 10 runs at -40 C stopped on "Timestep
-too small" at D1 with a 10 us step, and 8 of the 10 with first-order Gear (`maxord=1`). At
-tt, -40 C, 1.2 V the stop comes where the kick turns M1 on and D1 falls from 83 mV to
-20 mV within about 25 us. There a 5 us step also stopped, and 2 us ran through to 0 us.
-Tighter `reltol`, `trtol`, `abstol`, `vntol` and `chgtol`, a larger `gmin` and `rshunt`,
-each tried at that point alone, did not help. None of the 70 runs on 100 ms ramps stopped,
-and neither did the step check. signoff counts a run that stops as an error, which fails
-its row.
+extracted block at ss, -40 C, 0.9 V read 73.0185 us both ways in 5.4 s against 6.5 s. Runs of
+the other event and brown-out benches were timed as well, and kept. `startup_events` spends
+2195 of its 3250 time points on the 10 ms return at its 5 us step, yet took 164 s of CPU time
+at 10 us against 174 s at 5 us for the five corners at -40 C, 0.9 V, extraction included, and
+the 10 us step leaves too few points in the 10 us before each event for the working-state
+check, which then found nothing at four of the five corners. `.ci/run` held to two cores
+(`taskset -c 0,1`) on clean clones took 3022 s at commit 060bc66, with the 20 us step, and
+2855 s at commit dbdfc03, which ends `startup` at 250 us, with every figure of
+`spec/values.csv` unchanged between the two.
+
+A faster ramp is harder for ngspice. In a scratch copy with the ramp shortened to 10 ms (and
+the run to 10.4 ms), 9 of the 10 runs at -40 C stopped on "Timestep too small" at D1 with a
+10 us step, and 8 of the 10 with first-order Gear (`maxord=1`). At tt, -40 C, 1.2 V the stop
+comes where the kick turns M1 on and D1 falls from 83 mV to 20 mV within about 25 us. There a
+5 us step also stopped, and 2 us ran through to 0 us. Tighter `reltol`, `trtol`, `abstol`,
+`vntol` and `chgtol`, a larger `gmin` and `rshunt`, each tried at that point alone, did not
+help. None of the 70 runs on 100 ms ramps stopped, and neither did the step check. signoff
+counts a run that stops as an error, which fails its row.
 
 ### 5.2 Supply events and the Monte Carlo tail
 
@@ -966,14 +970,16 @@ Metal5 must be covered except within 0.3 um of a pin. The whole test took 24 s o
 ### 10.3 Datasheet
 
 `tools/datasheet.py` writes `doc/vref_datasheet.md` and its plots in `doc/vref_datasheet/`
-from one `signoff run signoff/vref.toml`: its `report.json`, `spec/values.csv`, the curves
-that the benches `tc`, `line`, `startup`, `psrr` and `noise` write into their run folders,
-and `signoff/pending`. The schematic figure beside each row comes from `signoff sim
---schematic` runs at tt, and the slow start-up benches run there only at their rows' worst
-point at tt, which took 61 s of CPU time in all in `.ci/run` on a clean clone of commit
-f44f776. The generator stops when the run's layout, netlist or benches differ from the files
-that it reads. `make test` writes a datasheet into `build/` after `signoff run`, and
-`tests/views/test_datasheet.py` reads `report.json` again and holds every figure of that
-datasheet to the report at its printed precision. A report with one figure one unit off in its last
-printed digit, in either direction, a report without its spec section, a garbled report, a
-missing run folder, a missing curve and a missing schematic folder each fail it.
+from one `signoff run signoff/vref.toml`. The committed copy comes from `make datasheet`
+after `.ci/run` on a clean clone of commit dbdfc03, and its first line names that run. It
+reads the run's `report.json`, `spec/values.csv`, the curves that the benches `tc`, `line`,
+`startup`, `psrr` and `noise` write into their run folders, and `signoff/pending`. The
+schematic figure beside each row comes from `signoff sim --schematic` runs at tt, and the
+slow start-up benches run there only at their rows' worst point at tt, which took 61 s of CPU
+time in all in `.ci/run` on a clean clone of commit f44f776. The generator stops when the
+run's layout, netlist or benches differ from the files that it reads. `make test` writes a
+datasheet into `build/` after `signoff run`, and `tests/views/test_datasheet.py` reads
+`report.json` again and holds every figure of that datasheet to the report at its printed
+precision. A report with one figure one unit off in its last printed digit, in either
+direction, a report without its spec section, a garbled report, a missing run folder, a
+missing curve and a missing schematic folder each fail it.
