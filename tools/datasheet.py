@@ -695,7 +695,9 @@ def plot_layout(gds, size, out):
         import klayout.lay as lay
     except ImportError:
         raise RunError("the Python module klayout (with klayout.lay) is missing") from None
-    props = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / LAYER_PROPS
+    if not os.environ.get("PDK_ROOT"):
+        raise RunError("PDK_ROOT is not set, so the kit's layer properties cannot be found")
+    props = Path(os.environ["PDK_ROOT"]) / LAYER_PROPS
     if not props.is_file():
         raise RunError(f"no layer properties {props}")
     width, height = (float(value) for value in size)

@@ -207,8 +207,9 @@ def simulate(netlist_text, folder):
     options, models and nodesets of the dc bench."""
     ngspice = tool("ngspice")
     fresh(folder)
-    pdk_root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-    kit = pdk_root / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    if not os.environ.get("PDK_ROOT"):
+        raise SymbolError("PDK_ROOT is not set, so the kit's models cannot be found")
+    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice"
     shutil.copy(kit / ".spiceinit", folder / ".spiceinit")
 
     spice = tomllib.loads(read(CONFIG, "signoff configuration")).get("spice", {})
@@ -241,7 +242,7 @@ def simulate(netlist_text, folder):
         ".end",
     ]
     (folder / "tb.sp").write_text("\n".join(deck) + "\n")
-    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(pdk_root))
+    env = dict(os.environ, PDK="ihp-sg13g2")
     result = run([ngspice, "-b", "tb.sp"], folder, env)
     (folder / "tb.log").write_text(result.stdout + result.stderr)
     found = re.findall(r"^vref_mv = (\S+)$", result.stdout, re.MULTILINE)
