@@ -312,15 +312,19 @@ class Checker:
                 self.text(f"{label} unit", unit, expected[label][3])
 
     # 3
-    def corner_rows(self, rows):
-        names = [name for name, row in self.sources.rows.items() if not row.get("samples")]
-        self.text("corner rows", ",".join(row[0].strip("`") for row in rows), ",".join(names))
-        figures = self.sources.report["figures"]
+    def table_rows(self, label, rows, sampled):
+        """The rows of a table with the configuration's row of each, after
+        holding the table's row names to the configuration's."""
+        names = [name for name, row in self.sources.rows.items() if bool(row.get("samples")) == sampled]
+        self.text(label, ",".join(cells[0].strip("`") for cells in rows), ",".join(names))
         for cells in rows:
             name = cells[0].strip("`")
-            if name not in self.sources.rows:
-                continue
-            row = self.sources.rows[name]
+            if name in self.sources.rows:
+                yield name, self.sources.rows[name], cells
+
+    def corner_rows(self, rows):
+        figures = self.sources.report["figures"]
+        for name, row, cells in self.table_rows("corner rows", rows, sampled=False):
             _, limit, least, typical, greatest, unit, worst_at, typical_at, drawn, status = cells
             self.problems += limit_problems(limit, row)
             self.text(f"{name} unit", unit, row.get("unit", ""))
@@ -369,14 +373,8 @@ class Checker:
                 self.figure(f"{name} schematic", drawn, schematic[0])
 
     def monte_carlo(self, rows):
-        names = [name for name, row in self.sources.rows.items() if row.get("samples")]
-        self.text("Monte Carlo rows", ",".join(row[0].strip("`") for row in rows), ",".join(names))
         figures = self.sources.report["figures"]
-        for cells in rows:
-            name = cells[0].strip("`")
-            if name not in self.sources.rows:
-                continue
-            row = self.sources.rows[name]
+        for name, row, cells in self.table_rows("Monte Carlo rows", rows, sampled=True):
             (_, figure, limit, count, least, mean, sigma, greatest, unit, statistic, worst_at, status) = cells
             self.text(f"{name} figure", figure.strip("`"), row["figure"])
             self.problems += limit_problems(limit, row)

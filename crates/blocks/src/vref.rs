@@ -471,7 +471,7 @@ pub fn reference(sizes: &Sizes) -> Result<Vec<Cell>> {
 
     // supply straps across the whole width over their trunks, VREF's pin at the edge
     let outlines: Vec<Rect> = groups.iter().map(|g| Rect::new(g.origin.x, g.origin.y, g.right(), g.top())).collect();
-    let width = refcells_cell::bounding_box(&outlines).expect("placed cells");
+    let outline = refcells_cell::bounding_box(&outlines).expect("placed cells");
     let mut tracks = Vec::new();
     for port in &cell.ports {
         let Some(wiring) = routed.iter().find(|w| w.net == port.name) else {
@@ -492,7 +492,7 @@ pub fn reference(sizes: &Sizes) -> Result<Vec<Cell>> {
             cell.label(&wiring.net, METAL5, Rect::new(at.x - half, y - half, at.x + half, y + half));
             continue;
         }
-        cell.label(&wiring.net, METAL5, Rect::new(width.x0, y - half, width.x1, y + half));
+        cell.label(&wiring.net, METAL5, Rect::new(outline.x0, y - half, outline.x1, y + half));
         let mut x = at.x + STRAP_VIA_PITCH;
         while x < wiring.trunk.x1 {
             let found = (0..STRAP_VIA_PITCH.0 / GRID.0).map(|k| x + GRID * k).find(|&x| router.lift(wiring, x));

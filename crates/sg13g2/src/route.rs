@@ -279,7 +279,8 @@ impl Router {
     }
 
     /// Routes `net` over every pin on it, with its trunk run to the left
-    /// edge and lifted to Metal5 there when `port` is set. A net with a single pin and no port is left alone.
+    /// edge and lifted to Metal5 there when `port` is set. A net with a
+    /// single pin and no port is left alone.
     pub fn route(&mut self, net: &str, port: bool) -> Result<Option<Routed>> {
         let pins: Vec<Pin> = self.pins.iter().filter(|p| p.net == net).cloned().collect();
         if pins.len() + usize::from(port) < 2 {
