@@ -49,6 +49,9 @@ CURVES = {
 
 DASH = "\u2014"
 
+COUNT_WORDS = {1: "one", 2: "two", 3: "three", 4: "four", 5: "five", 6: "six", 7: "seven", 8: "eight",
+               9: "nine"}
+
 
 class RunError(Exception):
     pass
@@ -883,8 +886,8 @@ def compose(args, report, config, commit, nominal_point, span, ports, pins, widt
         "Reference for Wide Temperature Range\", Sections 3.1 to 3.3). A current generator sets a bias current "
         "that does not depend on VDD, and an active load turns it into VREF, the difference of the gate-source "
         "voltages of two NMOS devices of unequal threshold. A start-up circuit kicks every branch of the loop "
-        "while VDD rises. The block needs no resistor, no bipolar device and no trimming, and is delivered as a "
-        "hard macro with its SPICE, CDL, GDS, LEF and xschem symbol views.")
+        f"while VDD rises. {trim_sentence(config, lines_corner + lines_mc)} It is delivered as a hard macro with "
+        "its SPICE, CDL, GDS, LEF and xschem symbol views.")
     add(f"Every figure below comes from one `signoff run {args.config}` at commit {commit}, on the netlist that "
         "signoff extracts from the layout, unless it is marked as a schematic figure. The run's verdict is "
         f"{report['verdict']}.")
@@ -921,9 +924,9 @@ def compose(args, report, config, commit, nominal_point, span, ports, pins, widt
             "holds for the rows " + ", ".join(f"`{name}`" for name in schematic_notes) + ".")
 
     add("### 3.2 Monte Carlo")
-    add("The rows below are judged over the fixed-seed mismatch and process samples at tt. Every sample must meet "
-        "the limit, except in a row with a statistic, where the statistic is judged instead. Least, mean, sigma "
-        "and greatest are those of the figure over the samples, with sigma taken with n - 1.")
+    add(f"{mismatch_sentence(config)} Every sample must meet the limit, except in a row with a statistic, where "
+        "the statistic is judged instead. Least, mean, sigma and greatest are those of the figure over the samples, "
+        "with sigma taken with n - 1.")
     add(table(["Row", "Figure", "Limit", "Samples", "Least", "Mean", "Sigma", "Greatest", "Unit", "Statistic",
                "Worst at", "Status"], lines_mc))
 
@@ -1001,6 +1004,44 @@ def compose(args, report, config, commit, nominal_point, span, ports, pins, widt
         "failed in the run, or that is not built yet.")
     add(table(["Item", "Reason"], [[f"`{item}`", reason] for item, reason in pending]))
     return "\n\n".join(parts) + "\n"
+
+
+def corner_count(config):
+    """The number of process corners, in words up to nine."""
+    count = len(config["corner"])
+    return COUNT_WORDS.get(count, str(count))
+
+
+def trim_sentence(config, lines):
+    """What the block meets without a trim, naming every row that it misses."""
+    corners = corner_count(config)
+    missed = [line[0] for line in lines if line[-1].startswith("missed") and not line[-1].endswith("stretch")]
+    text = (f"The block needs no resistor and no bipolar device, and meets its rows at the {corners} corners and in "
+            "the mismatch Monte Carlo without a trim")
+    if missed:
+        names = missed[0] if len(missed) == 1 else ", ".join(missed[:-1]) + " and " + missed[-1]
+        text += f", except {names}, which it misses (Section 3)"
+    return text + "."
+
+
+def mismatch_sentence(config):
+    """What the Monte Carlo draws, and what it leaves out."""
+    corners = corner_count(config)
+    spread = next(row for row in config["spec"] if row.get("statistic") == "sigma/mean")
+    start = next((row for row in config["spec"] if row["figure"] == "startup.settle_us" and row.get("samples")
+                  and not row.get("statistic")), None)
+    if start is None or not all(isinstance(row.get("max"), (int, float)) for row in (spread, start)):
+        raise RunError("the configuration has no Monte Carlo start-up row, or no limit on it or on the spread")
+    at = start.get("at", {})
+    if not isinstance(at.get("temp"), (int, float)) or not isinstance(at.get("vdd"), (int, float)):
+        raise RunError(f"the row {start['name']} is not judged at one temperature and one supply")
+    return ("The rows below are judged over the fixed-seed mismatch samples at tt, drawn from the kit's mismatch "
+            f"models, with no process parameter drawn. Process is covered by the {corners} corners, at which the kit "
+            "moves thin and thick oxide together. If the kit's statistical process parameters are drawn as well, "
+            "which vary the two oxides apart, VREF's spread fails the "
+            f"{plain(round(100 * spread['max'], 9))} % limit and some start-ups at {plain(at['temp'])} C, "
+            f"{plain(at['vdd'])} V fail {plain(start['max'])} {start.get('unit', 'us')}, because VREF is the "
+            "untrimmed difference of the two thresholds.")
 
 
 def pin_function(port):

@@ -280,6 +280,8 @@ class Checker:
         for name in set(handler.__name__ for handler in handlers.values()) - self.seen:
             self.problems.append(f"the datasheet has no table for {name}")
         self.prose(markdown)
+        self.missed_rows(markdown)
+        self.monte_carlo_words(markdown)
         return self.problems
 
     # 1 and 2
@@ -534,6 +536,9 @@ class Checker:
             for values in row.get("at", {}).values():
                 allowed |= {float(value) for value in (values if isinstance(values, list) else [values])}
             allowed.add(float(row.get("samples", 0)))
+            allowed |= {float(row[key]) for key in ("min", "max") if key in row}
+            if row.get("statistic") == "sigma/mean" and "max" in row:
+                allowed.add(round(100 * row["max"], 9))
         allowed |= set(map(float, range(0, 10)))
         for line in markdown.split("\n"):
             if line.startswith(("|", "#", "<!--")) or not line.strip():
@@ -541,6 +546,38 @@ class Checker:
             for found in NUMBER.findall(re.sub(r"Sections? [\d.]+(?: to [\d.]+)?", "", line)):
                 if float(found) not in allowed:
                     self.problems.append(f"a figure {found} in the prose: '{line[:80]}'")
+
+    # the opening names every row that the run misses
+    def missed_rows(self, markdown):
+        match = re.search(r"meets its rows at the (\w+) corners and in the mismatch Monte Carlo without a trim"
+                          r"(?:, except (.*?), which it misses \(Section 3\))?\.", markdown)
+        if not match:
+            self.problems.append("the datasheet does not say which rows the block meets without a trim")
+            return
+        self.text("corners", match[1], COUNT_WORDS.get(len(self.sources.corners)))
+        missed = [name for name, row in self.sources.rows.items()
+                  if not row.get("stretch") and self.sources.items.get(name, {}).get("status") == "fail"]
+        printed = re.findall(r"`(\w+)`", match[2] or "")
+        self.text("rows missed", sorted(printed), sorted(missed))
+
+    # the Monte Carlo section's limits are those of its rows
+    def monte_carlo_words(self, markdown):
+        match = re.search(r"judged over the fixed-seed mismatch samples at tt, drawn from the kit's mismatch models, "
+                          r"with no process parameter drawn\. .*?VREF's spread fails the (\S+) % limit and some "
+                          r"start-ups at (\S+) C, (\S+) V fail (\S+) (\w+), because", markdown)
+        if not match:
+            self.problems.append("the Monte Carlo section does not say that it draws mismatch alone")
+            return
+        spread = next(row for row in self.sources.rows.values() if row.get("statistic") == "sigma/mean")
+        start = self.sources.rows["startup_mc"]
+        self.figure("spread limit in %", match[1], 100 * spread["max"])
+        self.figure("start-up temperature", match[2], start["at"]["temp"])
+        self.figure("start-up supply", match[3], start["at"]["vdd"])
+        self.figure("start-up limit", match[4], start["max"])
+        self.text("start-up unit", match[5], start["unit"])
+
+
+COUNT_WORDS = {1: "one", 2: "two", 3: "three", 4: "four", 5: "five", 6: "six", 7: "seven", 8: "eight", 9: "nine"}
 
 
 # ============================================================================
@@ -608,6 +645,60 @@ class Datasheet(unittest.TestCase):
                     done = generate(folder, SCRATCH / f"doc_off_{step + 1}")
                     self.assertEqual(done.returncode, 2)
                     self.assertIn("supply_current", done.stderr)
+
+    def test_prose_figure_past_a_limit_fails(self):
+        for figure, must_pass in (("100", True), ("101", False)):
+            with self.subTest(figure=figure):
+                markdown = self.markdown.replace("## 4 Typical curves\n",
+                                                 f"## 4 Typical curves\n\nEach start-up ends within {figure} us.\n")
+                problems = Checker(Sources(RUN)).check(markdown)
+                if must_pass:
+                    self.assertEqual(problems, [])
+                else:
+                    self.assertIn(f"a figure {figure} in the prose: 'Each start-up ends within {figure} us.'",
+                                  problems)
+
+    def test_missed_rows_are_named(self):
+        sources = Sources(RUN)
+        missed = sorted(name for name, item in sources.items.items()
+                        if item["status"] == "fail" and not sources.rows.get(name, {}).get("stretch"))
+        self.assertGreater(len(missed), 0, "the run misses no row, so this case tests nothing")
+        opening = re.search(r"without a trim(, except (.*?), which it misses \(Section 3\))\.",
+                            self.markdown)
+        self.assertIsNotNone(opening)
+        self.assertEqual(sorted(re.findall(r"`(\w+)`", opening[2])), missed)
+        problems = Checker(Sources(RUN)).check(self.markdown.replace(opening[1], ""))
+        self.assertTrue(any(problem.startswith("rows missed") for problem in problems), problems)
+
+    def test_all_rows_met_names_none(self):
+        report = json.loads((RUN / "report.json").read_text())
+        for item in report["checks"]["spec"]["items"]:
+            item["status"] = "pass"
+        folder = self.copy_run("run_all_met", json.dumps(report))
+        done = generate(folder, SCRATCH / "doc_all_met")
+        self.assertEqual(done.returncode, 0, done.stderr)
+        markdown = (SCRATCH / "doc_all_met" / f"{NAME}_datasheet.md").read_text()
+        self.assertIn("meets its rows at the five corners and in the mismatch Monte Carlo without a trim. ", markdown)
+        self.assertNotIn("which it misses", markdown)
+        problems = Checker(Sources(folder)).check(markdown)
+        self.assertFalse(any(problem.startswith(("rows missed", "the datasheet does not say")) for problem in problems),
+                         problems)
+        problems = Checker(Sources(RUN)).check(markdown)
+        self.assertTrue(any(problem.startswith("rows missed") for problem in problems), problems)
+
+    def test_monte_carlo_words_match_the_limits(self):
+        self.assertIn("The rows below are judged over the fixed-seed mismatch samples at tt, drawn from the kit's "
+                      "mismatch models, with no process parameter drawn.", self.markdown)
+        for old, new, label in (("fails the 3 % limit", "fails the 4 % limit", "spread limit in %"),
+                                ("fail 100 us", "fail 101 us", "start-up limit"),
+                                ("start-ups at -40 C", "start-ups at 27 C", "start-up temperature")):
+            with self.subTest(new=new):
+                self.assertIn(old, self.markdown)
+                problems = Checker(Sources(RUN)).check(self.markdown.replace(old, new))
+                self.assertTrue(any(problem.startswith(label) for problem in problems), problems)
+        problems = Checker(Sources(RUN)).check(self.markdown.replace("with no process parameter drawn",
+                                                                     "with process drawn"))
+        self.assertIn("the Monte Carlo section does not say that it draws mismatch alone", problems)
 
     def test_report_without_spec_fails(self):
         report = json.loads((RUN / "report.json").read_text())
@@ -687,6 +778,41 @@ class Worst(unittest.TestCase):
         self.assertEqual(tool.decimals_for(151.28, 500), 1)
         self.assertEqual(tool.decimals_for(0.63, 0.7), 2)
         self.assertEqual(tool.decimals_for(0.0, 100), 0)
+
+
+class Words(unittest.TestCase):
+    """The generator's sentences that depend on the configuration and the run."""
+
+    CORNERS = [{"name": name} for name in ("tt", "ff", "ss", "fs", "sf")]
+    SPREAD  = {"name": "spread", "figure": "dc.vref_mv", "statistic": "sigma/mean", "max": 0.03, "samples": 40}
+    START   = {"name": "start", "figure": "startup.settle_us", "samples": 40, "max": 100, "unit": "us",
+               "at": {"temp": -40, "vdd": 0.9}}
+
+    def test_mismatch_sentence_gives_the_limits(self):
+        text = load_tool().mismatch_sentence({"corner": self.CORNERS, "spec": [self.SPREAD, self.START]})
+        self.assertIn("covered by the five corners", text)
+        self.assertIn("fails the 3 % limit and some start-ups at -40 C, 0.9 V fail 100 us,", text)
+
+    def test_mismatch_sentence_without_its_rows_fails(self):
+        tool = load_tool()
+        for spec in ([self.SPREAD], [dict(self.SPREAD, max="3 %"), self.START],
+                     [self.SPREAD, {key: value for key, value in self.START.items() if key != "max"}],
+                     [self.SPREAD, dict(self.START, at={"temp": [-40, 27], "vdd": 0.9})]):
+            with self.subTest(spec=spec):
+                with self.assertRaises(tool.RunError):
+                    tool.mismatch_sentence({"corner": self.CORNERS, "spec": spec})
+
+    def test_trim_sentence_names_missed_rows_and_no_stretch_row(self):
+        tool = load_tool()
+        config = {"corner": self.CORNERS}
+        met, open_, stretch, missed = (["`a`", "met"], ["`b`", "missed, open"], ["`c`", "missed, stretch"],
+                                       ["`d`", "missed"])
+        for lines, words in (([met, stretch], "without a trim."),
+                             ([open_, met, stretch], "without a trim, except `b`, which it misses (Section 3)."),
+                             ([missed, open_], "without a trim, except `d` and `b`, which it misses (Section 3)."),
+                             ([open_, missed], "without a trim, except `b` and `d`, which it misses (Section 3).")):
+            with self.subTest(lines=lines):
+                self.assertTrue(tool.trim_sentence(config, lines).endswith(words), tool.trim_sentence(config, lines))
 
 
 if __name__ == "__main__":

@@ -13,27 +13,29 @@ looped-current-mirror voltage reference after Pal and Nagaria ("A Low-Power Low-
 Subthreshold Voltage Reference for Wide Temperature Range"), and `enshift`, a 0.6 V to 1.2 V
 enable level shifter with SVL standby after Srivastava et al. ("Analysis of Leakage Power
 Suppression Technique for CMOS VCO in 45nm Technology", Section II). Their design
-descriptions are `doc/vref.md` and `doc/enshift.md`.
+descriptions are the reference description (`doc/vref.md`) and the level shifter description
+(`doc/enshift.md`).
 
 ## 1 State
 
-The typed values, the one description and its five writers, the MOS device for
-sg13_lv_nmos, sg13_lv_pmos and sg13_hv_nmos with its stacks and narrow fingers, the mirror,
-the matched pair, the common-centroid array, the guard ring, the isolated NMOS well, the
-router between placed cells, the sizing of `vref` and its layout are built. The cell `vref`
-holds five group cells and three start-up rows as instances, joined in Metal3 and Metal4, and
-the benches of `benches/vref/` hold its extracted netlist to the specification at five
-corners and in a 40-sample Monte Carlo (`doc/vref.md`, Section 7). Two of them start the
-reference on a 100 ms supply ramp and after a brown-out, and it starts on both without a
-pull-up (`doc/vref.md`, Section 5). A third applies a 10 us and a 1 ms dip to 0.3 V and a
-10 ms return from 0 V. After the 1 ms dip the reference stays in its zero-current state at
-cold corners, and the Monte Carlo of its start-up lies 3.7 sigma, not five, from its limit,
-so those rows are open in `signoff/pending` (`doc/vref.md`, Section 5.2). Every drawn cell
-has SPICE, CDL, GDS, LEF and xschem symbol views and is matched by the kit's KLayout LVS deck
-as well as by signoff. `vref` is handed over as a macro with its supplies on Metal5 straps
-across its width, its LEF and symbol committed in `views/`, and a datasheet generated from
-the run (`doc/vref_datasheet.md`), and OpenROAD connects and routes it on the kit's platform
-at eight placements across one power-stripe pitch. The project's own checks hold every matched device to the centre of its group, every
+The typed values, the one description and its five writers, the MOS device for sg13_lv_nmos,
+sg13_lv_pmos and sg13_hv_nmos with its stacks and narrow fingers, the mirror, the matched
+pair, the common-centroid array, the guard ring, the isolated NMOS well, the router between
+placed cells, the sizing of `vref` and its layout are built. The cell `vref` holds five
+group cells and three start-up rows as instances, joined in Metal3 and Metal4, and the
+benches of `benches/vref/` hold its extracted netlist to the specification at five corners
+and over 40 fixed-seed Monte Carlo mismatch samples at tt (reference description, Section
+7). Two of them start the reference on a 100 ms supply ramp and after a brown-out, and it
+starts on both without a pull-up (reference description, Section 5). A third applies a 10 us
+and a 1 ms dip to 0.3 V and a 10 ms return from 0 V. After the 1 ms dip the reference stays
+in its zero-current state at cold corners, and the Monte Carlo of its start-up lies 3.7
+sigma, not five, from its limit, so those rows are open in `signoff/pending` (reference
+description, Section 5.2). Every drawn cell has SPICE, CDL, GDS, LEF and xschem symbol views
+and is matched by the kit's KLayout LVS deck as well as by signoff. `vref` is handed over as
+a macro with its supplies on Metal5 straps across its width, its LEF and symbol committed in
+`views/`, and a datasheet generated from the run (`doc/vref_datasheet.md`), and OpenROAD
+connects and routes it on the kit's platform at eight placements across one power-stripe
+pitch. The project's own checks hold every matched device to the centre of its group, every
 group in a closed, contacted guard ring of its own, every N+ Activ within 20 um of a
 substrate tie (LU.b) and the space beside every wide metal line, all from the GDS.
 
@@ -175,7 +177,7 @@ group cells that `design/vref/rings.toml` names wherever they are placed, so a f
 cell is a group cell is judged as well as `vref`. All three exit 1 when a cell fails and 2
 when they cannot run. The fault `guard_ring_deleted` is caught by the ring check, because
 signoff's checks do not look for guard rings, and its `[[fault]]` entry runs
-`make check-rings` on the patched views (`doc/vref.md`, Sections 9.9 and 9.10).
+`make check-rings` on the patched views (reference description, Sections 9.9 and 9.10).
 
 ## 5 Limits of the primitives
 

@@ -105,12 +105,12 @@ kicked. The specification's start-up rows ramp VDD in 1 us and do not see this, 
 project adds the rows below. Each starts with every node at 0 V and runs at every corner, at
 VDD of 0.9 V and 1.2 V and at -40, 27 and 125 C, unless the table says otherwise.
 
-| Row                 | Source        | Bench              | VDD                                                         | Settling counted from   | Limit  |
-|---------------------|---------------|--------------------|-------------------------------------------------------------|-------------------------|--------|
-| `startup`           | specification | `startup`          | 0 V to VDD in 1 us                                          | the start of the ramp   | 100 us |
-| `startup_slow_ramp` | project       | `startup_slow`     | 0 V to VDD in 100 ms                                        | the end of the ramp     | 100 us |
-| `startup_slow_mc`   | project       | `startup_slow`     | as `startup_slow_ramp`, 40 samples at tt, -40 C, 0.9 V      | the end of the ramp     | 100 us |
-| `startup_brownout`  | project       | `startup_brownout` | 1 us ramp, 400 us, down to 0 V in 1 us, 50 us, back in 1 us | the start of the return | 100 us |
+| Row                 | Source        | Bench              | VDD                                                             | Settling counted from   | Limit  |
+|---------------------|---------------|--------------------|-----------------------------------------------------------------|-------------------------|--------|
+| `startup`           | specification | `startup`          | 0 V to VDD in 1 us                                              | the start of the ramp   | 100 us |
+| `startup_slow_ramp` | project       | `startup_slow`     | 0 V to VDD in 100 ms                                            | the end of the ramp     | 100 us |
+| `startup_slow_mc`   | project       | `startup_slow`     | as `startup_slow_ramp`, 40 mismatch samples at tt, -40 C, 0.9 V | the end of the ramp     | 100 us |
+| `startup_brownout`  | project       | `startup_brownout` | 1 us ramp, 400 us, down to 0 V in 1 us, 50 us, back in 1 us     | the start of the return | 100 us |
 
 Settling ends when VREF stays within 1 % of its value in the working state. A slow-ramp run
 reads 0 when VREF is already in that band at the end of the ramp. The brown-out bench prints
@@ -211,7 +211,7 @@ judged on the extracted block.
 | Row                 | Bench            | Points                                                | Limit  |
 |---------------------|------------------|-------------------------------------------------------|--------|
 | `startup_events`    | `startup_events` | every corner, -40 C and 27 C, 0.9 V and 1.2 V         | 100 us |
-| `startup_events_mc` | `startup_events` | 40 samples at tt, -40 C, 0.9 V                        | 100 us |
+| `startup_events_mc` | `startup_events` | 40 mismatch samples at tt, -40 C, 0.9 V               | 100 us |
 | `startup_mc_3sigma` | `startup`        | the 40 samples of `startup_mc`, mean plus three sigma | 80 us  |
 
 The bench `startup_events` starts the reference cold with a 1 us ramp and then applies three
@@ -254,10 +254,11 @@ start from the working state.
 | sf     | 90.8, 400, 400             | 63.5, 38.7, 0             | 23.7, 46.6, 0              |
 
 At 1.2 V every event recovered within 69.6 us (sf, -40 C, the 1 ms dip), and at 125 C within
-60.6 us. A 300-sample Monte Carlo of `startup` at tt, -40 C, 0.9 V with a seed that CI does
-not use (`signoff sim signoff/vref.toml startup --corner tt --samples 300 --seed 2027 --at
-vdd=0.9 --at temp=-40` on the files of commit c02c9ae) gave a mean of 71.0 us, a sigma of
-8.0 us and a worst sample of 95.5 us (sample 20270238), so mean plus three sigma is 95.1 us.
+60.6 us. A Monte Carlo of `startup` over 300 mismatch samples at tt, -40 C, 0.9 V with a seed
+that CI does not use (`signoff sim signoff/vref.toml startup --corner tt --samples 300
+--seed 2027 --at vdd=0.9 --at temp=-40` on the files of commit c02c9ae) gave a mean of
+71.0 us, a sigma of 8.0 us and a worst sample of 95.5 us (sample 20270238), so mean plus
+three sigma is 95.1 us.
 No sample of that draw passed 100 us. In `signoff run` in `.ci/run` on a clean clone of
 commit 197e4ad, `startup_events` read 29.6 to 400 us over its 20 points, with the five points
 at 0.9 V from the table above outside its limit, `startup_events_mc` read 269.6 to 400 us in
@@ -353,8 +354,10 @@ change of the plan, which goes to a reviewer before it is built.
 ## 6 Benches
 
 The benches of `benches/vref/` are plain ngspice decks that signoff runs on the netlist, with
-the kit's models, at every corner and at each row's supply and temperature. Each prints its
-figures as `name = number`, and the table below lists them.
+the kit's models, at every corner and at each row's supply and temperature. The Monte Carlo
+rows run at tt over fixed-seed mismatch samples, drawn from the kit's mismatch models with no
+process parameter drawn. Each prints its figures as `name = number`, and the table below
+lists them.
 
 | Bench              | Figures                                                                     | Analysis                                                                                            |
 |--------------------|-----------------------------------------------------------------------------|-----------------------------------------------------------------------------------------------------|
@@ -390,10 +393,10 @@ at 0 V. Each bench is tested on a stand-in of known figures (`tests/cases/bench_
 and that test found the start from the nodeset.
 
 The project's rows `bias_alive`, `bias_alive_line` and `bias_alive_tc` require 20 nA or more
-on `dc.idd_na`, `line.idd_min_na` and `tc.idd_min_na`, with Monte Carlo copies. With the gate
-of M9 tied to VSS the supply current falls to 1.6 to 14.7 nA while VREF stays between 314 and
-340 mV, which passes `supply_current` and fails `bias_alive` at every corner
-(`doc/design_review.rst`, row R3).
+on `dc.idd_na`, `line.idd_min_na` and `tc.idd_min_na`, with Monte Carlo copies over the
+mismatch samples. With the gate of M9 tied to VSS the supply current falls to 1.6 to 14.7 nA
+while VREF stays between 314 and 340 mV, which passes `supply_current` and fails
+`bias_alive` at every corner (Design review, row R3).
 
 ## 7 Figures on the schematic and after extraction
 
@@ -405,32 +408,32 @@ column comes from `signoff run signoff/vref.toml` in `.ci/run` on a clean clone 
 886e040, where signoff extracts `vref` with Magic (`parasitics = "rc"`) and runs every bench
 on that netlist. Every row holds on both.
 
-| Row                    | Limit             | Schematic, 64035d6 | Where                   | Extracted, 886e040 | Where                   |
-|------------------------|-------------------|--------------------|-------------------------|--------------------|-------------------------|
-| `supply_current`       | at most 500 nA    | 151.2 nA           | ff, 27 C, 1.2 V         | 151.3 nA           | ff, 27 C, 1.2 V         |
-| `line_regulation`      | at most 2 mV/V    | 1.89 mV/V          | ff, 125 C               | 1.83 mV/V          | ff, 125 C               |
-| `tc_box`               | at most 400 ppm/C | 46.6 ppm/C         | fs, 0.9 V               | 46.4 ppm/C         | fs, 0.9 V               |
-| `psrr_100hz`           | at most -40 dB    | -51.5 dB           | ss, -40 C, 0.9 V        | -51.5 dB           | ss, -40 C, 0.9 V        |
-| `startup`              | at most 100 us    | 68.7 us            | ss, -40 C, 1.2 V        | 73.3 us            | ss, -40 C, 1.2 V        |
-| `vref_spread`          | at most 3 %       | 1.21 %             | 40 samples, tt, 27 C    | 0.93 %             | 40 samples, tt, 27 C    |
-| `supply_current_mc`    | at most 500 nA    | 204.6 nA           | sample 10               | 208.5 nA           | sample 11               |
-| `line_regulation_mc`   | at most 2 mV/V    | 1.40 mV/V          | sample 10               | 1.44 mV/V          | sample 11               |
-| `tc_box_mc`            | at most 400 ppm/C | 138.6 ppm/C        | sample 38               | 108.4 ppm/C        | sample 13               |
-| `psrr_100hz_mc`        | at most -40 dB    | -53.8 dB           | sample 10, 0.9 V        | -53.6 dB           | sample 11, 0.9 V        |
-| `startup_mc`           | at most 100 us    | 90.4 us            | sample 38, -40 C, 0.9 V | 90.8 us            | sample 13, -40 C, 0.9 V |
-| `startup_slow_ramp`    | at most 100 us    | 0 us               | every corner            | 0 us               | every corner            |
-| `startup_slow_mc`      | at most 100 us    | 0 us               | every sample            | 0 us               | every sample            |
-| `startup_brownout`     | at most 100 us    | 68.1 us            | ss, -40 C, 1.2 V        | 72.5 us            | ss, -40 C, 1.2 V        |
-| `bias_alive`           | at least 20 nA    | 138.7 nA           | ss, 27 C, 1.2 V         | 138.7 nA           | ss, 27 C, 1.2 V         |
-| `bias_alive_line`      | at least 20 nA    | 114.2 nA           | ss, -40 C               | 114.5 nA           | ss, -40 C               |
-| `bias_alive_tc`        | at least 20 nA    | 114.5 nA           | ss, 0.9 V               | 114.5 nA           | ss, 0.9 V               |
-| `bias_alive_mc`        | at least 20 nA    | 88.8 nA            | sample 38               | 99.2 nA            | sample 13               |
-| `bias_alive_line_mc`   | at least 20 nA    | 83.5 nA            | sample 38               | 93.7 nA            | sample 13               |
-| `bias_alive_tc_mc`     | at least 20 nA    | 61.9 nA            | sample 38               | 73.6 nA            | sample 13               |
-| `tc_box_tt` (stretch)  | at most 100 ppm/C | 40.5 ppm/C         | tt, 1.2 V               | 40.5 ppm/C         | tt, 1.2 V               |
-| `min_supply` (stretch) | at most 0.7 V     | 0.70 V             | ss, 27 C                | 0.70 V             | ss, 27 C                |
-| `noise_10hz` (stretch) | none              | 4.72 uV/rtHz       | the greatest of five    | 4.72 uV/rtHz       | the greatest of five    |
-| `area` (stretch)       | at most 5000 um2  |                    |                         | 9114.2 um2         | bounding box of `vref`  |
+| Row                    | Limit             | Schematic, 64035d6 | Where                         | Extracted, 886e040 | Where                         |
+|------------------------|-------------------|--------------------|-------------------------------|--------------------|-------------------------------|
+| `supply_current`       | at most 500 nA    | 151.2 nA           | ff, 27 C, 1.2 V               | 151.3 nA           | ff, 27 C, 1.2 V               |
+| `line_regulation`      | at most 2 mV/V    | 1.89 mV/V          | ff, 125 C                     | 1.83 mV/V          | ff, 125 C                     |
+| `tc_box`               | at most 400 ppm/C | 46.6 ppm/C         | fs, 0.9 V                     | 46.4 ppm/C         | fs, 0.9 V                     |
+| `psrr_100hz`           | at most -40 dB    | -51.5 dB           | ss, -40 C, 0.9 V              | -51.5 dB           | ss, -40 C, 0.9 V              |
+| `startup`              | at most 100 us    | 68.7 us            | ss, -40 C, 1.2 V              | 73.3 us            | ss, -40 C, 1.2 V              |
+| `vref_spread`          | at most 3 %       | 1.21 %             | 40 mismatch samples, tt, 27 C | 0.93 %             | 40 mismatch samples, tt, 27 C |
+| `supply_current_mc`    | at most 500 nA    | 204.6 nA           | sample 10                     | 208.5 nA           | sample 11                     |
+| `line_regulation_mc`   | at most 2 mV/V    | 1.40 mV/V          | sample 10                     | 1.44 mV/V          | sample 11                     |
+| `tc_box_mc`            | at most 400 ppm/C | 138.6 ppm/C        | sample 38                     | 108.4 ppm/C        | sample 13                     |
+| `psrr_100hz_mc`        | at most -40 dB    | -53.8 dB           | sample 10, 0.9 V              | -53.6 dB           | sample 11, 0.9 V              |
+| `startup_mc`           | at most 100 us    | 90.4 us            | sample 38, -40 C, 0.9 V       | 90.8 us            | sample 13, -40 C, 0.9 V       |
+| `startup_slow_ramp`    | at most 100 us    | 0 us               | every corner                  | 0 us               | every corner                  |
+| `startup_slow_mc`      | at most 100 us    | 0 us               | every sample                  | 0 us               | every sample                  |
+| `startup_brownout`     | at most 100 us    | 68.1 us            | ss, -40 C, 1.2 V              | 72.5 us            | ss, -40 C, 1.2 V              |
+| `bias_alive`           | at least 20 nA    | 138.7 nA           | ss, 27 C, 1.2 V               | 138.7 nA           | ss, 27 C, 1.2 V               |
+| `bias_alive_line`      | at least 20 nA    | 114.2 nA           | ss, -40 C                     | 114.5 nA           | ss, -40 C                     |
+| `bias_alive_tc`        | at least 20 nA    | 114.5 nA           | ss, 0.9 V                     | 114.5 nA           | ss, 0.9 V                     |
+| `bias_alive_mc`        | at least 20 nA    | 88.8 nA            | sample 38                     | 99.2 nA            | sample 13                     |
+| `bias_alive_line_mc`   | at least 20 nA    | 83.5 nA            | sample 38                     | 93.7 nA            | sample 13                     |
+| `bias_alive_tc_mc`     | at least 20 nA    | 61.9 nA            | sample 38                     | 73.6 nA            | sample 13                     |
+| `tc_box_tt` (stretch)  | at most 100 ppm/C | 40.5 ppm/C         | tt, 1.2 V                     | 40.5 ppm/C         | tt, 1.2 V                     |
+| `min_supply` (stretch) | at most 0.7 V     | 0.70 V             | ss, 27 C                      | 0.70 V             | ss, 27 C                      |
+| `noise_10hz` (stretch) | none              | 4.72 uV/rtHz       | the greatest of five          | 4.72 uV/rtHz       | the greatest of five          |
+| `area` (stretch)       | at most 5000 um2  |                    |                               | 9114.2 um2         | bounding box of `vref`        |
 
 The three rows of Section 5.2 came with commit 197e4ad and are open, and their figures are
 given there.
@@ -448,10 +451,10 @@ wiring. Of the signal nets G6 carries the most, 145 fF, then G3 (104 fF) and VC 
 each a gate net that runs from the PMOS array to the cascodes or the start-up rows. PSRR at
 its worst point is unchanged to 0.1 dB.
 
-The Monte Carlo samples are not the same draws on both netlists. Sample 10 gives 204.6 nA on
-the schematic and 158.9 nA on the extracted netlist, which lists the devices in another
-order. The Monte Carlo rows are therefore compared by their worst values, not sample by
-sample, and `vref_spread` is a 40-sample estimate on each.
+The Monte Carlo mismatch samples are not the same draws on both netlists. Sample 10 gives
+204.6 nA on the schematic and 158.9 nA on the extracted netlist, which lists the devices in
+another order. The Monte Carlo rows are therefore compared by their worst values, not sample
+by sample, and `vref_spread` is a 40-sample estimate on each.
 
 Two settings of `[spice]` in `signoff/vref.toml` come from the extracted block. Sparse 1.3,
 ngspice's default solver, let single points of one line sweep jump by 3.5 mV (Monte Carlo
@@ -753,13 +756,13 @@ where the benches' `.nodeset` and `.ic` reach them on the extracted netlist (`v(
 and VREF is named by its port. The table below gives each net's wiring in Metal3 and Metal4
 as `refcells build` prints it.
 
-| Net | um    | Net  | um    | Net | um    |
-|-----|-------|------|-------|-----|-------|
-| VSS | 238.8 | GS1  | 89.3  | D8  | 53.6  |
-| G6  | 159.6 | D    | 66.6  | GS3 | 48.8  |
-| VDD | 118.5 | VC   | 57.4  | D1  | 45.7  |
-| G7  | 107.6 | VB   | 77.5  | G2  | 36.5  |
-| VREF| 98.7  | G3   | 27.1  | VO  | 19.3  |
+| Net  | um    | Net  | um    | Net | um    |
+|------|-------|------|-------|-----|-------|
+| VSS  | 238.8 | GS1  | 89.3  | D8  | 53.6  |
+| G6   | 159.6 | D    | 66.6  | GS3 | 48.8  |
+| VDD  | 118.5 | VC   | 57.4  | D1  | 45.7  |
+| G7   | 107.6 | VB   | 77.5  | G2  | 36.5  |
+| VREF | 98.7  | G3   | 27.1  | VO  | 19.3  |
 
 The picture below shows the layout, with the Metal3 trunks in cyan, the Metal4 drops in
 purple and the Metal5 straps of VDD and VSS hatched in orange. `doc/render_layout.py` makes it from the built GDS and writes that into the PNG:
