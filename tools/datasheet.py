@@ -683,11 +683,11 @@ def plot_curves(run, config, nominal_point, span, samples_vref, out):
         axes.axvline(mean + offset * sigma, color="#000000", linestyle="--", linewidth=0.9, zorder=3,
                      label=f"mean \u00b1 sigma, sigma {sigma:.2f} mV" if offset > 0 else None)
     axes.set(xlabel="VREF (mV)", ylabel="Samples",
-             title=f"VREF over {len(values)} Monte Carlo samples at tt, {plain(vdd)} V, {plain(temp)} C")
+             title=f"VREF over {len(values)} Monte Carlo mismatch samples at tt, {plain(vdd)} V, {plain(temp)} C")
     axes.grid(False, axis="x")
     legend_outside(axes, None)
     save(figure, out / "vref_mc.png")
-    pictures["vref_mc"] = "Histogram of VREF over the Monte Carlo samples"
+    pictures["vref_mc"] = "Histogram of VREF over the Monte Carlo mismatch samples"
     return pictures
 
 

@@ -973,16 +973,21 @@ Metal5 must be covered except within 0.3 um of a pin. The whole test took 24 s o
 ### 10.3 Datasheet
 
 `tools/datasheet.py` writes `doc/vref_datasheet.md` and its plots in `doc/vref_datasheet/`
-from one `signoff run signoff/vref.toml`. The committed copy comes from `make datasheet`
-after `.ci/run` on a clean clone of commit dbdfc03, and its first line names that run. It
-reads the run's `report.json`, `spec/values.csv`, the curves that the benches `tc`, `line`,
-`startup`, `psrr` and `noise` write into their run folders, and `signoff/pending`. The
-schematic figure beside each row comes from `signoff sim --schematic` runs at tt, and the
-slow start-up benches run there only at their rows' worst point at tt, which took 61 s of CPU
-time in all in `.ci/run` on a clean clone of commit f44f776. The generator stops when the
-run's layout, netlist or benches differ from the files that it reads. `make test` writes a
-datasheet into `build/` after `signoff run`, and `tests/views/test_datasheet.py` reads
-`report.json` again and holds every figure of that datasheet to the report at its printed
-precision. A report with one figure one unit off in its last printed digit, in either
-direction, a report without its spec section, a garbled report, a missing run folder, a
-missing curve and a missing schematic folder each fail it.
+from one `signoff run signoff/vref.toml`. The committed copy was written from the run of
+`.ci/run` on a clean clone of commit 6b26335, by the generator of the commit that holds it,
+and its first line names that run. It reads the run's `report.json`, `spec/values.csv`, the
+curves that the benches `tc`, `line`, `startup`, `psrr` and `noise` write into their run
+folders, and `signoff/pending`. The schematic figure beside each row comes from `signoff sim
+--schematic` runs at tt, and the slow start-up benches run there only at their rows' worst
+point at tt, which took 61 s of CPU time in all in `.ci/run` on a clean clone of commit
+f44f776. The generator stops when the run's layout, netlist or benches differ from the files
+that it reads. `make test` writes a datasheet into `build/` after `signoff run`, and
+`tests/views/test_datasheet.py` reads `report.json` again and holds every figure of that
+datasheet to the report at its printed precision. A report with one figure one unit off in
+its last printed digit, in either direction, a report without its spec section, a garbled
+report, a missing run folder, a missing curve and a missing schematic folder each fail it.
+The test also holds the rows that the datasheet's opening names as missed to the run's
+report, and the limits and the point in the words of the datasheet's Section 3.2 to the rows
+of the specification. A figure of the prose one unit past a limit, a limit one unit off or
+another temperature in those words, and a configuration without the spread or the start-up
+Monte Carlo row each fail.
