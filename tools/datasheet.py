@@ -1027,11 +1027,11 @@ def trim_sentence(config, lines):
 def mismatch_sentence(config):
     """What the Monte Carlo draws, and what it leaves out."""
     corners = corner_count(config)
-    spread = next(row for row in config["spec"] if row.get("statistic") == "sigma/mean")
+    spread = next((row for row in config["spec"] if row.get("statistic") == "sigma/mean"), None)
     start = next((row for row in config["spec"] if row["figure"] == "startup.settle_us" and row.get("samples")
                   and not row.get("statistic")), None)
-    if start is None or not all(isinstance(row.get("max"), (int, float)) for row in (spread, start)):
-        raise RunError("the configuration has no Monte Carlo start-up row, or no limit on it or on the spread")
+    if None in (spread, start) or not all(isinstance(row.get("max"), (int, float)) for row in (spread, start)):
+        raise RunError("the configuration has no spread row or no Monte Carlo start-up row, or no limit on one")
     at = start.get("at", {})
     if not isinstance(at.get("temp"), (int, float)) or not isinstance(at.get("vdd"), (int, float)):
         raise RunError(f"the row {start['name']} is not judged at one temperature and one supply")

@@ -795,7 +795,7 @@ class Words(unittest.TestCase):
 
     def test_mismatch_sentence_without_its_rows_fails(self):
         tool = load_tool()
-        for spec in ([self.SPREAD], [dict(self.SPREAD, max="3 %"), self.START],
+        for spec in ([self.SPREAD], [self.START], [dict(self.SPREAD, max="3 %"), self.START],
                      [self.SPREAD, {key: value for key, value in self.START.items() if key != "max"}],
                      [self.SPREAD, dict(self.START, at={"temp": [-40, 27], "vdd": 0.9})]):
             with self.subTest(spec=spec):
