@@ -543,7 +543,9 @@ class Checker:
         for line in markdown.split("\n"):
             if line.startswith(("|", "#", "<!--")) or not line.strip():
                 continue
-            for found in NUMBER.findall(re.sub(r"Sections? [\d.]+(?: to [\d.]+)?", "", line)):
+            # a section number and a commit's short hash, which may be all digits, are no figures
+            words = re.sub(r"Sections? [\d.]+(?: to [\d.]+)?|\bcommit [0-9a-f]{7,40}\b", "", line)
+            for found in NUMBER.findall(words):
                 if float(found) not in allowed:
                     self.problems.append(f"a figure {found} in the prose: '{line[:80]}'")
 
@@ -657,6 +659,18 @@ class Datasheet(unittest.TestCase):
                 else:
                     self.assertIn(f"a figure {figure} in the prose: 'Each start-up ends within {figure} us.'",
                                   problems)
+
+    def test_commit_of_digits_is_no_figure(self):
+        commit = re.search(r"at commit ([0-9a-f]+), on the netlist", self.markdown)[1]
+        for text, must_pass in (("at commit 8290667, on the netlist", True),
+                                ("at commit 8290667, 101 us, on the netlist", False)):
+            with self.subTest(text=text):
+                problems = Checker(Sources(RUN)).check(self.markdown.replace(f"at commit {commit}, on the netlist",
+                                                                             text))
+                if must_pass:
+                    self.assertEqual(problems, [])
+                else:
+                    self.assertEqual([problem.split(" in the prose")[0] for problem in problems], ["a figure 101"])
 
     def test_missed_rows_are_named(self):
         sources = Sources(RUN)
